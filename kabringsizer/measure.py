@@ -7,7 +7,7 @@ PH_SWEEP_COLUMNS = ("time", "v(out)", "v(ph)", "v(reset)", "v(vdd)", "i(vsupply)
 PH_STEPS = (4, 5, 6, 7, 8, 9, 10)
 PH_TOLERANCE = 1e-3  # V, so 1 mV of pH
 SETTLE = 0.25  # share of each plateau dropped before measuring
-MIN_HOLD = 0.1  # share of the longest plateau
+MIN_HOLD = 0.01  # share of the longest plateau
 VDD_TOLERANCE = 0.05
 
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")

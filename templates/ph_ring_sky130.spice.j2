@@ -57,16 +57,21 @@ XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 
 {% for stage in range(1, ring.stages + 1) -%}
 {% set input = "r%d" % (ring.stages if stage == 1 else stage - 1) -%}
 {{ fet("MU%d" % stage, "r%d" % stage, input, "vloc", "vloc", "pfet_01v8_lvt", ring.pull_up) }}
-{{ fet("MD%d" % stage, "r%d" % stage, input, "f%d" % stage, "vss", "nfet_01v8_lvt", ring.pull_down) }}
+{{ fet("MD%d" % stage, "r%d" % stage, input, "f%d" % stage, "vss", ring.pull_down_model, ring.pull_down) }}
 {{ fet("MS%d" % stage, "f%d" % stage, "fg", "vss", "vss", "nfet_01v8", ring.sense) }}
+{{ mim("CR%d" % stage, "r%d" % stage, "vss", ring.load) }}
 {% endfor %}
 * OUTPUT STAGE
-{{ fet("MBU1", "b1", "r%d" % ring.stages, "vloc", "vloc", "pfet_01v8_lvt", output.buffer_p) }}
-{{ fet("MBD1", "b1", "r%d" % ring.stages, "vss", "vss", "nfet_01v8_lvt", output.buffer_n) }}
+* The first buffer stage is a ring stage with its pull-down held on, so its trip point follows the ring's.
+{{ fet("MBU1", "b1", "r%d" % ring.stages, "vloc", "vloc", "pfet_01v8_lvt", ring.pull_up) }}
+{{ fet("MBD1", "b1", "vloc", "fb", "vss", ring.pull_down_model, ring.pull_down) }}
+{{ fet("MBS", "fb", "fg", "vss", "vss", "nfet_01v8", ring.sense) }}
 {{ fet("MBU2", "b2", "b1", "vloc", "vloc", "pfet_01v8_lvt", output.buffer_p) }}
 {{ fet("MBD2", "b2", "b1", "vss", "vss", "nfet_01v8_lvt", output.buffer_n) }}
-{{ fet("MLN1", "l1", "b1", "vss", "vss", "nfet_01v8_lvt", output.shifter_n) }}
-{{ fet("MLN2", "l2", "b2", "vss", "vss", "nfet_01v8_lvt", output.shifter_n) }}
+{{ fet("MBU3", "b3", "b2", "vloc", "vloc", "pfet_01v8_lvt", output.buffer_p) }}
+{{ fet("MBD3", "b3", "b2", "vss", "vss", "nfet_01v8_lvt", output.buffer_n) }}
+{{ fet("MLN1", "l1", "b2", "vss", "vss", "nfet_01v8_lvt", output.shifter_n) }}
+{{ fet("MLN2", "l2", "b3", "vss", "vss", "nfet_01v8_lvt", output.shifter_n) }}
 {{ fet("MLP1", "l1", "l2", "vdd", "vdd", "pfet_01v8", output.shifter_p) }}
 {{ fet("MLP2", "l2", "l1", "vdd", "vdd", "pfet_01v8", output.shifter_p) }}
 {{ fet("MOP", "out", "l2", "vdd", "vdd", "pfet_01v8", output.driver_p) }}

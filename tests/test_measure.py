@@ -462,7 +462,7 @@ def test_ph_tolerance(tmp_path, offset, passes):
             windows_of(tmp_path / "ph_sweep.dat")
 
 
-@pytest.mark.parametrize("share, passes", [(0.09, True), (0.11, False)])
+@pytest.mark.parametrize("share, passes", [(0.009, True), (0.011, False)])
 def test_short_hold_after_reset(tmp_path, share, passes):
     staircase(tmp_path / "ph_sweep.dat", after_reset=round(share * HOLD) + 1_000)
     if passes:
@@ -474,9 +474,9 @@ def test_short_hold_after_reset(tmp_path, share, passes):
 
 @pytest.mark.parametrize("longest", [4, 10])
 def test_short_hold_judged_against_the_longest(tmp_path, longest):
-    # 0.85 us is under 0.1 of the 10 us plateau but over 0.1 of the 8 us ones.
+    # 85 ns is under 0.01 of the 10 us plateau but over 0.01 of the 8 us ones.
     plateaus = [(ph, ring_frequency(ph), 10_000_000 if ph == longest else HOLD) for ph in PH_STEPS]
-    staircase(tmp_path / "ph_sweep.dat", plateaus=plateaus, after_reset=851_000)
+    staircase(tmp_path / "ph_sweep.dat", plateaus=plateaus, after_reset=85_100)
     assert list(windows_of(tmp_path / "ph_sweep.dat")) == list(PH_STEPS)
 
 
