@@ -27,7 +27,9 @@ $(SKY130)/ph_ring.gds: layout/sky130/ph_ring.tcl $(SKY130)/devices.tcl
 	@test -s $@
 
 test: sky130
-	$(PYTHON) -m pytest -q
+	status=0; $(PYTHON) -m pytest -q || status=$$?; \
+	signoff run signoff/ph_ring_sky130.toml || status=$$?; \
+	exit $$status
 
 signoff: sky130
 	signoff run signoff/ph_ring_sky130.toml

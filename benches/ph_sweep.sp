@@ -6,6 +6,7 @@
 .param ratio = 1.65
 .param cycles = 6
 .param edge = 10n
+.param t_ramp = 1u
 .param unit = {cycles / f_slow}
 .param d4 = {unit / (ratio * ratio * ratio)}
 .param d5 = {unit / (ratio * ratio)}
@@ -31,8 +32,9 @@ vph ph 0 pwl(0 7 {s4} 7 {s4 + edge} 4 {s5} 4 {s5 + edge} 5 {s6} 5 {s6 + edge} 6 
 + {s8} 7 {s8 + edge} 8 {s9} 8 {s9 + edge} 9 {s10} 9 {s10 + edge} 10)
 
 * SUPPLY, RESET AND LOAD
-vsupply vdd 0 {vdd}
-vreset reset 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + edge} 0)
+* Every node starts at 0 V and the supply ramps up, so the bias must start by itself.
+vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
+vreset reset 0 pwl(0 0 {t_ramp} {vdd} {t_rst} {vdd} {t_rst + edge} 0)
 cload out 0 50f
 xdut vdd 0 sense reset out ph_ring
 

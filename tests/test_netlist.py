@@ -1,0 +1,77 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from kabringsizer import netlist
+
+SIZES = netlist.ROOT / "design/sky130/sizes.toml"
+
+
+def rendered():
+    return netlist.render(netlist.read_sizes(SIZES), "test")
+
+
+def test_every_stage_has_its_own_sense_device():
+    found = {device["name"]: device for device in netlist.devices(rendered())}
+    stages = netlist.read_sizes(SIZES)["ring"]["stages"]
+    assert stages % 2 == 1
+    for stage in range(1, stages + 1):
+        sense = found[f"MS{stage}"]
+        assert sense["nets"] == {"d": f"f{stage}", "g": "fg", "s": "vss", "b": "vss"}
+        assert found[f"MD{stage}"]["nets"]["s"] == f"f{stage}"
+        assert found[f"MU{stage}"]["nets"]["b"] == "vloc"
+
+
+def test_ring_closes_from_last_stage_to_first():
+    found = {device["name"]: device for device in netlist.devices(rendered())}
+    stages = netlist.read_sizes(SIZES)["ring"]["stages"]
+    assert found["MU1"]["nets"]["g"] == f"r{stages}"
+    assert found["MD1"]["nets"]["g"] == f"r{stages}"
+
+
+def test_no_multiplier_and_only_kit_devices():
+    text = rendered()
+    assert not re.search(r"(?im)^x\S*\s.*\bm\s*=", text)
+    for line in text.split("\n"):
+        if line.startswith("X"):
+            assert "sky130_fd_pr__" in line
+
+
+def test_vdd_wells_and_vloc_wells_apart():
+    for device in netlist.devices(rendered()):
+        if device["model"].startswith("pfet"):
+            assert device["nets"]["b"] == device["nets"]["s"] or device["nets"]["b"] in ("vdd", "vloc")
+            assert device["nets"]["b"] == ("vloc" if device["name"].startswith(("MU", "MBU")) else "vdd")
+
+
+def test_missing_size_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace("stages = 5\n", ""))
+    with pytest.raises(netlist.NetlistError, match="stages"):
+        netlist.render(netlist.read_sizes(path), str(path))
+
+
+def test_garbled_sizes_fail(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace("stages = 5", "stages = = 5"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_sizes(path)
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(netlist.NetlistError, match="nokit"):
+        netlist.render(netlist.read_sizes(path), str(path))
+
+
+def test_cli_refuses_unknown_kit_and_writes_nothing(tmp_path):
+    before = sorted((netlist.ROOT / "build").rglob("*")) if (netlist.ROOT / "build").exists() else []
+    done = subprocess.run([sys.executable, "-m", "kabringsizer", "nokit", "build"], capture_output=True, text=True,
+                          cwd=netlist.ROOT)
+    assert done.returncode == 2
+    assert "nokit" in done.stderr
+    after = sorted((netlist.ROOT / "build").rglob("*")) if (netlist.ROOT / "build").exists() else []
+    assert before == after
