@@ -85,7 +85,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
-     - ph_sweep now starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner. A power-up bench with a slow ramp and 0.9 times nominal supply is not built yet.
+     - ph_sweep now starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner. A copy without the injector MSU3, run once by hand on the schematic with the same ramp, stayed at zero current with ``out`` still at tt and ss_cold. A power-up bench with a slow ramp and 0.9 times nominal supply is not built yet.
      - ph_sweep at every corner. The power-up bench is open (issue 3).
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench, the beta multiplier's start-up and the level shifter were not checked in that round.
