@@ -64,10 +64,15 @@ def read_record(path, columns=PH_SWEEP_COLUMNS):
         row, column = bad[0]
         raise MeasureError(f"{path}:{lines[row + 1][0]}: {names[column]} overflows to {table[row, column]}")
     time = table[:, names.index("time")]
-    step = np.flatnonzero(np.diff(time) <= 0)
+    step = np.flatnonzero(np.diff(time) < 0)
     if step.size:
-        raise MeasureError(f"{path}:{lines[step[0] + 2][0]}: time does not increase")
-    return {name: table[:, index].copy() for index, name in enumerate(names)}
+        raise MeasureError(f"{path}:{lines[step[0] + 2][0]}: time goes back")
+
+    # ngspice can print several points at a breakpoint with times equal to the printed digits; the last one stands.
+    kept = np.append(np.diff(time) > 0, True)
+    if kept.sum() < 2:
+        raise MeasureError(f"{path}: fewer than 2 distinct time points")
+    return {name: table[kept, index].copy() for index, name in enumerate(names)}
 
 
 def _trace(time, signal):

@@ -373,7 +373,6 @@ def replace_token(row, column, token):
         replace_token(2, 2, "nan"),
         replace_token(2, 2, "-inf"),
         replace_token(2, 2, "1e999"),
-        replace_token(2, 0, "0.000000000e+00"),
         replace_token(3, 0, "5.000000000e-10"),
     ],
     ids=[
@@ -391,7 +390,6 @@ def replace_token(row, column, token):
         "nan",
         "inf",
         "overflow",
-        "repeated time",
         "time going back",
     ],
 )
@@ -400,6 +398,16 @@ def test_bad_record_fails(tmp_path, change):
     path.write_text("\n".join(change(small_lines())) + "\n")
     with pytest.raises(MeasureError):
         read_record(path)
+
+
+def test_repeated_time_keeps_the_last_point(tmp_path):
+    path = tmp_path / "ph_sweep.dat"
+    lines = small_lines()
+    path.write_text("\n".join(replace_token(2, 0, lines[1].split()[0])(lines)) + "\n")
+    record = read_record(path)
+    assert record["time"].size == len(lines) - 2
+    assert np.all(np.diff(record["time"]) > 0)
+    assert record["v(out)"][0] == float(lines[2].split()[1])
 
 
 def test_missing_record_fails(tmp_path):
