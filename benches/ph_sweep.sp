@@ -2,8 +2,8 @@
 
 * The reset time and the slowest frequencies are the design note's figures for the slow, cold corner.
 .param t_rst = 10u
-.param f_slow = 0.6meg
-.param ratio = 1.65
+.param f_slow = 0.19meg
+.param ratio = 1.6
 .param cycles = 6
 .param edge = 10n
 .param t_ramp = 1u

@@ -62,18 +62,19 @@ XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 
 {{ mim("CR%d" % stage, "r%d" % stage, "vss", ring.load) }}
 {% endfor %}
 * OUTPUT STAGE
-* The first buffer stage is a ring stage with its pull-down held on, so its trip point follows the ring's.
-{{ fet("MBU1", "b1", "r%d" % ring.stages, "vloc", "vloc", "pfet_01v8_lvt", ring.pull_up) }}
-{{ fet("MBD1", "b1", "vloc", "fb", "vss", ring.pull_down_model, ring.pull_down) }}
-{{ fet("MBS", "fb", "fg", "vss", "vss", "nfet_01v8", ring.sense) }}
-{{ fet("MBU2", "b2", "b1", "vloc", "vloc", "pfet_01v8_lvt", output.buffer_p) }}
-{{ fet("MBD2", "b2", "b1", "vss", "vss", "nfet_01v8_lvt", output.buffer_n) }}
-{{ fet("MBU3", "b3", "b2", "vloc", "vloc", "pfet_01v8_lvt", output.buffer_p) }}
-{{ fet("MBD3", "b3", "b2", "vss", "vss", "nfet_01v8_lvt", output.buffer_n) }}
-{{ fet("MLN1", "l1", "b2", "vss", "vss", "nfet_01v8_lvt", output.shifter_n) }}
-{{ fet("MLN2", "l2", "b3", "vss", "vss", "nfet_01v8_lvt", output.shifter_n) }}
-{{ fet("MLP1", "l1", "l2", "vdd", "vdd", "pfet_01v8", output.shifter_p) }}
-{{ fet("MLP2", "l2", "l1", "vdd", "vdd", "pfet_01v8", output.shifter_p) }}
-{{ fet("MOP", "out", "l2", "vdd", "vdd", "pfet_01v8", output.driver_p) }}
-{{ fet("MON", "out", "l2", "vss", "vss", "nfet_01v8", output.driver_n) }}
+* A two-stage comparator on vdd compares the last two ring nodes, which cross once on every edge
+* whatever their swing, so the output toggles at the ring's frequency at every corner and pH.
+* Its tail and load mirror vbp at a shorter length than the bias units, which keeps their drains small.
+{% set last = ring.stages -%}
+{{ fet("MCT", "ct", "vbp", "vdd", "vdd", "pfet_01v8", output.tail) }}
+{{ fet("MC1", "c1", "r%d" % (last - 1), "ct", "vdd", "pfet_01v8_lvt", output.pair) }}
+{{ fet("MC2", "c2", "r%d" % last, "ct", "vdd", "pfet_01v8_lvt", output.pair) }}
+{{ fet("MCM1", "c1", "c1", "vss", "vss", "nfet_01v8", output.mirror) }}
+{{ fet("MCM2", "c2", "c1", "vss", "vss", "nfet_01v8", output.mirror) }}
+{{ fet("MCP", "c3", "vbp", "vdd", "vdd", "pfet_01v8", output.load) }}
+{{ fet("MCN", "c3", "c2", "vss", "vss", "nfet_01v8", output.gain) }}
+{{ fet("MIP", "c4", "c3", "vdd", "vdd", "pfet_01v8", output.inverter_p) }}
+{{ fet("MIN", "c4", "c3", "vss", "vss", "nfet_01v8", output.inverter_n) }}
+{{ fet("MOP", "out", "c4", "vdd", "vdd", "pfet_01v8", output.driver_p) }}
+{{ fet("MON", "out", "c4", "vss", "vss", "nfet_01v8", output.driver_n) }}
 .ends ph_ring

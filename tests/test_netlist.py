@@ -43,7 +43,15 @@ def test_vdd_wells_and_vloc_wells_apart():
     for device in netlist.devices(rendered()):
         if device["model"].startswith("pfet"):
             assert device["nets"]["b"] == device["nets"]["s"] or device["nets"]["b"] in ("vdd", "vloc")
-            assert device["nets"]["b"] == ("vloc" if device["name"].startswith(("MU", "MBU")) else "vdd")
+            assert device["nets"]["b"] == ("vloc" if device["name"].startswith("MU") else "vdd")
+
+
+def test_comparator_reads_the_last_two_ring_nodes():
+    found = {device["name"]: device for device in netlist.devices(rendered())}
+    stages = netlist.read_sizes(SIZES)["ring"]["stages"]
+    assert found["MC1"]["nets"]["g"] == f"r{stages - 1}"
+    assert found["MC2"]["nets"]["g"] == f"r{stages}"
+    assert found["MC1"]["nets"]["s"] == found["MC2"]["nets"]["s"] == "ct"
 
 
 def test_missing_size_fails(tmp_path):

@@ -608,13 +608,7 @@ proc shared_nets {names} {
 # Stage i stacks MU<i>, MD<i> and MS<i> in one column, and the lane right of it
 # carries the spines of r<i> and f<i>.  Stage 1's inputs are routed as net loop,
 # which only the feedback wire joins to the last stage's output.  The load caps
-# must stay in one row, because no lane spine may cross them.  The buffer's vloc
-# stages sit under the ring, inside its guard ring, to keep r<N> short.
-
-set buffer_rows {
-    {well:vloc MBU[0-9]*}
-    {MBD[0-9]* MBS}
-}
+# must stay in one row, because no lane spine may cross them.
 
 proc draw_ring {cell} {
     set count [llength [lsearch -all -regexp [dict keys $::devices] {^MU\d+$}]]
@@ -716,12 +710,6 @@ proc draw_ring {cell} {
         lappend rows [dict create items $items wells $wells]
     }
 
-    # BUFFER ROWS
-    foreach spec $::buffer_rows {
-        set row [build_row $spec]
-        if {[llength [dict get $row items]] > 0} {lappend rows $row}
-    }
-
     set names {}
     foreach row $rows {
         foreach item [dict get $row items] {
@@ -778,19 +766,85 @@ proc draw_ring {cell} {
     return [dict create name ring cell $cell kind block terms $terms]
 }
 
+# COMPARATOR
+# The output comparator is a cell of its own, so that its inner nets stay
+# within its few microns and only its shared nets reach the top level, all
+# through its bottom edge.
+
+set comparator_rows {
+    {well:vdd MCT MC1 MC2 MCP MIP MOP}
+    {MCM1 MCM2 MCN MIN MON}
+}
+
+proc draw_block {cell name specs} {
+    set rows {}
+    foreach spec $specs {
+        set row [build_row $spec]
+        if {[llength [dict get $row items]] > 0} {lappend rows $row}
+    }
+    if {[llength $rows] == 0} {error "block $name has no devices"}
+
+    # Rows are aligned on the right, where the spines are, to keep tracks short.
+    set edges {}
+    foreach row $rows {
+        set edge {}
+        foreach item [dict get $row items] {
+            set x2 [expr {[dict get $item x] + [lindex [dict get $::cells([dict get $item cell]) outline] 2]}]
+            if {$edge eq {} || $x2 > $edge} {set edge $x2}
+        }
+        lappend edges $edge
+    }
+    set right [extreme max $edges]
+    set aligned {}
+    foreach row $rows edge $edges {
+        set items {}
+        foreach item [dict get $row items] {
+            dict set item x [expr {[dict get $item x] + $right - $edge}]
+            lappend items $item
+        }
+        dict set row items $items
+        lappend aligned $row
+    }
+    set rows $aligned
+
+    set names {}
+    foreach row $rows {
+        foreach item [dict get $row items] {
+            if {[dict get $item name] ne {}} {lappend names [dict get $item name]}
+        }
+    }
+    set exits [shared_nets $names]
+
+    cellname create $cell
+    load $cell
+    set reach {}
+    foreach net $exits {dict set reach $net bottom}
+    set routed [lay_out $cell $rows [dict create reach $reach]]
+    set spines [dict get $routed spines]
+
+    set terms {}
+    set exit_y [expr {[dict get $routed bottom] - 0.5}]
+    foreach net $exits {
+        reach_spine $spines $net $exit_y
+        lappend terms [list $net [lindex [dict get $spines $net] 0] [expr {$exit_y - 0.16}] down]
+    }
+    record $cell $terms
+    return [dict create name $name cell $cell kind block terms $terms]
+}
+
 # FLOORPLAN
 
 set floorplan {
-    {ring CL RB[0-9]*}
+    {ring comparator CL RB[0-9]*}
     {CG CF CS MP[0-9]* MF}
-    {well:vdd MPB[0-9]* MPR[0-9]* MPF[0-9]* MSU[0-9]* MLP[0-9]* MOP * well:vloc *}
-    {MB1 MB2_[0-9]* MBL[0-9]* MFD MFX MSU[0-9]* MR MLN[0-9]* MON *}
+    {well:vdd MPB[0-9]* MPR[0-9]* MPF[0-9]* MSU[0-9]* * well:vloc *}
+    {MB1 MB2_[0-9]* MBL[0-9]* MFD MFX MSU[0-9]* MR *}
 }
 
-proc draw_top {cell ring} {
+proc draw_top {cell blocks} {
     set rows {}
     foreach spec $::floorplan {
-        set row [build_row $spec [dict create ring $ring]]
+        set row [build_row $spec $blocks]
         if {[llength [dict get $row items]] > 0} {lappend rows $row}
     }
     foreach name [dict keys $::devices] {
@@ -828,7 +882,9 @@ proc draw_top {cell ring} {
 proc main {} {
     file delete -force ph_ring.gds
     namespace eval :: {source devices.tcl}
-    draw_top ph_ring [draw_ring ph_ring_osc]
+    set blocks [dict create ring [draw_ring ph_ring_osc]]
+    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows]
+    draw_top ph_ring $blocks
     load ph_ring
     gds write ph_ring
 }
