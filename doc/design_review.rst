@@ -25,7 +25,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 3
      - A pull-up well on ``vdd`` puts the supply into the pull-ups through the body effect.
      - high
-     - The pull-ups and the first buffer stages sit in an n-well on ``vloc``, and the ``vdd`` pfets in a well of their own.
+     - The ring's pull-ups sit in an n-well on ``vloc``, and the ``vdd`` pfets, the output comparator's among them, in wells of their own.
      - ``tests/test_netlist.py`` (bulk nets); LVS with bulk terminals. The supply bench is open (issue 3).
    * - 4
      - A 1 us reset leaves ``fg`` far below ``vrst``, and the benches hid it by starting with ``fg`` at ``vrst``.
@@ -70,7 +70,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 12
      - 66 runs per kit at 60 s each do not fit CI on 2 cores.
      - medium
-     - Each pH step lasts a set number of cycles at the slowest expected frequency for its pH. One ph_sweep run takes about 30 s at its slowest corner.
+     - Each pH step lasts a set number of cycles at the slowest expected frequency for its pH, taken from the extracted run at ss_cold. One ph_sweep run takes 38 to 41 s on one core with the model load; the whole sign-off took 2 min 48 s of ``.ci/run`` on 2 cores.
      - doc/ph_ring.md, bench timing. The timed sign-off on 2 cores is open (issue 3).
    * - 13
      - The SG13G2 block loses its reading within milliseconds of reset through sense-gate tunnelling, while every bench measures within microseconds.
@@ -85,7 +85,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
-     - ph_sweep now starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner. A copy without the injector MSU3, run once by hand on the schematic with the same ramp, stayed at zero current with ``out`` still at tt and ss_cold. A power-up bench with a slow ramp and 0.9 times nominal supply is not built yet.
+     - ph_sweep now starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner, after extraction. A copy without the injector MSU3, run once by hand on the schematic with the same ramp and the earlier output buffer, stayed at zero current with ``out`` still at tt and ss_cold. A power-up bench with a slow ramp and 0.9 times nominal supply is not built yet.
      - ph_sweep at every corner. The power-up bench is open (issue 3).
 
-Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench, the beta multiplier's start-up and the level shifter were not checked in that round.
+Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).
