@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,36 +5,8 @@ from pathlib import Path
 # to reach the package without installing it.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kabringsizer.measure import MeasureError, ph_sweep_figures, read_record
-
-RECORD = "ph_sweep.dat"
-
-
-def fail(message):
-    print(f"ph_sweep_post: {message}", file=sys.stderr)
-    return 1
-
-
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        return fail("no run folder, SIGNOFF_DIR is not set and no folder was given")
-
-    nominal = os.environ.get("SIGNOFF_VDD", "").strip()
-    try:
-        vdd = float(nominal) if nominal else None
-    except ValueError:
-        return fail(f"SIGNOFF_VDD {nominal!r} is not a number")
-
-    try:
-        figures = ph_sweep_figures(read_record(Path(folder) / RECORD), vdd=vdd)
-    except MeasureError as error:
-        return fail(str(error))
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
-
+from kabringsizer.measure import PH_SWEEP_COLUMNS, ph_sweep_figures  # noqa: E402
+from kabringsizer.post import main  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv, "ph_sweep", "ph_sweep.dat", PH_SWEEP_COLUMNS, ph_sweep_figures))

@@ -85,7 +85,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
-     - ph_sweep now starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner, after extraction. A copy without the injector MSU3, run once by hand on the schematic with the same ramp and the earlier output buffer, stayed at zero current with ``out`` still at tt and ss_cold. A power-up bench with a slow ramp and 0.9 times nominal supply is not built yet.
-     - ph_sweep at every corner. The power-up bench is open (issue 3).
+     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's. Its extracted runs give 0.206 MHz (ss_cold, 1.62 V) to 1.41 MHz (ff_hot, 1.8 V). With the injector MSU3 deleted from the extracted decks, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
+     - The powerup row at every corner and both supplies; the fault startup_removed (MSU3 left out of the template) in the faults check.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

@@ -130,6 +130,12 @@ def supply_current_ua(time, current, start, stop):
 
 # PH STEPS
 
+def _asserted(reset, vdd):
+    """Where reset is above half the supply, counted only while the supply is above half its peak,
+    so that a reset held at 0 V while the supply starts from 0 V is not taken for asserted."""
+    return (reset >= vdd / 2) & (vdd > np.max(vdd) / 2)
+
+
 def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
     if not 0 <= settle < 1:
         raise ValueError(f"settle {settle} must lie in [0, 1)")
@@ -139,9 +145,9 @@ def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
     reset = _trace(time, reset)[1]
     vdd = _trace(time, vdd)[1]
 
-    asserted = np.flatnonzero(reset >= vdd / 2)
+    asserted = np.flatnonzero(_asserted(reset, vdd))
     if asserted.size == 0:
-        raise MeasureError("reset is never asserted (v(reset) stays below vdd/2)")
+        raise MeasureError("reset is never asserted (v(reset) stays below vdd/2 while vdd is up)")
     after_reset = np.zeros(time.size, dtype=bool)
     after_reset[asserted[-1] + 1:] = True
 
@@ -248,3 +254,38 @@ def ph_sweep_figures(record, settle=SETTLE, vdd=None):
         if value != 7:
             figures[f"f_ph{value}_mhz"] = frequencies[value] / 1e6
     return figures
+
+
+# POWER-UP
+
+POWERUP_COLUMNS = ("time", "v(out)", "v(reset)", "v(vdd)")
+
+
+def powerup_figures(record, settle=SETTLE, vdd=None):
+    """pH 7 frequency after the supply has ramped from 0 V and the reset has been released.
+
+    The window runs from the last fall of reset below vdd/2 to the end of the record, less its settling share.
+    """
+    if not 0 <= settle < 1:
+        raise ValueError(f"settle {settle} must lie in [0, 1)")
+    if vdd is not None and not (np.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"nominal vdd {vdd} must be a positive number")
+    time, reset = _trace(record["time"], record["v(reset)"])
+    supply_trace = _trace(time, record["v(vdd)"])[1]
+
+    asserted = np.flatnonzero(_asserted(reset, supply_trace))
+    if asserted.size == 0:
+        raise MeasureError("reset is never asserted (v(reset) stays below vdd/2 while vdd is up)")
+    if asserted[-1] >= time.size - 2:
+        raise MeasureError("reset is still asserted at the end of the record")
+    released = time[asserted[-1] + 1]
+    start = released + settle * (time[-1] - released)
+    stop = time[-1]
+
+    supply = window_mean(time, supply_trace, start, stop)
+    if supply <= 0:
+        raise MeasureError(f"v(vdd) averages {supply:g} V after the reset")
+    if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
+        raise MeasureError(f"v(vdd) averages {supply:g} V after the reset, more than 5 % from the run's {vdd:g} V")
+    clipped_time, clipped = _clip(time, record["v(out)"], start, stop)
+    return {"f_ph7_mhz": frequency(clipped_time, clipped, supply / 2) / 1e6}

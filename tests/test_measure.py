@@ -506,6 +506,16 @@ def test_reset_never_asserted_fails(tmp_path):
         ph_windows(record["time"], record["v(ph)"], np.zeros(record["time"].size), record["v(vdd)"])
 
 
+def test_reset_at_zero_during_the_supply_ramp_is_not_asserted(tmp_path):
+    # At t = 0 both the supply and a grounded reset are at 0 V, where reset >= vdd/2 holds trivially.
+    path = tmp_path / "ph_sweep.dat"
+    staircase(path)
+    record = read_record(path)
+    supply = np.minimum(record["v(vdd)"], record["time"] / 1e-9 * 1.8)
+    with pytest.raises(MeasureError, match="never asserted"):
+        ph_windows(record["time"], record["v(ph)"], np.zeros(record["time"].size), supply)
+
+
 # FIGURES
 
 def test_figures_of_the_exponential_staircase(tmp_path):

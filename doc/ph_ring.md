@@ -57,6 +57,20 @@ While `fg` is below `vrst`, the replica diode is off and only I_rep charges C_fg
 
 Charge above `vrst` is removed by the replica diode, which is faster. `vfol` settles about 5 us after the ramp at ss_cold in the same run, within t_rst.
 
+## Power-up
+
+A beta multiplier also rests at zero current, so every bench starts with all nodes at 0 V and ramps the supply from 0 V, and the bias must start by itself. In ph_sweep the ramp takes 1 us. The powerup bench ramps `vdd` in 100 us, at 1.62 V and 1.8 V, which leaves the zero-current state time to settle if the start-up is too weak. `reset` follows the supply up and stays high for t_rst after the ramp; the bench then measures the pH 7 frequency over six cycles at 0.19 MHz, less the first quarter. The project's own row asks for at least 0.1 MHz, half the slowest corner's pH 7 frequency; a dead bias gives 0.
+
+| Corner | 1.62 V | 1.8 V |
+|---|---|---|
+| tt | 0.539 | 0.548 |
+| ss_cold | 0.206 | 0.215 |
+| ff_hot | 1.38 | 1.41 |
+| sf | 0.336 | 0.344 |
+| fs | 0.990 | 0.995 |
+
+Frequencies in MHz, from `signoff sim signoff/ph_ring_sky130.toml powerup` after extraction, 2026-12-23. With the injector MSU3 deleted from the extracted decks, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz; the fault startup_removed plants the same defect in the template for the faults check.
+
 ## Bench timing
 
 The ph_sweep bench starts with every node at 0 V, ramps `vdd` from 0 V in 1 us, holds `reset` high for t_rst at pH 7 and then steps pH from 4 to 10. Each step lasts six cycles at the slowest expected frequency for its pH, which is 0.19 MHz at pH 7 and falls by a factor of 1.6 per pH. The extracted run at ss_cold, the slowest corner, gives 0.216 MHz at pH 7, 0.85 MHz at pH 4 and 0.051 MHz at pH 10, so every step holds at least six cycles there. The post script drops the first quarter of each step. The whole transient is 342 us. One run took 38 s at ss_cold, 39 s at tt and 41 s at ff_hot with the model load included, each on one core of this machine (`time ngspice -b run.sp` on the decks of the extracted run).
