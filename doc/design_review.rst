@@ -70,7 +70,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 12
      - 66 runs per kit at 60 s each do not fit CI on 2 cores.
      - medium
-     - Each pH step lasts a set number of cycles at the slowest expected frequency for its pH, taken from the extracted run at ss_cold. One ph_sweep run takes 38 to 41 s on one core with the model load; the whole sign-off took 2 min 48 s of ``.ci/run`` on 2 cores.
+     - Each pH step lasts a set number of cycles at the slowest expected frequency for its pH, taken from the extracted run at ss_cold. One ph_sweep run takes 38 to 41 s on one core with the model load; ``.ci/run`` on a clean clone, limited to 2 cores, took 4 min 31 s on 2026-12-23 with the powerup bench and its fault.
      - doc/ph_ring.md, bench timing. The timed sign-off on 2 cores is open (issue 3).
    * - 13
      - The SG13G2 block loses its reading within milliseconds of reset through sense-gate tunnelling, while every bench measures within microseconds.
