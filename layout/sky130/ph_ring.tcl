@@ -585,6 +585,17 @@ proc link {spines net_a net_b y} {
     via1 $xb $y
 }
 
+# Nets of the devices in the rows that some other device also uses, or that are ports.
+proc row_exits {rows} {
+    set names {}
+    foreach row $rows {
+        foreach item [dict get $row items] {
+            if {[dict get $item name] ne {}} {lappend names [dict get $item name]}
+        }
+    }
+    return [shared_nets $names]
+}
+
 # Nets of the given devices that some other device also uses, or that are ports.
 proc shared_nets {names} {
     set inside {}
@@ -710,13 +721,7 @@ proc draw_ring {cell} {
         lappend rows [dict create items $items wells $wells]
     }
 
-    set names {}
-    foreach row $rows {
-        foreach item [dict get $row items] {
-            if {[dict get $item name] ne {}} {lappend names [dict get $item name]}
-        }
-    }
-    set exits [shared_nets $names]
+    set exits [row_exits $rows]
 
     cellname create $cell
     load $cell
@@ -807,13 +812,7 @@ proc draw_block {cell name specs} {
     }
     set rows $aligned
 
-    set names {}
-    foreach row $rows {
-        foreach item [dict get $row items] {
-            if {[dict get $item name] ne {}} {lappend names [dict get $item name]}
-        }
-    }
-    set exits [shared_nets $names]
+    set exits [row_exits $rows]
 
     cellname create $cell
     load $cell
