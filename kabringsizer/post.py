@@ -1,5 +1,3 @@
-"""Shared body of the bench post scripts: read the run's record, print each figure as 'name = value'."""
-
 import os
 import sys
 from pathlib import Path

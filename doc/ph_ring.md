@@ -34,10 +34,10 @@ The plan aims at 2 to 8 MHz at pH 7. This cut runs at 0.22 MHz (ss_cold) to 1.4 
 
 A ring stage swings from `vloc` only down to where its input turns on the pull-up, and each node falls for about three stage delays before its input returns. At ff_hot and pH 10 the pull-up sources the sense current with only about 0.1 V of V_SG, so the nodes swing only from 0.8 V down to 0.66 V (extracted run, probed). An inverter with a fixed trip point does not follow that, and a chain of ring-stage copies with their pull-downs held on did not either: each copy slews at the same sense current and stopped toggling at ff_hot and fs at pH 7 to 10 after extraction. Two adjacent ring nodes, however, cross once on every edge whatever their swing, so a comparator of `r4` against `r5` toggles at the ring's frequency at every corner.
 
-- Input common mode: the crossing lies near the ring's trip point, 0.2 V at ss_cold to 0.7 V at ff_hot. A pfet pair with its tail on `vdd` serves the whole range: the tail sits at 1.0 to 1.4 V (`ct`, extracted run), which leaves it more than 0.4 V.
-- Slew of `c2`: the tail current into about 16 fF (9 fF of wiring after extraction, 4 fF of gate, 3 fF of drains) gives 0.37 uA / 16 fF = 23 V/us, so 1 V takes 43 ns against the shortest half period, 125 ns at ff_hot and pH 4 (4.0 MHz).
-- Slew of `c3`: 0.37 uA into about 16 fF gives 1.8 V in 78 ns. In the extracted run at ff_hot and pH 4 `c3` swings the full 0 to 1.8 V. The first try, with bias-unit mirrors of L = 4 um in parallel, had 18 fF of wiring on `c3`, which swung only to 1.06 V there.
-- Offset: the pair's mismatch, about 7 mV for 1/0.5 lvt devices, is small against the 0.12 V by which `r4` and `r5` differ at ff_hot and pH 10.
+- The crossing lies near the ring's trip point, between 0.2 V at ss_cold and 0.7 V at ff_hot. A pfet pair with its tail on `vdd` covers the whole range, and the tail node `ct` sits at 1.0 to 1.4 V in the extracted run, more than 0.4 V below `vdd`.
+- The tail current slews `c2`, about 16 fF (9 fF of wiring after extraction, 4 fF of gate and 3 fF of drains), at 0.37 uA / 16 fF = 23 V/us. 1 V then takes 43 ns, against the shortest half period of 125 ns at ff_hot and pH 4 (4.0 MHz).
+- The second stage charges about 16 fF on `c3` with 0.37 uA, which gives 1.8 V in 78 ns. In the extracted run at ff_hot and pH 4 `c3` swings the full 0 to 1.8 V. The first try, with bias-unit mirrors of L = 4 um in parallel, had 18 fF of wiring on `c3`, and `c3` swung only to 1.06 V there.
+- The pair's offset, about 7 mV for 1/0.5 lvt devices, is small against the 0.12 V by which `r4` and `r5` differ at ff_hot and pH 10.
 
 ## Headroom at the slow, cold corner
 
