@@ -28,7 +28,7 @@ The first cut of `design/sky130/sizes.toml` was sized by the hand calculations b
 
 The step per pH is smaller than the weak-inversion estimate because part of each stage delay is not starved. A node rises only after its input has fallen far enough for the pull-up to overcome the sense current, and that extra input swing grows with the sense current, so the frequency bends over at low pH. The bend is worst at fs, where the pull-up is slow: with 3/1 pull-ups and four replica units the extracted run at fs gave r2 = 0.9926. Six replica units (less sense current) and 5/1 pull-ups (more pull-up current) raise it to 0.9988, each helping about equally in single-change runs. The pull-up must also stay off at ff_hot: at 85 C the fast pfet_01v8_lvt leaks 160 nA at W/L = 1/0.35 and 1.5 nA per um at L = 1 um (DC run at V_SG = 0, V_SD = 0.4 V), so the 5/1 pull-up leaks about 8 nA against about 13 nA of sense current per stage at pH 10 (`fg` at 0.26 V).
 
-The plan aims at 2 to 8 MHz at pH 7. This cut runs at 0.22 MHz (ss_cold) to 1.4 MHz (ff_hot) after extraction, because the wide pull-ups load every node with about 40 fF of gate capacitance and the wiring of `r4` and `r5` to the comparator adds about 25 fF to each. No row of the specification binds the frequency, and a higher one costs sense current.
+The plan aims at 2 to 8 MHz at pH 7. This cut runs at 0.22 MHz (ss_cold) to 1.4 MHz (ff_hot) after extraction, because the wide pull-ups load every node with about 40 fF of gate capacitance and the wiring of `r4` and `r5` to the comparator carries 25 and 29 fF, against 8 fF on the other ring nodes. No row of the specification binds the frequency, and a higher one costs sense current.
 
 ### Output comparator
 
