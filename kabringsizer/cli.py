@@ -1,12 +1,10 @@
-"""Command line: kabringsizer KIT STEP."""
-
 import argparse
 import subprocess
 import sys
 
 from . import netlist
 
-KITS = {"sky130": "design/sky130/sizes.toml"}
+KITS = ("sky130",)
 STEPS = ("characterise", "seed", "refine", "build", "all")
 NOT_BUILT = {
     "characterise": "step 1, ACM characterisation, is not built yet",
@@ -16,8 +14,7 @@ NOT_BUILT = {
 
 
 def build(kit):
-    netlist.build(netlist.ROOT / KITS[kit], netlist.ROOT / "build" / kit)
-    subprocess.run(["make", "-C", str(netlist.ROOT), kit], check=True)
+    subprocess.run(["make", "-C", str(netlist.ROOT), kit, f"PYTHON={sys.executable}"], check=True)
 
 
 def signoff(kit):
@@ -35,7 +32,7 @@ def main(argv=None):
         parser.exit(2, f"kabringsizer: {NOT_BUILT[arguments.step]}\n")
     try:
         build(arguments.kit)
-    except (netlist.NetlistError, subprocess.CalledProcessError) as error:
+    except subprocess.CalledProcessError as error:
         parser.exit(1, f"kabringsizer: {error}\n")
     if arguments.step == "all":
         return signoff(arguments.kit)

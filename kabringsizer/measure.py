@@ -188,6 +188,23 @@ def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
 
 # FIGURES
 
+def _check_nominal(vdd):
+    if vdd is not None and not (np.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"nominal vdd {vdd} must be a positive number")
+
+
+def _window_frequency(record, start, stop, vdd, where):
+    """Frequency of out in the window, crossing at half the recorded supply, which must lie within 5 % of vdd."""
+    time = record["time"]
+    supply = window_mean(time, record["v(vdd)"], start, stop)
+    if supply <= 0:
+        raise MeasureError(f"v(vdd) averages {supply:g} V {where}")
+    if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
+        raise MeasureError(f"v(vdd) averages {supply:g} V {where}, more than 5 % from the run's {vdd:g} V")
+    clipped_time, clipped = _clip(time, record["v(out)"], start, stop)
+    return frequency(clipped_time, clipped, supply / 2)
+
+
 def step_pct(first, second):
     if first < 0 or second < 0 or not np.isfinite(first) or not np.isfinite(second):
         raise MeasureError(f"frequencies {first} and {second} must be finite and not negative")
@@ -227,21 +244,14 @@ def log_fit_r2(ph, frequencies):
 
 
 def ph_sweep_figures(record, settle=SETTLE, vdd=None):
-    if vdd is not None and not (np.isfinite(vdd) and vdd > 0):
-        raise MeasureError(f"nominal vdd {vdd} must be a positive number")
+    _check_nominal(vdd)
     time = record["time"]
     windows = ph_windows(time, record["v(ph)"], record["v(reset)"], record["v(vdd)"], settle=settle)
 
     # frequency at each pH
     frequencies = {}
     for value, (start, stop) in windows.items():
-        supply = window_mean(time, record["v(vdd)"], start, stop)
-        if supply <= 0:
-            raise MeasureError(f"v(vdd) averages {supply:g} V at pH {value}")
-        if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
-            raise MeasureError(f"v(vdd) averages {supply:g} V at pH {value}, more than 5 % from the corner's {vdd:g} V")
-        clipped_time, clipped = _clip(time, record["v(out)"], start, stop)
-        frequencies[value] = frequency(clipped_time, clipped, supply / 2)
+        frequencies[value] = _window_frequency(record, start, stop, vdd, f"at pH {value}")
 
     ordered = [frequencies[value] for value in PH_STEPS]
     figures = {
@@ -268,8 +278,7 @@ def powerup_figures(record, settle=SETTLE, vdd=None):
     """
     if not 0 <= settle < 1:
         raise ValueError(f"settle {settle} must lie in [0, 1)")
-    if vdd is not None and not (np.isfinite(vdd) and vdd > 0):
-        raise MeasureError(f"nominal vdd {vdd} must be a positive number")
+    _check_nominal(vdd)
     time, reset = _trace(record["time"], record["v(reset)"])
     supply_trace = _trace(time, record["v(vdd)"])[1]
 
@@ -280,12 +289,4 @@ def powerup_figures(record, settle=SETTLE, vdd=None):
         raise MeasureError("reset is still asserted at the end of the record")
     released = time[asserted[-1] + 1]
     start = released + settle * (time[-1] - released)
-    stop = time[-1]
-
-    supply = window_mean(time, supply_trace, start, stop)
-    if supply <= 0:
-        raise MeasureError(f"v(vdd) averages {supply:g} V after the reset")
-    if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
-        raise MeasureError(f"v(vdd) averages {supply:g} V after the reset, more than 5 % from the run's {vdd:g} V")
-    clipped_time, clipped = _clip(time, record["v(out)"], start, stop)
-    return {"f_ph7_mhz": frequency(clipped_time, clipped, supply / 2) / 1e6}
+    return {"f_ph7_mhz": _window_frequency(record, start, time[-1], vdd, "after the reset") / 1e6}

@@ -1,5 +1,3 @@
-"""Schematic netlist and device list of ph_ring, rendered from a sizes file."""
-
 import re
 import tomllib
 from pathlib import Path

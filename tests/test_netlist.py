@@ -54,10 +54,14 @@ def test_comparator_reads_the_last_two_ring_nodes():
     assert found["MC1"]["nets"]["s"] == found["MC2"]["nets"]["s"] == "ct"
 
 
-def test_missing_size_fails(tmp_path):
+@pytest.mark.parametrize("old, new, named", [
+    ("stages = 5\n", "", "stages"),
+    ('kit = "sky130"', 'kit = "nokit"', "nokit"),
+], ids=["missing_size", "unknown_kit"])
+def test_bad_sizes_fail_to_render(tmp_path, old, new, named):
     path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace("stages = 5\n", ""))
-    with pytest.raises(netlist.NetlistError, match="stages"):
+    path.write_text(SIZES.read_text().replace(old, new))
+    with pytest.raises(netlist.NetlistError, match=named):
         netlist.render(netlist.read_sizes(path), str(path))
 
 
@@ -66,13 +70,6 @@ def test_garbled_sizes_fail(tmp_path):
     path.write_text(SIZES.read_text().replace("stages = 5", "stages = = 5"))
     with pytest.raises(netlist.NetlistError):
         netlist.read_sizes(path)
-
-
-def test_unknown_kit_fails(tmp_path):
-    path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
-    with pytest.raises(netlist.NetlistError, match="nokit"):
-        netlist.render(netlist.read_sizes(path), str(path))
 
 
 def test_cli_refuses_unknown_kit_and_writes_nothing(tmp_path):

@@ -1,6 +1,6 @@
 # ph_ring on SKY130: design note
 
-The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. Figures marked "operating point" come from an ngspice `.op` of the schematic with `reset` high (so `fg` = `vrst`), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-23 at the commit that added the comparator; CI prints the same table on every run.
+The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. Figures marked "operating point" come from an ngspice `.op` of the schematic with `reset` high (so `fg` = `vrst`), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-23 at the commit that added the comparator; CI prints the same table on every run. Figures marked "probed" come from the same extracted ph_sweep decks, rerun by hand with inner nodes recorded.
 
 ## Circuit
 
@@ -13,13 +13,13 @@ The first cut of `design/sky130/sizes.toml` was sized by the hand calculations b
 
 ## Hand calculations
 
-| Quantity | Calculation | Value | Schematic run |
+| Quantity | Calculation | Value | Simulated |
 |---|---|---|---|
 | Bias current | n phi_t ln K / R = 1.3 x 25.9 mV x 1.386 / 664 kOhm | 70 nA | 72.6 nA at tt (48 mV on R, operating point) |
 | Replica current | 3 x I_ref | 0.22 uA | 0.218 uA at tt (operating point) |
 | Sense current, all stages, pH 7 | 5/6 x I_rep | 0.18 uA | 36 nA per replica unit at tt (operating point) |
-| Coupling k | C_S / (C_S + C_G + C_par) = 450 / (450 + 545 + 310) fF | 0.34 | 0.343 to 0.346 over the corners (fg moves 20.4 mV per pH at tt) |
-| Step per pH | 1 - exp(-2.302 k / n), n = 1.35 | 44 % | 27 to 35 % |
+| Coupling k | C_S / (C_S + C_G + C_par) = 450 / (450 + 545 + 310) fF | 0.34 | 0.342 at tt, `fg` moves 20.4 mV per pH (extracted run, probed) |
+| Step per pH | 1 - exp(-2.302 k / n), n = 1.35 | 44 % | 26.1 % (fs) to 36.0 % (ss_cold), least step of each corner (extracted run) |
 | Sense inversion level, pH 4, ff_hot | I_S / (I_spec W/L), about 0.25 uA / (0.5 uA x 10) | 0.05 | |
 | vloc | lower diode's V_GS at 2 I_ref | 0.75 to 0.85 V | 0.83 V ss, 0.79 V tt, 0.77 V ff (operating point) |
 | vfol | vloc + V_GS(MF) | 1.3 to 1.45 V | 1.39 V ss, 1.32 V tt, 1.24 V ff (operating point) |
@@ -34,9 +34,9 @@ The plan aims at 2 to 8 MHz at pH 7. This cut runs at 0.22 MHz (ss_cold) to 1.4 
 
 A ring stage swings from `vloc` only down to where its input turns on the pull-up, and each node falls for about three stage delays before its input returns. At ff_hot and pH 10 the pull-up sources the sense current with only about 0.1 V of V_SG, so the nodes swing only from 0.8 V down to 0.66 V (extracted run, probed). An inverter with a fixed trip point does not follow that, and a chain of ring-stage copies with their pull-downs held on did not either: each copy slews at the same sense current and stopped toggling at ff_hot and fs at pH 7 to 10 after extraction. Two adjacent ring nodes, however, cross once on every edge whatever their swing, so a comparator of `r4` against `r5` toggles at the ring's frequency at every corner.
 
-- The crossing lies near the ring's trip point, between 0.2 V at ss_cold and 0.7 V at ff_hot. A pfet pair with its tail on `vdd` covers the whole range, and the tail node `ct` sits at 1.0 to 1.4 V in the extracted run, more than 0.4 V below `vdd`.
+- The crossing lies near the ring's trip point, between 0.2 V at ss_cold and 0.7 V at ff_hot. A pfet pair with its tail on `vdd` covers the whole range. The tail node `ct` moves between 0.74 and 1.41 V at ss_cold and ff_hot (extracted run, probed), so the tail keeps at least 0.39 V.
 - The tail current slews `c2`, about 16 fF (9 fF of wiring after extraction, 4 fF of gate and 3 fF of drains), at 0.37 uA / 16 fF = 23 V/us. 1 V then takes 43 ns, against the shortest half period of 125 ns at ff_hot and pH 4 (4.0 MHz).
-- The second stage charges about 16 fF on `c3` with 0.37 uA, which gives 1.8 V in 78 ns. In the extracted run at ff_hot and pH 4 `c3` swings the full 0 to 1.8 V. The first try, with bias-unit mirrors of L = 4 um in parallel, had 18 fF of wiring on `c3`, and `c3` swung only to 1.06 V there.
+- The second stage charges about 16 fF on `c3` with 0.37 uA, which gives 1.8 V in 78 ns. In the extracted run at ff_hot and pH 4 `c3` swings the full 0 to 1.8 V (probed). The first try, with bias-unit mirrors of L = 4 um in parallel, had 18 fF of wiring on `c3`, and `c3` swung only to 1.06 V there.
 - The pair's offset, about 7 mV for 1/0.5 lvt devices, is small against the 0.12 V by which `r4` and `r5` differ at ff_hot and pH 10.
 
 ## Headroom at the slow, cold corner
@@ -52,10 +52,10 @@ While `fg` is below `vrst`, the replica diode is off and only I_rep charges C_fg
 |---|---|---|
 | From 0.3 V of trapped charge below 0 V | 1.3 pF x (0.47 + 0.3) V / 0.17 uA | 5.9 us |
 | Five time constants | 5 n C_fg phi_t / I_rep = 5 x 1.35 x 1.3 pF x 21.8 mV / 0.17 uA | 1.2 us |
-| Bias start-up | schematic run, all nodes at 0 V and a 1 us supply ramp | 2 us |
+| Bias start-up | `vbn` reaches 90 % of its final value 0.74 us after t = 0 at ss_cold, during the 1 us ramp (extracted run, probed) | 2 us |
 | t_rst | sum, rounded up | 10 us |
 
-Charge above `vrst` is removed by the replica diode, which is faster. `vfol` settles about 5 us after the ramp at ss_cold in the same run, within t_rst.
+Charge above `vrst` is removed by the replica diode, which is faster. In the same probed run at ss_cold, `vfol` reaches 90 % of its final value at 5.3 us and still moves by 15 mV between 8 and 10 us, while `fg` moves by no more than 2 mV from 8 us on. The reset bench with trapped charge, which will judge this margin, is not built yet.
 
 ## Power-up
 
