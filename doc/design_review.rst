@@ -35,7 +35,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 5
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
      - high
-     - nfet_01v8_lvt follower with L = 2 um. ``vfol`` is 1.24 to 1.39 V over ff, tt and ss in the design note's operating-point runs, so the feed keeps 1.62 V - 1.39 V = 0.23 V at the low supply at ss_cold (hand calculation, not yet simulated at 1.62 V).
+     - nfet_01v8_lvt follower with L = 2 um. ``vfol`` is 1.24 to 1.39 V over ff, tt and ss in the design note's operating-point runs, so the feed keeps 1.62 V - 1.39 V = 0.23 V at the low supply at ss_cold (hand calculation). The powerup bench runs the block at 1.62 V at every corner.
      - doc/ph_ring.md, headroom section; ph_sweep at ss_cold. The seed's check is open (issue 4 and later).
    * - 6
      - The SG13G2 ring at ss_cold on a 0.45 to 0.5 V rail is barely starved.

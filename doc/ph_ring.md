@@ -42,7 +42,7 @@ A ring stage swings from `vloc` only down to where its input turns on the pull-u
 ## Headroom at the slow, cold corner
 
 - The pfet mirror that feeds `vfol` sees 1.62 V - 1.39 V = 0.23 V at the low supply, above 4 phi_t + 50 mV = 137 mV at -20 C.
-- `vloc` is 0.83 V at 1.8 V, above the 0.72 V floor. The supply row's runs at 1.62 V are not built yet.
+- `vloc` is 0.83 V at 1.8 V, above the 0.72 V floor. The powerup bench runs at 1.62 V at every corner; the supply bench is not built yet.
 
 ## Reset time
 
