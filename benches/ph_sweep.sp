@@ -1,35 +1,14 @@
 * ph_sweep: reset at pH 7 from fg = 0 V, then pH 4 to 10 in unit steps
 
-* The reset time and the slowest frequencies are the design note's figures for the slow, cold corner.
 .param t_rst = 10u
-.param f_slow = 0.19meg
-.param ratio = 1.6
-.param cycles = 6
-.param edge = 10n
 .param t_ramp = 1u
-.param unit = {cycles / f_slow}
-.param d4 = {unit / (ratio * ratio * ratio)}
-.param d5 = {unit / (ratio * ratio)}
-.param d6 = {unit / ratio}
-.param d7 = {unit}
-.param d8 = {unit * ratio}
-.param d9 = {unit * ratio * ratio}
-.param d10 = {unit * ratio * ratio * ratio}
-.param s4 = {t_rst + edge}
-.param s5 = {s4 + d4}
-.param s6 = {s5 + d5}
-.param s7 = {s6 + d6}
-.param s8 = {s7 + d7}
-.param s9 = {s8 + d8}
-.param s10 = {s9 + d9}
-.param t_stop = {s10 + d10}
+.param edge = 10n
 
 * ELECTRODE AT ALPHA = 1, SENSE AT VDD/2 AT PH 7
 .model electrode isfet_electrode gamma = -0.4166 c_dl = 0
 vref ref 0 {vdd / 2}
 nel ref sense ph electrode
-vph ph 0 pwl(0 7 {s4} 7 {s4 + edge} 4 {s5} 4 {s5 + edge} 5 {s6} 5 {s6 + edge} 6 {s7} 6 {s7 + edge} 7
-+ {s8} 7 {s8 + edge} 8 {s9} 8 {s9 + edge} 9 {s10} 9 {s10 + edge} 10)
+vph ph 0 dc 7
 
 * SUPPLY, RESET AND LOAD
 * Every node starts at 0 V and the supply ramps up, so the bias must start by itself.
@@ -38,10 +17,52 @@ vreset reset 0 pwl(0 0 {t_ramp} {vdd} {t_rst} {vdd} {t_rst + edge} 0)
 cload out 0 50f
 xdut vdd 0 sense reset out ph_ring
 
-.tran 2n {t_stop} 0 4n uic
-
 .control
-run
+* Each pH lasts a set number of rising edges of out, not a set time, so that every corner
+* and a fast faulty ring cost the same few cycles.  The run pauses on each edge and the pH
+* source is changed during a pause.  A level that has not given its edges by the time a
+* ring at the frequency floor would have ends the sweep there.
+let cycles = 9
+let floor = 0.1meg
+let steepest = 1.7
+
+* reset
+stop when v(reset) > 0.5
+tran 2n 10m 0 50n uic
+delete all
+stop when v(reset) < 0.5
+resume
+let vmid = v(vdd)[length(time) - 1] / 2
+
+* staircase
+foreach level 4 5 6 7 8 9 10
+  alter vph dc = $level
+  let cap = time[length(time) - 1] + (cycles + 1) / (floor * steepest ^ (7 - $level))
+  let edges = 0
+  delete all
+  stop when v(out) < $&vmid
+  stop when time > $&cap
+  resume
+  while edges < cycles
+    delete all
+    stop when v(out) > $&vmid
+    stop when time > $&cap
+    resume
+    delete all
+    stop when v(out) < $&vmid
+    stop when time > $&cap
+    resume
+    if time[length(time) - 1] > cap
+      break
+    end
+    let edges = edges + 1
+  end
+  if edges < cycles
+    break
+  end
+end
+
+delete all
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
