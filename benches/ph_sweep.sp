@@ -23,7 +23,7 @@ xdut vdd 0 sense reset out ph_ring
 * source is changed during a pause.  A level that has not given its edges by the time a
 * ring at the frequency floor would have ends the sweep there.
 let cycles = 9
-let floor = 0.1meg
+let slowest = 0.1meg
 let steepest = 1.7
 
 * reset
@@ -37,7 +37,7 @@ let vmid = v(vdd)[length(time) - 1] / 2
 * staircase
 foreach level 4 5 6 7 8 9 10
   alter vph dc = $level
-  let cap = time[length(time) - 1] + (cycles + 1) / (floor * steepest ^ (7 - $level))
+  let cap = time[length(time) - 1] + (cycles + 1) / (slowest * steepest ^ (7 - $level))
   let edges = 0
   delete all
   stop when v(out) < $&vmid

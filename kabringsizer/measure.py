@@ -128,6 +128,67 @@ def supply_current_ua(time, current, start, stop):
     return -1e6 * window_mean(time, current, start, stop)
 
 
+# SPECTRUM
+FFT_SAMPLES = 2**17  # uniform grid over the window, 0.36 ns steps over a 47 us window
+FFT_PAD = 8  # zero padding, as a multiple of the grid
+FFT_MIN_CYCLES = 2  # the Hann main lobe of the mean reaches two bins from DC
+FFT_FLAT = 1e-3  # V peak-to-peak, at or below which the window holds no oscillation
+
+
+def fft_frequency(time, signal, start, stop):
+    """Fundamental frequency of the signal over [start, stop] from the strongest spectral peak above DC.
+
+    A window whose peak-to-peak swing is at most FFT_FLAT gives 0.0. A peak below FFT_MIN_CYCLES cycles per
+    window cannot be told from the mean and is refused.
+    """
+    clipped_time, clipped = _clip(time, signal, start, stop)
+    if np.ptp(clipped) <= FFT_FLAT:
+        return 0.0
+
+    # uniform grid
+    span = stop - start
+    grid, step = np.linspace(start, stop, FFT_SAMPLES, retstep=True)
+    samples = np.interp(grid, clipped_time, clipped)
+
+    # spectrum
+    window = np.hanning(FFT_SAMPLES)
+    samples = (samples - samples.mean()) * window
+    magnitude = np.abs(np.fft.rfft(samples, FFT_PAD * FFT_SAMPLES))
+    bin_hz = 1 / (FFT_PAD * FFT_SAMPLES * step)
+
+    # strongest peak above DC
+    inner = magnitude[1:-1]
+    peaks = np.flatnonzero((inner > magnitude[:-2]) & (inner >= magnitude[2:])) + 1
+    if peaks.size == 0:
+        raise MeasureError(f"the spectrum over {start:g} s to {stop:g} s has no peak above DC")
+    peak = peaks[np.argmax(magnitude[peaks])]
+
+    # A parabola through the logarithms of the three bins is nearly exact on a Hann lobe.
+    below, top, above = np.log(np.maximum(magnitude[peak - 1:peak + 2], np.finfo(float).tiny))
+    curvature = below - 2 * top + above
+    offset = 0.5 * (below - above) / curvature if curvature < 0 else 0.0
+    hertz = float((peak + offset) * bin_hz)
+
+    # Near two cycles the lobes of the fundamental, its image below DC and the mean overlap, so the
+    # estimate there is coarse (a few %) and the limit applies to the estimate, not to the true count.
+    if hertz * span < FFT_MIN_CYCLES:
+        raise MeasureError(
+            f"window {start:g} s to {stop:g} s holds {hertz * span:.3g} cycles of its strongest peak, "
+            f"at least {FFT_MIN_CYCLES} are needed"
+        )
+    return hertz
+
+
+def disagreement_pct(zero_crossing_hz, fft_hz):
+    """100 |fft - zc| / zc, 0 when both are zero and 100 when only the zero-crossing frequency is zero."""
+    for name, value in (("zero-crossing", zero_crossing_hz), ("FFT", fft_hz)):
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"{name} frequency {value} must be finite and not negative")
+    if zero_crossing_hz == 0:
+        return 0.0 if fft_hz == 0 else 100.0
+    return float(100 * abs(fft_hz - zero_crossing_hz) / zero_crossing_hz)
+
+
 # PH STEPS
 
 def _asserted(reset, vdd):
@@ -169,11 +230,14 @@ def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
         (value, first, last) for value, first, last in plateaus if last > first and last - first >= min_hold * longest
     ]
 
+    # The bench ends the sweep at a level where the ring has stopped, so the levels held must be
+    # the first ones of the staircase, in order; ph_sweep_figures decides whether the end is allowed.
     found = [value for value, _, _ in plateaus]
-    missing = [value for value in PH_STEPS if value not in found]
+    reached = PH_STEPS[:len(found)]
+    missing = [value for value in reached if value not in found]
     repeated = sorted({value for value in found if found.count(value) > 1})
     unexpected = sorted({value for value in found if value not in PH_STEPS})
-    if missing or repeated or unexpected:
+    if missing or repeated or unexpected or found != list(reached):
         problems = []
         if missing:
             problems.append(f"missing pH {missing}")
@@ -181,9 +245,11 @@ def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
             problems.append(f"repeated pH {repeated}")
         if unexpected:
             problems.append(f"unexpected pH {unexpected}")
-        raise MeasureError("the pH staircase does not hold pH 4 to 10 once each: " + ", ".join(problems))
+        if not problems:
+            problems.append(f"pH {found} out of order")
+        raise MeasureError("the pH staircase does not hold pH 4 to 10 once each in turn: " + ", ".join(problems))
 
-    return {value: (first + settle * (last - first), last) for value, first, last in sorted(plateaus)}
+    return {value: (first + settle * (last - first), last) for value, first, last in plateaus}
 
 
 # FIGURES
@@ -243,6 +309,24 @@ def log_fit_r2(ph, frequencies):
     return float(min(1.0, np.dot(x, y) ** 2 / (np.dot(x, x) * np.dot(y, y))))
 
 
+def fft_check_pct(record, windows, frequencies):
+    """Largest disagreement in % between the zero-crossing frequency of each window and an FFT of it.
+
+    Windows of a stopped ring are left out, and 100 stands where no window is left or where the FFT
+    refuses a window that gave a zero-crossing frequency.
+    """
+    checked = []
+    for value, (start, stop) in windows.items():
+        if frequencies[value] == 0:
+            continue
+        try:
+            checked.append(disagreement_pct(frequencies[value], fft_frequency(record["time"], record["v(out)"],
+                                                                                start, stop)))
+        except MeasureError:
+            checked.append(100.0)
+    return max(checked, default=100.0)
+
+
 def ph_sweep_figures(record, settle=SETTLE, vdd=None):
     _check_nominal(vdd)
     time = record["time"]
@@ -253,12 +337,24 @@ def ph_sweep_figures(record, settle=SETTLE, vdd=None):
     for value, (start, stop) in windows.items():
         frequencies[value] = _window_frequency(record, start, stop, vdd, f"at pH {value}")
 
+    # A sweep that ends early must end on a stopped ring, whose later levels count as 0 Hz.
+    last = list(windows)[-1]
+    if len(windows) < len(PH_STEPS):
+        if frequencies[last] > 0:
+            raise MeasureError(f"the record ends at pH {last} while the ring still runs")
+        frequencies.update({value: 0.0 for value in PH_STEPS if value not in windows})
+    # a sweep stopped before pH 7 gives the supply current of its last level
+    if 7 not in windows:
+        windows[7] = windows[last]
+
     ordered = [frequencies[value] for value in PH_STEPS]
     figures = {
         "step_min_pct": step_min_pct(ordered),
         "r2": log_fit_r2(PH_STEPS, ordered),
         "idd_ph7_ua": supply_current_ua(time, record["i(vsupply)"], *windows[7]),
         "f_ph7_mhz": frequencies[7] / 1e6,
+        "fft_error_pct": fft_check_pct(record, {value: windows[value] for value in frequencies if value in windows},
+                                       frequencies),
     }
     for value in PH_STEPS:
         if value != 7:
@@ -290,3 +386,171 @@ def powerup_figures(record, settle=SETTLE, vdd=None):
     released = time[asserted[-1] + 1]
     start = released + settle * (time[-1] - released)
     return {"f_ph7_mhz": _window_frequency(record, start, time[-1], vdd, "after the reset") / 1e6}
+
+
+# MARKED WINDOWS
+# Benches that pause on edges of out mark each measurement window by stepping a bench-only
+# source v(win) to the window's number during a pause, and back to 0 after it.
+
+MARKED_COLUMNS = ("time", "v(out)", "v(win)", "v(vdd)")
+MARK_TOLERANCE = 1e-3
+
+
+def marked_windows(record, count):
+    """Spans of each window number 1 to count, in turn; a bench that met a stopped ring may end early."""
+    time, marks = _trace(record["time"], record["v(win)"])
+    nearest = np.rint(marks)
+    off = np.flatnonzero(np.abs(marks - nearest) > MARK_TOLERANCE)
+    if off.size:
+        raise MeasureError(f"v(win) is {marks[off[0]]:g} at {time[off[0]]:g} s, not a window number")
+
+    changes = np.flatnonzero(np.diff(nearest) != 0) + 1
+    starts = np.concatenate(([0], changes))
+    stops = np.concatenate((changes - 1, [time.size - 1]))
+    spans = [(int(nearest[first]), first, last) for first, last in zip(starts, stops) if nearest[first] != 0]
+
+    found = [number for number, _, _ in spans]
+    if not found:
+        raise MeasureError("v(win) marks no window")
+    if found != list(range(1, len(found) + 1)) or len(found) > count:
+        raise MeasureError(f"v(win) marks windows {found}, not 1 to {count} once each in turn")
+    for number, first, last in spans:
+        if last <= first:
+            raise MeasureError(f"window {number} holds a single time point")
+    return {number: (time[first], time[last]) for number, first, last in spans}
+
+
+def marked_frequencies(record, supplies):
+    """Frequency of out in each marked window, one supply each; windows after a stopped one give 0 Hz."""
+    count = len(supplies)
+    windows = marked_windows(record, count)
+    frequencies = [_window_frequency(record, start, stop, supplies[number - 1], f"in window {number}")
+                   for number, (start, stop) in windows.items()]
+    if len(frequencies) < count:
+        if frequencies[-1] > 0:
+            raise MeasureError(f"the record ends after window {len(frequencies)} while the ring still runs")
+        frequencies += [0.0] * (count - len(frequencies))
+    return frequencies
+
+
+def shift_pct(nominal, moved):
+    """Change of frequency against the nominal one in %, 100 when the nominal frequency is zero."""
+    if not (np.isfinite(nominal) and np.isfinite(moved)) or nominal < 0 or moved < 0:
+        raise MeasureError(f"frequencies {nominal} and {moved} must be finite and not negative")
+    if nominal == 0:
+        return 100.0
+    return float(100 * abs(moved / nominal - 1))
+
+
+# SUPPLY
+# Two ways to move the supply: the whole run at each supply, reset included, and a reset at the
+# nominal supply followed by slow ramps with reset low, as in use.
+
+SUPPLY_SCALES = (0.9, 1.0, 1.1)
+SUPPLY_PH = (4, 7, 10)
+HELD_SCALES = (1.0, 0.9, 1.1)  # window order at each pH in the held run
+
+
+def supply_figures(records, vdd=None):
+    if vdd is None:
+        raise MeasureError("the supply bench needs the nominal vdd (SIGNOFF_VDD)")
+    _check_nominal(vdd)
+
+    reset = {scale: marked_frequencies(records[f"reset_{scale:.1f}"], [scale * vdd] * len(SUPPLY_PH))
+             for scale in SUPPLY_SCALES}
+    reset_shifts = [shift_pct(reset[1.0][index], reset[scale][index])
+                    for scale in (0.9, 1.1) for index in range(len(SUPPLY_PH))]
+
+    held = marked_frequencies(records["held"], [scale * vdd for _ in SUPPLY_PH for scale in HELD_SCALES])
+    held_shifts = []
+    for index in range(len(SUPPLY_PH)):
+        nominal, low, high = held[3 * index:3 * index + 3]
+        held_shifts += [shift_pct(nominal, low), shift_pct(nominal, high)]
+
+    figures = {
+        "shift_pct": max(max(reset_shifts), max(held_shifts)),
+        "shift_reset_pct": max(reset_shifts),
+        "shift_held_pct": max(held_shifts),
+    }
+    for index, value in enumerate(SUPPLY_PH):
+        figures[f"f_ph{value}_mhz"] = reset[1.0][index] / 1e6
+    return figures
+
+
+# RIPPLE
+# The ring may complete fewer than three periods within the 32 ripple periods, so the mean
+# frequency over them is taken from the phase that the ripple adds: a reference run without
+# ripple and the rippled run are the same up to the window, and after it the rippled run reaches
+# each edge earlier by the extra cycles it completed, divided by the frequency.
+
+RIPPLE_PH = (4, 7, 10)
+RIPPLE_PERIODS_NS = (1000, 950, 1050)
+RIPPLE_SETTLE_EDGES = 2  # edges after the burst before the one compared
+
+
+def ripple_shift_pct(reference, rippled, level):
+    """Signed change in % of the mean frequency over the burst marked in rippled against reference."""
+    # The burst starts at the same pause in both runs, and the rippled run marks where it ends.
+    start = marked_windows(reference, 1)[1][0]
+    rippled_start, stop = marked_windows(rippled, 1)[1]
+    if abs(rippled_start - start) > 1e-9:
+        raise MeasureError(f"the rippled burst starts at {rippled_start:g} s and the reference window at {start:g} s")
+
+    edges = rising_crossings(reference["time"], reference["v(out)"], level)
+    edges = edges[edges > start]
+    rippled_edges = rising_crossings(rippled["time"], rippled["v(out)"], level)
+    rippled_edges = rippled_edges[rippled_edges > start]
+
+    after = np.flatnonzero(edges > stop)
+    if after.size <= RIPPLE_SETTLE_EDGES:
+        return 100.0
+    compared = after[RIPPLE_SETTLE_EDGES]
+    if rippled_edges.size <= compared:
+        return 100.0
+    return float(100 * (edges[compared] - rippled_edges[compared]) / (stop - start))
+
+
+def ripple_figures(records, vdd=None):
+    """Records by (pH, ripple period in ns), with period 0 for each pH's reference run."""
+    if vdd is None:
+        raise MeasureError("the ripple bench needs the nominal vdd (SIGNOFF_VDD)")
+    _check_nominal(vdd)
+    shifts = {(level, period): ripple_shift_pct(records[level, 0], record, vdd / 2)
+              for (level, period), record in records.items() if period != 0}
+    if not shifts:
+        raise MeasureError("no rippled run to compare")
+
+    figures = {}
+    nominal = [abs(shift) for (_, period), shift in shifts.items() if period == 1000]
+    detuned = [abs(shift) for (_, period), shift in shifts.items() if period != 1000]
+    if nominal:
+        figures["shift_pct"] = max(nominal)
+    if detuned:
+        figures["detuned_shift_pct"] = max(detuned)
+    for (level, period), shift in shifts.items():
+        figures[f"signed_ph{level}_{period}ns_pct"] = shift
+    return figures
+
+
+# PH 7 AFTER RESET
+
+def ph7_frequency_mhz(record, vdd=None):
+    """pH 7 frequency in the single marked window of a run, in MHz."""
+    _check_nominal(vdd)
+    return marked_frequencies(record, [vdd])[0] / 1e6
+
+
+def mismatch_figures(record, vdd=None):
+    return {"f_mhz": ph7_frequency_mhz(record, vdd)}
+
+
+TEMPERATURES = (-20, 27, 85)
+
+
+def temperature_figures(records, vdd=None):
+    frequencies = {temperature: ph7_frequency_mhz(records[f"t{temperature}"], vdd) for temperature in TEMPERATURES}
+    figures = {"drift_pct": max(shift_pct(frequencies[27], frequencies[temperature]) for temperature in (-20, 85))}
+    for temperature in TEMPERATURES:
+        name = f"f_m{-temperature}c_mhz" if temperature < 0 else f"f_{temperature}c_mhz"
+        figures[name] = frequencies[temperature]
+    return figures

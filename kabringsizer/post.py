@@ -20,8 +20,12 @@ def main(argv, bench, record, columns, figures):
     except ValueError:
         return fail(f"SIGNOFF_VDD {nominal!r} is not a number")
 
+    # one record, or several by name
     try:
-        found = figures(read_record(Path(folder) / record, columns), vdd=vdd)
+        if isinstance(record, str):
+            found = figures(read_record(Path(folder) / record, columns), vdd=vdd)
+        else:
+            found = figures({name: read_record(Path(folder) / path, columns) for name, path in record.items()}, vdd=vdd)
     except MeasureError as error:
         return fail(str(error))
 

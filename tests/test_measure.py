@@ -11,6 +11,7 @@ from kabringsizer.measure import (
     PH_STEPS,
     PH_SWEEP_COLUMNS,
     MeasureError,
+    fft_check_pct,
     frequency,
     log_fit_r2,
     ph_sweep_figures,
@@ -521,10 +522,11 @@ def test_reset_at_zero_during_the_supply_ramp_is_not_asserted(tmp_path):
 def test_figures_of_the_exponential_staircase(tmp_path):
     staircase(tmp_path / "ph_sweep.dat")
     figures = ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"), vdd=1.8)
-    assert list(figures) == ["step_min_pct", "r2", "idd_ph7_ua", "f_ph7_mhz"] + [
+    assert list(figures) == ["step_min_pct", "r2", "idd_ph7_ua", "f_ph7_mhz", "fft_error_pct"] + [
         f"f_ph{ph}_mhz" for ph in PH_STEPS if ph != 7
     ]
     assert all(math.isfinite(value) for value in figures.values())
+    assert figures["fft_error_pct"] < 1
 
     hand = {ph: hand_frequency(ring_frequency(ph)) for ph in PH_STEPS}
     for ph in PH_STEPS:
@@ -573,6 +575,71 @@ def test_two_edges_in_the_window_count_as_stopped(tmp_path):
     figures = ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"))
     assert figures["f_ph10_mhz"] == 0.0
     assert figures["r2"] == 0.0
+
+
+def test_sweep_ended_on_a_stopped_ring(tmp_path):
+    plateaus = [(4, ring_frequency(4), HOLD), (5, ring_frequency(5), HOLD), (6, 0.0, HOLD)]
+    staircase(tmp_path / "ph_sweep.dat", plateaus=plateaus)
+    figures = ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"))
+    assert [figures[f"f_ph{ph}_mhz"] for ph in PH_STEPS[2:]] == [0.0] * 5
+    assert figures["f_ph5_mhz"] == pytest.approx(hand_frequency(ring_frequency(5)) / 1e6, rel=1e-7)
+    assert figures["step_min_pct"] == 0.0
+    assert figures["r2"] == 0.0
+    assert figures["idd_ph7_ua"] == pytest.approx(2.61 - 0.2, rel=1e-9)
+
+
+# FFT CHECK
+
+def fft_windows(tmp_path):
+    time, signal, _ = pulse_train(200_000, 40)  # 5 MHz, 8 us
+    record = {"time": time, "v(out)": signal}
+    return record, {4: (0.5e-6, 3.5e-6), 5: (4e-6, 7.5e-6)}
+
+
+@pytest.mark.parametrize("wrong", [4, 5])
+def test_fft_check_takes_the_worse_window(tmp_path, wrong):
+    record, windows = fft_windows(tmp_path)
+    frequencies = {4: 5e6, 5: 5e6}
+    frequencies[wrong] = 5.5e6
+    assert fft_check_pct(record, windows, frequencies) == pytest.approx(100 * 0.5 / 5.5, rel=2e-3)
+
+
+def test_fft_check_leaves_out_stopped_windows(tmp_path):
+    record, windows = fft_windows(tmp_path)
+    assert fft_check_pct(record, windows, {4: 0.0, 5: 5e6}) < 0.2
+    assert fft_check_pct(record, windows, {4: 0.0, 5: 0.0}) == 100.0
+
+
+def test_fft_check_counts_a_refused_window_as_full_disagreement(tmp_path):
+    record, _ = fft_windows(tmp_path)
+    assert fft_check_pct(record, {4: (0.5e-6, 0.8e-6)}, {4: 5e6}) == 100.0
+
+
+def test_fft_check_catches_a_doubled_frequency(tmp_path):
+    record, windows = fft_windows(tmp_path)
+    assert fft_check_pct(record, windows, {4: 10e6, 5: 10e6}) == pytest.approx(50.0, rel=2e-3)
+
+
+def test_sweep_stopped_at_ph_4(tmp_path):
+    staircase(tmp_path / "ph_sweep.dat", plateaus=[(4, 0.0, HOLD)])
+    figures = ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"))
+    assert all(figures[f"f_ph{ph}_mhz"] == 0.0 for ph in PH_STEPS)
+    assert figures["step_min_pct"] == 0.0
+    assert figures["r2"] == 0.0
+
+
+def test_sweep_ended_on_a_running_ring_fails(tmp_path):
+    plateaus = [(4, ring_frequency(4), HOLD), (5, ring_frequency(5), HOLD), (6, ring_frequency(6), HOLD)]
+    staircase(tmp_path / "ph_sweep.dat", plateaus=plateaus)
+    with pytest.raises(MeasureError, match="ends at pH 6 while the ring still runs"):
+        ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"))
+
+
+def test_staircase_out_of_order_fails(tmp_path):
+    plateaus = [(5, ring_frequency(5), HOLD), (4, ring_frequency(4), HOLD)] + default_plateaus()[2:]
+    staircase(tmp_path / "ph_sweep.dat", plateaus=plateaus)
+    with pytest.raises(MeasureError, match="out of order"):
+        windows_of(tmp_path / "ph_sweep.dat")
 
 
 @pytest.mark.parametrize("share, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])

@@ -1,0 +1,11 @@
+import sys
+from pathlib import Path
+
+# Signoff starts this script from the project root with only benches/ on sys.path, so the root is added
+# to reach the package without installing it.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kabringsizer.leakage import main  # noqa: E402
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

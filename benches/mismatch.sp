@@ -1,0 +1,68 @@
+* mismatch: pH 7 frequency after the reset, one mismatch sample a run
+
+.param t_rst = 10u
+.param t_ramp = 1u
+.param edge = 10n
+
+* ELECTRODE AT ALPHA = 1, PH 7
+.model electrode isfet_electrode gamma = -0.4166 c_dl = 0
+vref ref 0 {vdd / 2}
+nel ref sense ph electrode
+vph ph 0 dc 7
+
+* SUPPLY, RESET, LOAD AND WINDOW MARK
+vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
+vreset reset 0 pwl(0 0 {t_ramp} {vdd} {t_rst} {vdd} {t_rst + edge} 0)
+cload out 0 50f
+vwin win 0 dc 0
+rwin win 0 1k
+xdut vdd 0 sense reset out ph_ring
+
+.control
+* The window holds a set number of rising edges of out after a few settling edges, and v(win)
+* is 1 while it lasts.  A ring slower than the frequency floor ends the run as stopped.
+let settle = 3
+let cycles = 7
+let slowest = 0.1meg
+
+* reset
+stop when v(reset) > 0.5
+tran 2n 10m 0 50n uic
+delete all
+stop when v(reset) < 0.5
+resume
+let vmid = v(vdd)[length(time) - 1] / 2
+
+* window
+let cap = time[length(time) - 1] + (settle + cycles + 1) / slowest
+let edges = 0
+delete all
+stop when v(out) < $&vmid
+stop when time > $&cap
+resume
+while edges < settle + cycles
+  if edges eq settle
+    alter vwin dc = 1
+  end
+  delete all
+  stop when v(out) > $&vmid
+  stop when time > $&cap
+  resume
+  delete all
+  stop when v(out) < $&vmid
+  stop when time > $&cap
+  resume
+  if time[length(time) - 1] > cap
+    break
+  end
+  let edges = edges + 1
+end
+alter vwin dc = 0
+
+delete all
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata mismatch.dat v(out) v(win) v(vdd)
+.endc
+.end
