@@ -20,7 +20,8 @@ xdut vdd 0 sense reset out ph_ring
 
 .control
 * The window holds a set number of rising edges of out after a few settling edges, and v(win)
-* is 1 while it lasts.  A ring slower than the frequency floor ends the run as stopped.
+* is 1 from the first settling edge on.  A ring slower than the frequency floor ends the run as
+* stopped.
 let settle = 3
 let cycles = 7
 let slowest = 0.1meg
@@ -36,14 +37,12 @@ let vmid = v(vdd)[length(time) - 1] / 2
 * window
 let cap = time[length(time) - 1] + (settle + cycles + 1) / slowest
 let edges = 0
+alter vwin dc = 1
 delete all
 stop when v(out) < $&vmid
 stop when time > $&cap
 resume
 while edges < settle + cycles
-  if edges eq settle
-    alter vwin dc = 1
-  end
   delete all
   stop when v(out) > $&vmid
   stop when time > $&cap

@@ -35,7 +35,7 @@ xdut vdd 0 sense reset out ph_ring
 
 .control
 * Each pH runs once without ripple and once with each ripple period, from the same start.  The
-* runs are alike up to the burst, so the edges after it show the phase that the burst added.
+* runs are alike up to the burst, and the edges after it show the phase that the burst added.
 let count = 32
 let settle = 3
 let slowest = 0.1meg
@@ -89,8 +89,6 @@ foreach level 4 7 10
       * settling edges before the burst
       let cap = time[length(time) - 1] + (settle + 1) / (slowest * steepest ^ (7 - $level))
       let edges = 0
-      let last = 0
-      let spacing = 0
       delete all
       stop when v(out) < $&vmid
       stop when time > $&cap
@@ -103,10 +101,6 @@ foreach level 4 7 10
         if time[length(time) - 1] > cap
           break
         end
-        if edges > 0
-          let spacing = time[length(time) - 1] - last
-        end
-        let last = time[length(time) - 1]
         let edges = edges + 1
         if edges < settle
           delete all
@@ -137,18 +131,14 @@ foreach level 4 7 10
       resume
       alter vwin dc = 0
 
-      * edges after the burst, with room for a twentieth more or fewer cycles in the burst
-      let extra = 3
-      if spacing > 0
-        let extra = 4 + floor(0.05 * count * ripple / spacing)
-      end
-      let cap = time[length(time) - 1] + (extra + 1) / (slowest * steepest ^ (7 - $level))
+      * edges after the burst
+      let cap = time[length(time) - 1] + (settle + 1) / (slowest * steepest ^ (7 - $level))
       let edges = 0
       delete all
       stop when v(out) < $&vmid
       stop when time > $&cap
       resume
-      while edges < extra
+      while edges < settle
         delete all
         stop when v(out) > $&vmid
         stop when time > $&cap

@@ -23,8 +23,8 @@ xdut vdd 0 sense reset out ph_ring
 
 .control
 * Each window holds a set number of rising edges of out after a few settling edges, and v(win)
-* carries the window's number while it lasts.  A window that has not given its edges by the
-* time a ring at the frequency floor would have ends the run.
+* carries the window's number from the first settling edge on.  A window that has not given its
+* edges by the time a ring at the frequency floor would have ends the run.
 let settle = 3
 let cycles = 7
 let slowest = 0.1meg
@@ -57,14 +57,12 @@ foreach level 4 7 10
     let window = window + 1
     let cap = time[length(time) - 1] + (settle + cycles + 1) / (slowest * steepest ^ (7 - $level))
     let edges = 0
+    alter vwin dc = $&window
     delete all
     stop when v(out) < $&vmid
     stop when time > $&cap
     resume
     while edges < settle + cycles
-      if edges eq settle
-        alter vwin dc = $&window
-      end
       delete all
       stop when v(out) > $&vmid
       stop when time > $&cap
@@ -111,14 +109,12 @@ foreach factor 0.9 1.0 1.1
     let window = window + 1
     let cap = time[length(time) - 1] + (settle + cycles + 1) / (slowest * steepest ^ (7 - $level))
     let edges = 0
+    alter vwin dc = $&window
     delete all
     stop when v(out) < $&vmid
     stop when time > $&cap
     resume
     while edges < settle + cycles
-      if edges eq settle
-        alter vwin dc = $&window
-      end
       delete all
       stop when v(out) > $&vmid
       stop when time > $&cap

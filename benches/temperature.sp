@@ -20,8 +20,8 @@ xdut vdd 0 sense reset out ph_ring
 
 .control
 * Each temperature runs the reset and the window again.  The window holds a set number of rising
-* edges of out after a few settling edges, and v(win) is 1 while it lasts.  A ring slower than the
-* frequency floor ends the window as stopped.
+* edges of out after a few settling edges, and v(win) is 1 from the first settling edge on.  A ring
+* slower than the frequency floor ends the window as stopped.
 let settle = 3
 let cycles = 7
 let slowest = 0.1meg
@@ -43,14 +43,12 @@ foreach temperature -20 27 85
   * window
   let cap = time[length(time) - 1] + (settle + cycles + 1) / slowest
   let edges = 0
+  alter vwin dc = 1
   delete all
   stop when v(out) < $&vmid
   stop when time > $&cap
   resume
   while edges < settle + cycles
-    if edges eq settle
-      alter vwin dc = 1
-    end
     delete all
     stop when v(out) > $&vmid
     stop when time > $&cap

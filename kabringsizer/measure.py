@@ -110,9 +110,12 @@ def rising_crossings(time, signal, level):
     return time[index] + (level - before) * (time[index + 1] - time[index]) / (after - before)
 
 
-def frequency(time, signal, level):
-    """Whole periods between the first and last rising crossing over the time between them, 0.0 below 3 crossings."""
-    crossings = rising_crossings(time, signal, level)
+def frequency(time, signal, level, skip=0):
+    """Whole periods between the first and last rising crossing over the time between them, 0.0 below 3 crossings.
+
+    The first skip crossings are left out, as settling.
+    """
+    crossings = rising_crossings(time, signal, level)[skip:]
     if crossings.size < 3:
         return 0.0
     return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
@@ -254,12 +257,12 @@ def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
 
 # FIGURES
 
-def _check_nominal(vdd):
+def check_nominal(vdd):
     if vdd is not None and not (np.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"nominal vdd {vdd} must be a positive number")
 
 
-def _window_frequency(record, start, stop, vdd, where):
+def _window_frequency(record, start, stop, vdd, where, skip=0):
     """Frequency of out in the window, crossing at half the recorded supply, which must lie within 5 % of vdd."""
     time = record["time"]
     supply = window_mean(time, record["v(vdd)"], start, stop)
@@ -268,7 +271,7 @@ def _window_frequency(record, start, stop, vdd, where):
     if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
         raise MeasureError(f"v(vdd) averages {supply:g} V {where}, more than 5 % from the run's {vdd:g} V")
     clipped_time, clipped = _clip(time, record["v(out)"], start, stop)
-    return frequency(clipped_time, clipped, supply / 2)
+    return frequency(clipped_time, clipped, supply / 2, skip)
 
 
 def step_pct(first, second):
@@ -328,7 +331,7 @@ def fft_check_pct(record, windows, frequencies):
 
 
 def ph_sweep_figures(record, settle=SETTLE, vdd=None):
-    _check_nominal(vdd)
+    check_nominal(vdd)
     time = record["time"]
     windows = ph_windows(time, record["v(ph)"], record["v(reset)"], record["v(vdd)"], settle=settle)
 
@@ -374,26 +377,33 @@ def powerup_figures(record, settle=SETTLE, vdd=None):
     """
     if not 0 <= settle < 1:
         raise ValueError(f"settle {settle} must lie in [0, 1)")
-    _check_nominal(vdd)
-    time, reset = _trace(record["time"], record["v(reset)"])
-    supply_trace = _trace(time, record["v(vdd)"])[1]
-
-    asserted = np.flatnonzero(_asserted(reset, supply_trace))
-    if asserted.size == 0:
-        raise MeasureError("reset is never asserted (v(reset) stays below vdd/2 while vdd is up)")
-    if asserted[-1] >= time.size - 2:
-        raise MeasureError("reset is still asserted at the end of the record")
-    released = time[asserted[-1] + 1]
+    check_nominal(vdd)
+    time = record["time"]
+    released = release_time(record)
     start = released + settle * (time[-1] - released)
     return {"f_ph7_mhz": _window_frequency(record, start, time[-1], vdd, "after the reset") / 1e6}
 
 
+def release_time(record):
+    """First sample after the last one with reset asserted; the reset must fall before the record ends."""
+    time, reset = _trace(record["time"], record["v(reset)"])
+    supply = _trace(time, record["v(vdd)"])[1]
+    asserted = np.flatnonzero(_asserted(reset, supply))
+    if asserted.size == 0:
+        raise MeasureError("reset is never asserted (v(reset) stays below vdd/2 while vdd is up)")
+    if asserted[-1] >= time.size - 2:
+        raise MeasureError("reset is still asserted at the end of the record")
+    return float(time[asserted[-1] + 1])
+
+
 # MARKED WINDOWS
-# Benches that pause on edges of out mark each measurement window by stepping a bench-only
-# source v(win) to the window's number during a pause, and back to 0 after it.
+# Benches that pause on edges of out mark each window by stepping a bench-only source v(win) to
+# the window's number during a pause, and back to 0 after it. A window opens with its settling
+# edges, so that a ring that stops before them still leaves a window behind.
 
 MARKED_COLUMNS = ("time", "v(out)", "v(win)", "v(vdd)")
 MARK_TOLERANCE = 1e-3
+SETTLE_EDGES = 3
 
 
 def marked_windows(record, count):
@@ -424,7 +434,7 @@ def marked_frequencies(record, supplies):
     """Frequency of out in each marked window, one supply each; windows after a stopped one give 0 Hz."""
     count = len(supplies)
     windows = marked_windows(record, count)
-    frequencies = [_window_frequency(record, start, stop, supplies[number - 1], f"in window {number}")
+    frequencies = [_window_frequency(record, start, stop, supplies[number - 1], f"in window {number}", SETTLE_EDGES)
                    for number, (start, stop) in windows.items()]
     if len(frequencies) < count:
         if frequencies[-1] > 0:
@@ -454,7 +464,7 @@ HELD_SCALES = (1.0, 0.9, 1.1)  # window order at each pH in the held run
 def supply_figures(records, vdd=None):
     if vdd is None:
         raise MeasureError("the supply bench needs the nominal vdd (SIGNOFF_VDD)")
-    _check_nominal(vdd)
+    check_nominal(vdd)
 
     reset = {scale: marked_frequencies(records[f"reset_{scale:.1f}"], [scale * vdd] * len(SUPPLY_PH))
              for scale in SUPPLY_SCALES}
@@ -479,9 +489,10 @@ def supply_figures(records, vdd=None):
 
 # RIPPLE
 # The ring may complete fewer than three periods within the 32 ripple periods, so the mean
-# frequency over them is taken from the phase that the ripple adds: a reference run without
-# ripple and the rippled run are the same up to the window, and after it the rippled run reaches
-# each edge earlier by the extra cycles it completed, divided by the frequency.
+# frequency over them is taken from the phase that the ripple adds. A reference run without
+# ripple and the rippled run are the same up to the burst, and after it both run at the same
+# frequency again, so the lead of the rippled run's edges over the reference's, with the count of
+# edges between them, gives the cycles gained during the burst.
 
 RIPPLE_PH = (4, 7, 10)
 RIPPLE_PERIODS_NS = (1000, 950, 1050)
@@ -502,19 +513,21 @@ def ripple_shift_pct(reference, rippled, level):
     rippled_edges = rippled_edges[rippled_edges > start]
 
     after = np.flatnonzero(edges > stop)
-    if after.size <= RIPPLE_SETTLE_EDGES:
+    rippled_after = np.flatnonzero(rippled_edges > stop)
+    if after.size <= RIPPLE_SETTLE_EDGES or rippled_after.size <= RIPPLE_SETTLE_EDGES:
         return 100.0
     compared = after[RIPPLE_SETTLE_EDGES]
-    if rippled_edges.size <= compared:
-        return 100.0
-    return float(100 * (edges[compared] - rippled_edges[compared]) / (stop - start))
+    rippled_compared = rippled_after[RIPPLE_SETTLE_EDGES]
+    period = (edges[compared] - edges[after[0]]) / RIPPLE_SETTLE_EDGES
+    gained = rippled_compared - compared + (edges[compared] - rippled_edges[rippled_compared]) / period
+    return float(100 * gained * period / (stop - start))
 
 
 def ripple_figures(records, vdd=None):
     """Records by (pH, ripple period in ns), with period 0 for each pH's reference run."""
     if vdd is None:
         raise MeasureError("the ripple bench needs the nominal vdd (SIGNOFF_VDD)")
-    _check_nominal(vdd)
+    check_nominal(vdd)
     shifts = {(level, period): ripple_shift_pct(records[level, 0], record, vdd / 2)
               for (level, period), record in records.items() if period != 0}
     if not shifts:
@@ -536,7 +549,7 @@ def ripple_figures(records, vdd=None):
 
 def ph7_frequency_mhz(record, vdd=None):
     """pH 7 frequency in the single marked window of a run, in MHz."""
-    _check_nominal(vdd)
+    check_nominal(vdd)
     return marked_frequencies(record, [vdd])[0] / 1e6
 
 

@@ -1,0 +1,407 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kabringsizer.measure import (
+    MARKED_COLUMNS,
+    MeasureError,
+    marked_frequencies,
+    marked_windows,
+    mismatch_figures,
+    read_record,
+    ripple_figures,
+    ripple_shift_pct,
+    shift_pct,
+    supply_figures,
+    temperature_figures,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+PS = 1e-12
+RISE = 2_000  # ps
+
+
+# SYNTHETIC RECORDS
+# Every corner of the waveforms is a sample, so crossings interpolate exactly and hand values hold.
+
+def phase_edges(periods, end):
+    """Rising edges of a ring whose period changes at given times: periods is [(from_ps, period_ps)]."""
+    edges, phase = [], 0.0
+    spans = [(start, stop, period) for (start, period), (stop, _) in zip(periods, periods[1:] + [(end, 0)])]
+    for start, stop, period in spans:
+        if period == 0:
+            continue
+        # edges where the running phase passes a whole number, the first at phase 1
+        count = max(1, math.ceil(phase - 1e-9))
+        while True:
+            at = start + (count - phase) * period
+            if at >= stop:
+                break
+            edges.append(int(round(at)))
+            count += 1
+        phase += (stop - start) / period
+    return edges
+
+
+def marked_record(edges, marks, supply, end, vdd=1.8):
+    """out rising at each edge for a third of a microsecond or half the spacing, v(win) from
+    [(start, stop, number)] and v(vdd) from [(from, volts)], all in ps."""
+    corners = {0, end}
+    out_t, out_v = [0], [0.0]
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else edge + 2 * 300_000
+        width = min(300_000, (following - edge) // 2)
+        out_t += [edge, edge + RISE, edge + width, edge + width + RISE]
+        level = next(volts for start, volts in reversed(supply) if start <= edge)
+        out_v += [0.0, level, level, 0.0]
+    out_t.append(end)
+    out_v.append(0.0)
+
+    mark_t, mark_v = [0], [0.0]
+    for start, stop, number in marks:
+        mark_t += [start - 1, start, stop, stop + 1]
+        mark_v += [0.0, float(number), float(number), 0.0]
+    mark_t.append(end)
+    mark_v.append(0.0)
+
+    supply_t, supply_v = [], []
+    for index, (start, volts) in enumerate(supply):
+        supply_t += [start, supply[index + 1][0] - 1 if index + 1 < len(supply) else end]
+        supply_v += [volts, volts]
+
+    corners.update(out_t, mark_t, supply_t)
+    grid = np.array(sorted(corners), dtype=np.int64)
+    time = grid * PS
+    return {
+        "time": time,
+        "v(out)": np.interp(grid, out_t, out_v),
+        "v(win)": np.interp(grid, mark_t, mark_v, left=0.0, right=0.0),
+        "v(vdd)": np.interp(grid, supply_t, supply_v),
+    }
+
+
+def write(path, record):
+    lines = [" ".join(MARKED_COLUMNS)]
+    lines += [" ".join(f"{record[name][row]:.12e}" for name in MARKED_COLUMNS) for row in range(record["time"].size)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def windows_of(periods, marks, end=20_000_000, supply=((0, 1.8),)):
+    return marked_record(phase_edges(periods, end), marks, list(supply), end)
+
+
+# MARKED WINDOWS
+
+def test_marked_frequency_matches_the_hand_period():
+    record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1)])
+    assert marked_frequencies(record, [1.8]) == [pytest.approx(2.5e6, rel=1e-9)]
+
+
+def test_marked_frequency_of_a_doubled_period_fails_the_hand_value():
+    record = windows_of([(0, 800_000)], [(1_000_000, 5_000_000, 1)])
+    assert marked_frequencies(record, [1.8])[0] != pytest.approx(2.5e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("stop, hand", [(3_500_000, 2.5e6), (3_100_000, 0.0)])
+def test_three_edges_after_the_settling_ones_are_the_least(stop, hand):
+    # edges at 1.2, 1.6, ... us: six in the window to 3.5 us, three of them settling, and five to 3.1 us
+    record = windows_of([(0, 400_000)], [(1_000_000, stop, 1)])
+    assert marked_frequencies(record, [1.8]) == [pytest.approx(hand, rel=1e-9)]
+
+
+def test_settling_edges_are_left_out():
+    # three edges at 250 ns spacing open the window, then the ring runs at 400 ns
+    record = windows_of([(0, 250_000), (1_900_000, 400_000)], [(1_100_000, 5_000_000, 1)])
+    assert marked_frequencies(record, [1.8]) == [pytest.approx(2.5e6, rel=1e-9)]
+
+
+def test_each_window_has_its_own_frequency():
+    record = windows_of([(0, 400_000), (6_000_000, 250_000)],
+                        [(1_000_000, 5_000_000, 1), (7_000_000, 11_000_000, 2)])
+    assert marked_frequencies(record, [1.8, 1.8]) == [pytest.approx(2.5e6, rel=1e-9), pytest.approx(4e6, rel=1e-9)]
+
+
+@pytest.mark.parametrize("marks, message", [
+    ([(1_000_000, 2_000_000, 2)], "not 1 to 2"),
+    ([(1_000_000, 2_000_000, 1), (3_000_000, 4_000_000, 1)], "not 1 to 2"),
+    ([(1_000_000, 2_000_000, 2), (3_000_000, 4_000_000, 1)], "not 1 to 2"),
+    ([(1_000_000, 2_000_000, 1), (3_000_000, 4_000_000, 2), (5_000_000, 6_000_000, 3)], "not 1 to 2"),
+    ([], "no window"),
+], ids=["first missing", "repeated", "out of order", "one too many", "none"])
+def test_wrong_marks_fail(marks, message):
+    record = windows_of([(0, 400_000)], marks)
+    with pytest.raises(MeasureError, match=message):
+        marked_windows(record, 2)
+
+
+def test_mark_between_numbers_fails():
+    record = windows_of([(0, 400_000)], [(1_000_000, 2_000_000, 1)])
+    record["v(win)"] = np.where(record["v(win)"] > 0.5, 1.002, record["v(win)"])
+    with pytest.raises(MeasureError, match="not a window number"):
+        marked_windows(record, 1)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.9e-3, True), (1.1e-3, False)])
+def test_mark_tolerance(offset, passes):
+    record = windows_of([(0, 400_000)], [(1_000_000, 2_000_000, 1)])
+    record["v(win)"] = np.where(record["v(win)"] > 0.5, 1 + offset, record["v(win)"])
+    if passes:
+        assert list(marked_windows(record, 1)) == [1]
+    else:
+        with pytest.raises(MeasureError):
+            marked_windows(record, 1)
+
+
+def test_record_ending_on_a_stopped_ring_gives_zero_after_it():
+    record = windows_of([(0, 400_000), (5_500_000, 0)], [(1_000_000, 5_000_000, 1), (6_000_000, 12_000_000, 2)])
+    assert marked_frequencies(record, [1.8, 1.8, 1.8]) == [pytest.approx(2.5e6, rel=1e-9), 0.0, 0.0]
+
+
+def test_record_ending_on_a_running_ring_fails():
+    record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1), (6_000_000, 12_000_000, 2)])
+    with pytest.raises(MeasureError, match="while the ring still runs"):
+        marked_frequencies(record, [1.8, 1.8, 1.8])
+
+
+@pytest.mark.parametrize("volts, passes", [(1.8 * 1.049, True), (1.8 * 1.051, False)])
+def test_window_supply_against_the_one_expected(volts, passes):
+    record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1)], supply=[(0, volts)])
+    if passes:
+        assert marked_frequencies(record, [1.8])[0] == pytest.approx(2.5e6, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="5 %"):
+            marked_frequencies(record, [1.8])
+
+
+# SHIFT
+
+@pytest.mark.parametrize("nominal, moved, hand", [
+    (2e6, 2.04e6, 2.0), (2e6, 1.96e6, 2.0), (2e6, 2e6, 0.0), (0.0, 1e6, 100.0), (0.0, 0.0, 100.0), (1e6, 0.0, 100.0),
+])
+def test_shift_rules(nominal, moved, hand):
+    assert shift_pct(nominal, moved) == pytest.approx(hand, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("nominal, moved", [(-1.0, 1.0), (1.0, math.nan), (math.inf, 1.0)])
+def test_bad_shift_fails(nominal, moved):
+    with pytest.raises(MeasureError):
+        shift_pct(nominal, moved)
+
+
+# SUPPLY
+
+def supply_records(reset_periods, held_periods):
+    """reset_periods: {scale: [period at pH 4, 7, 10]}; held_periods: nine periods in window order."""
+    records = {}
+    for scale, periods in reset_periods.items():
+        spans, marks, start = [], [], 0
+        for number, period in enumerate(periods, 1):
+            spans.append((start, period))
+            marks.append((start, start + 10 * period, number))
+            start += 11 * period
+        records[f"reset_{scale:.1f}"] = marked_record(phase_edges(spans, start), marks, [(0, 1.8 * scale)], start)
+    spans, marks, supply, start = [], [], [], 0
+    for number, period in enumerate(held_periods, 1):
+        spans.append((start, period))
+        marks.append((start, start + 10 * period, number))
+        supply.append((start, 1.8 * (1.0, 0.9, 1.1)[(number - 1) % 3]))
+        start += 11 * period
+    records["held"] = marked_record(phase_edges(spans, start), marks, supply, start)
+    return records
+
+
+NOMINAL = [250_000, 1_000_000, 4_000_000]
+
+
+def test_supply_shift_matches_the_hand_value():
+    reset = {0.9: [250_000, 1_010_000, 4_000_000], 1.0: NOMINAL, 1.1: [250_000, 1_000_000, 3_960_000]}
+    held = [250_000, 250_000, 250_000, 1_000_000, 1_000_000, 1_000_000, 4_000_000, 4_040_000, 4_000_000]
+    figures = supply_figures(supply_records(reset, held), vdd=1.8)
+    assert figures["shift_reset_pct"] == pytest.approx(100 * (4_000_000 / 3_960_000 - 1), rel=1e-6)
+    assert figures["shift_held_pct"] == pytest.approx(100 * (1 - 4_000_000 / 4_040_000), rel=1e-6)
+    assert figures["shift_pct"] == pytest.approx(figures["shift_reset_pct"], rel=1e-12)
+    assert figures["f_ph7_mhz"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("larger", ["reset", "held"])
+def test_supply_shift_takes_the_larger_method(larger):
+    small, large = [250_000, 1_002_000, 4_000_000], [250_000, 1_030_000, 4_000_000]
+    reset = {0.9: large if larger == "reset" else small, 1.0: NOMINAL, 1.1: NOMINAL}
+    held = [250_000] * 3 + [1_000_000, (small if larger == "reset" else large)[1], 1_000_000] + [4_000_000] * 3
+    figures = supply_figures(supply_records(reset, held), vdd=1.8)
+    assert figures["shift_pct"] == pytest.approx(100 * (1 - 1_000_000 / 1_030_000), rel=1e-6)
+
+
+@pytest.mark.parametrize("period, passes", [(1_020_300, True), (1_020_500, False)])
+def test_supply_shift_just_past_the_limit(period, passes):
+    # 1 - 1/1.0203 is 1.9896 % and 1 - 1/1.0205 is 2.0088 %, either side of the 2 % row
+    reset = {0.9: NOMINAL, 1.0: NOMINAL, 1.1: NOMINAL}
+    held = [250_000] * 3 + [1_000_000, 1_000_000, period] + [4_000_000] * 3
+    shift = supply_figures(supply_records(reset, held), vdd=1.8)["shift_pct"]
+    assert (shift <= 2) == passes
+
+
+def test_supply_without_nominal_vdd_fails():
+    reset = {0.9: NOMINAL, 1.0: NOMINAL, 1.1: NOMINAL}
+    with pytest.raises(MeasureError, match="nominal vdd"):
+        supply_figures(supply_records(reset, [250_000] * 9), vdd=None)
+
+
+def test_supply_window_at_the_wrong_supply_fails():
+    records = supply_records({0.9: NOMINAL, 1.0: NOMINAL, 1.1: NOMINAL}, [250_000] * 9)
+    records["reset_0.9"], records["reset_1.1"] = records["reset_1.1"], records["reset_0.9"]
+    with pytest.raises(MeasureError, match="5 %"):
+        supply_figures(records, vdd=1.8)
+
+
+# RIPPLE
+
+START, STOP = 2_000_000, 34_000_000  # ps, a 32 us burst
+END = 60_000_000
+
+
+def ripple_pair(period, burst_period, stop=STOP):
+    reference = marked_record(phase_edges([(0, period)], END), [(START, STOP, 1)], [(0, 1.8)], END)
+    rippled = marked_record(phase_edges([(0, period), (START, burst_period), (stop, period)], END),
+                            [(START, stop, 1)], [(0, 1.8)], END)
+    return reference, rippled
+
+
+@pytest.mark.parametrize("burst_period", [990_000, 1_010_000, 7_000_000])
+def test_ripple_shift_matches_the_mean_frequency(burst_period):
+    # The ring runs at 1 MHz, or 0.143 MHz where fewer than three edges fall in the burst.
+    period = 1_000_000 if burst_period < 2_000_000 else 6_964_000
+    reference, rippled = ripple_pair(period, burst_period)
+    hand = 100 * (period / burst_period - 1)
+    # edges are rounded to the 1 ps grid
+    assert ripple_shift_pct(reference, rippled, 0.9) == pytest.approx(hand, rel=1e-4)
+
+
+@pytest.mark.parametrize("burst_period, hand", [(500_000, 100.0), (2_000_000, -50.0)])
+def test_ripple_shift_of_a_doubled_or_halved_frequency(burst_period, hand):
+    reference, rippled = ripple_pair(1_000_000, burst_period)
+    assert ripple_shift_pct(reference, rippled, 0.9) == pytest.approx(hand, rel=1e-6)
+
+
+def test_ripple_bursts_starting_apart_fail():
+    reference, rippled = ripple_pair(1_000_000, 990_000)
+    rippled["v(win)"] = np.roll(rippled["v(win)"], 3)
+    with pytest.raises(MeasureError, match="starts at"):
+        ripple_shift_pct(reference, rippled, 0.9)
+
+
+def test_ripple_with_a_stopped_reference_gives_full_shift():
+    reference = marked_record(phase_edges([(0, 1_000_000), (START, 0)], END), [(START, STOP, 1)], [(0, 1.8)], END)
+    rippled = marked_record(phase_edges([(0, 1_000_000)], END), [(START, STOP, 1)], [(0, 1.8)], END)
+    assert ripple_shift_pct(reference, rippled, 0.9) == 100.0
+
+
+def test_ripple_run_stopping_in_the_burst_gives_full_shift():
+    reference, _ = ripple_pair(1_000_000, 1_000_000)
+    rippled = marked_record(phase_edges([(0, 1_000_000), (START + 500_000, 0)], END), [(START, STOP, 1)],
+                            [(0, 1.8)], END)
+    assert ripple_shift_pct(reference, rippled, 0.9) == 100.0
+
+
+@pytest.mark.parametrize("worse", [4, 10])
+def test_ripple_figures_take_the_largest_shift(worse):
+    records = {}
+    for level in (4, 7, 10):
+        burst = 1_012_000 if level == worse else 997_000
+        records[level, 0], records[level, 1000] = ripple_pair(1_000_000, burst)
+    figures = ripple_figures(records, vdd=1.8)
+    assert figures["shift_pct"] == pytest.approx(100 * (1 - 1_000_000 / 1_012_000), rel=1e-6)
+    assert figures[f"signed_ph{worse}_1000ns_pct"] < 0
+    assert "detuned_shift_pct" not in figures
+
+
+@pytest.mark.parametrize("period, burst, passes", [(1050, 990_200, True), (950, 1_010_200, False)])
+def test_detuned_shift_just_past_the_limit(period, burst, passes):
+    # 1/0.9902 - 1 is 0.9897 % and 1 - 1/1.0102 is 1.0097 %, either side of the 1 % row
+    records = {}
+    records[7, 0], records[7, period] = ripple_pair(1_000_000, burst)
+    figures = ripple_figures(records, vdd=1.8)
+    assert (figures["detuned_shift_pct"] <= 1) == passes
+    assert "shift_pct" not in figures
+
+
+# PH 7 AFTER RESET
+
+def test_mismatch_frequency_in_mhz():
+    record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1)])
+    assert mismatch_figures(record, vdd=1.8) == {"f_mhz": pytest.approx(2.5, rel=1e-9)}
+
+
+@pytest.mark.parametrize("cold, hot, hand", [(300_000, 450_000, 100 * (1 - 400 / 300)), (360_000, 200_000, 100.0)])
+def test_temperature_drift_takes_the_larger_side(cold, hot, hand):
+    records = {f"t{temperature}": windows_of([(0, period)], [(1_000_000, 5_000_000, 1)])
+               for temperature, period in ((-20, cold), (27, 400_000), (85, hot))}
+    figures = temperature_figures(records, vdd=1.8)
+    assert figures["drift_pct"] == pytest.approx(abs(hand), rel=1e-9)
+    assert figures["f_m20c_mhz"] == pytest.approx(1e6 / cold, rel=1e-9)
+
+
+# POST SCRIPTS
+
+def run_post(script, folder, variables=None):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", **(variables or {})})
+    return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=120)
+
+
+def test_supply_post_prints_the_figures(tmp_path):
+    records = supply_records({0.9: NOMINAL, 1.0: NOMINAL, 1.1: NOMINAL}, [250_000] * 3 + [1_000_000] * 3 + [4_000_000] * 3)
+    for name, record in records.items():
+        write(tmp_path / f"supply_{name}.dat", record)
+    result = run_post("supply_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["shift_pct"]) == pytest.approx(0, abs=1e-9)
+
+
+def test_supply_post_with_a_missing_record_fails(tmp_path):
+    records = supply_records({0.9: NOMINAL, 1.0: NOMINAL, 1.1: NOMINAL}, [250_000] * 9)
+    for name, record in records.items():
+        if name != "reset_1.1":
+            write(tmp_path / f"supply_{name}.dat", record)
+    result = run_post("supply_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "supply_reset_1.1.dat" in result.stderr
+
+
+def test_ripple_post_reads_the_detuned_runs(tmp_path):
+    for period, burst in ((0, None), (950, 995_000), (1050, 1_000_000)):
+        reference, rippled = ripple_pair(1_000_000, burst or 1_000_000)
+        write(tmp_path / f"ripple_ph7_{period}.dat", reference if period == 0 else rippled)
+    result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "7", "SIGNOFF_DETUNED": "1"})
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["detuned_shift_pct"]) == pytest.approx(100 * (1_000_000 / 995_000 - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("variables", [{"SIGNOFF_PH_LEVEL": "5"}, {"SIGNOFF_DETUNED": "yes"}])
+def test_ripple_post_refuses_parameters_the_deck_does_not_run(tmp_path, variables):
+    result = run_post("ripple_post.py", tmp_path, variables)
+    assert result.returncode != 0
+
+
+def test_temperature_post_with_a_garbled_record_fails(tmp_path):
+    for temperature in (-20, 27, 85):
+        write(tmp_path / f"temperature_{temperature}.dat", windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1)]))
+    path = tmp_path / "temperature_85.dat"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    result = run_post("temperature_post.py", tmp_path)
+    assert result.returncode != 0
+
+
+def test_written_record_reads_back(tmp_path):
+    record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1)])
+    back = read_record(write(tmp_path / "mismatch.dat", record), MARKED_COLUMNS)
+    assert marked_frequencies(back, [1.8]) == [pytest.approx(2.5e6, rel=1e-9)]
