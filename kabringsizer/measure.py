@@ -274,6 +274,17 @@ def _window_frequency(record, start, stop, vdd, where, skip=0):
     return frequency(clipped_time, clipped, supply / 2, skip)
 
 
+def whole_periods(record, start, stop):
+    """The span between the first and last rising crossing of out in the window, or the whole window
+    when it holds fewer than two, so that a mean over it does not depend on where the window cuts a period."""
+    clipped_time, clipped = _clip(record["time"], record["v(out)"], start, stop)
+    supply = window_mean(record["time"], record["v(vdd)"], start, stop)
+    crossings = rising_crossings(clipped_time, clipped, supply / 2)
+    if crossings.size < 2:
+        return start, stop
+    return float(crossings[0]), float(crossings[-1])
+
+
 def step_pct(first, second):
     if first < 0 or second < 0 or not np.isfinite(first) or not np.isfinite(second):
         raise MeasureError(f"frequencies {first} and {second} must be finite and not negative")
@@ -354,7 +365,7 @@ def ph_sweep_figures(record, settle=SETTLE, vdd=None):
     figures = {
         "step_min_pct": step_min_pct(ordered),
         "r2": log_fit_r2(PH_STEPS, ordered),
-        "idd_ph7_ua": supply_current_ua(time, record["i(vsupply)"], *windows[7]),
+        "idd_ph7_ua": supply_current_ua(time, record["i(vsupply)"], *whole_periods(record, *windows[7])),
         "f_ph7_mhz": frequencies[7] / 1e6,
         "fft_error_pct": fft_check_pct(record, {value: windows[value] for value in frequencies if value in windows},
                                        frequencies),

@@ -21,6 +21,7 @@ from kabringsizer.measure import (
     step_min_pct,
     step_pct,
     supply_current_ua,
+    whole_periods,
     window_mean,
 )
 
@@ -303,6 +304,40 @@ def test_current_with_unequal_steps():
     assert supply_current_ua(time, current, 0.0, 6e-6) == pytest.approx(17.5 / 6, rel=1e-12)
     # ends interpolated to -2 uA at 0.5 us and -3.5 uA at 4.5 us: (1.25 + 5 + 4.125) / 4
     assert supply_current_ua(time, current, 0.5e-6, 4.5e-6) == pytest.approx(10.375 / 4, rel=1e-12)
+
+
+def spiky_supply(period=200_000, count=12):
+    """out at 5 MHz and a supply current of -1 uA, with -11 uA for the first tenth of each period."""
+    time, signal, edges = pulse_train(period, count, extra=0)
+    spike = [(edge - PS, -1e-6) for edge in edges]
+    spike += [(edge, -11e-6) for edge in edges]
+    spike += [(edge + 0.1 * period * PS - PS, -11e-6) for edge in edges]
+    spike += [(edge + 0.1 * period * PS, -1e-6) for edge in edges]
+    spike.sort()
+    grid = np.unique(np.concatenate([time, [at for at, _ in spike]]))
+    current = np.interp(grid, [at for at, _ in spike], [value for _, value in spike])
+    return {"time": grid, "v(out)": np.interp(grid, time, signal), "v(vdd)": np.full(grid.size, 1.8),
+            "i(vsupply)": current}
+
+
+def test_mean_current_over_whole_periods():
+    record = spiky_supply()
+    start, stop = whole_periods(record, 0.15e-6, 2.05e-6)
+    hand = 1 + 10 * 0.1  # uA, each period's mean
+    assert supply_current_ua(record["time"], record["i(vsupply)"], start, stop) == pytest.approx(hand, rel=2e-3)
+    # the plain window cuts a spike off at each end and misses by more than 2 %
+    assert supply_current_ua(record["time"], record["i(vsupply)"], 0.15e-6, 2.05e-6) != pytest.approx(hand, rel=2e-2)
+
+
+@pytest.mark.parametrize("stop, whole", [(0.45e-6, True), (0.35e-6, False)])
+def test_whole_periods_needs_two_crossings(stop, whole):
+    # rising crossings at 2 ns + k x 200 ns
+    record = spiky_supply()
+    span = whole_periods(record, 0.15e-6, stop)
+    if whole:
+        assert span == pytest.approx((0.202e-6, 0.402e-6), rel=1e-9)
+    else:
+        assert span == (0.15e-6, stop)
 
 
 def test_current_fed_back_is_negative():
