@@ -5,7 +5,8 @@ from pathlib import Path
 # to reach the package without installing it.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kabringsizer.leakage import main  # noqa: E402
+from kabringsizer.leakage import RECORD, leakage_figures, read_values  # noqa: E402
+from kabringsizer.post import main  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv, "leakage", RECORD, None, leakage_figures, reader=read_values))

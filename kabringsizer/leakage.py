@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
 from kabringsizer.measure import MeasureError
@@ -83,7 +81,7 @@ def drift_ph_per_min(current, charge):
     return -60 * current / charge
 
 
-def leakage_figures(values):
+def leakage_figures(values, vdd=None):
     coupling = sense_coupling(values)
     slope = electrode_slope(values)
     charge = coupling * slope
@@ -106,24 +104,3 @@ def leakage_figures(values):
     figures["cs_eff_ff"] = 1e15 * coupling
     figures["slope_mv_per_ph"] = 1e3 * slope
     return figures
-
-
-# POST SCRIPT
-
-def main(argv):
-    def fail(message):
-        print(f"leakage_post: {message}", file=sys.stderr)
-        return 1
-
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        return fail("no run folder, SIGNOFF_DIR is not set and no folder was given")
-
-    try:
-        figures = leakage_figures(read_values(Path(folder) / RECORD))
-    except MeasureError as error:
-        return fail(str(error))
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0

@@ -5,7 +5,8 @@ from pathlib import Path
 from kabringsizer.measure import MeasureError, read_record
 
 
-def main(argv, bench, record, columns, figures):
+def main(argv, bench, record, columns, figures, reader=None):
+    """Print the figures of the run folder's record, or records by name; reader replaces read_record."""
     def fail(message):
         print(f"{bench}_post: {message}", file=sys.stderr)
         return 1
@@ -21,11 +22,14 @@ def main(argv, bench, record, columns, figures):
         return fail(f"SIGNOFF_VDD {nominal!r} is not a number")
 
     # one record, or several by name
+    def read(path):
+        return reader(Path(folder) / path) if reader else read_record(Path(folder) / path, columns)
+
     try:
         if isinstance(record, str):
-            found = figures(read_record(Path(folder) / record, columns), vdd=vdd)
+            found = figures(read(record), vdd=vdd)
         else:
-            found = figures({name: read_record(Path(folder) / path, columns) for name, path in record.items()}, vdd=vdd)
+            found = figures({name: read(path) for name, path in record.items()}, vdd=vdd)
     except MeasureError as error:
         return fail(str(error))
 
