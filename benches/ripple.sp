@@ -112,7 +112,9 @@ foreach level 4 7 10
 
       * burst
       let start = time[length(time) - 1]
-      let ripple = 1u
+      * The reference's window is as long as the longest burst, so that its edges after the window
+      * follow every burst's end.
+      let ripple = 1050n
       let amplitude = 0
       if $period > 0
         let ripple = $period * 1n

@@ -512,11 +512,14 @@ RIPPLE_SETTLE_EDGES = 2  # edges after the burst before the one compared
 
 def ripple_shift_pct(reference, rippled, level):
     """Signed change in % of the mean frequency over the burst marked in rippled against reference."""
-    # The burst starts at the same pause in both runs, and the rippled run marks where it ends.
-    start = marked_windows(reference, 1)[1][0]
+    # The burst starts at the same pause in both runs, the rippled run marks where it ends, and the
+    # reference's window must last at least as long, so that its edges after the window follow the burst.
+    start, reference_stop = marked_windows(reference, 1)[1]
     rippled_start, stop = marked_windows(rippled, 1)[1]
     if abs(rippled_start - start) > 1e-9:
         raise MeasureError(f"the rippled burst starts at {rippled_start:g} s and the reference window at {start:g} s")
+    if reference_stop < stop:
+        raise MeasureError(f"the reference window ends at {reference_stop:g} s, before the burst at {stop:g} s")
 
     edges = rising_crossings(reference["time"], reference["v(out)"], level)
     edges = edges[edges > start]

@@ -296,6 +296,16 @@ def test_ripple_bursts_starting_apart_fail():
         ripple_shift_pct(reference, rippled, 0.9)
 
 
+@pytest.mark.parametrize("stop, passes", [(STOP, True), (STOP + 1_000, False)])
+def test_reference_window_must_last_as_long_as_the_burst(stop, passes):
+    reference, rippled = ripple_pair(1_000_000, 1_000_000, stop=stop)
+    if passes:
+        assert ripple_shift_pct(reference, rippled, 0.9) == pytest.approx(0.0, abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="before the burst"):
+            ripple_shift_pct(reference, rippled, 0.9)
+
+
 def test_ripple_with_a_stopped_reference_gives_full_shift():
     reference = marked_record(phase_edges([(0, 1_000_000), (START, 0)], END), [(START, STOP, 1)], [(0, 1.8)], END)
     rippled = marked_record(phase_edges([(0, 1_000_000)], END), [(START, STOP, 1)], [(0, 1.8)], END)
