@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan. "Open" names the issue that will cover a row.
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, and rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - A stopped ring gives 0/0 in the step figure and NaN in r2, so a planted fault is voided instead of caught.
      - high
      - The post script applies the zero-frequency rules: a step between two zeros is 0 %, any zero sets r2 to 0, and no figure is NaN.
-     - ``tests/test_measure.py`` (stopped ring, zeros, garbled records). The feedback-open fault is open (issue 3).
+     - ``tests/test_measure.py`` and ``tests/test_windows.py`` (stopped ring, zeros, a sweep that ends on a stopped ring, garbled records). The faults feedback_open and floating_gate_short are caught by spec:sensitivity with figures of 0 % to 0.09 %.
    * - 3
      - A pull-up well on ``vdd`` puts the supply into the pull-ups through the body effect.
      - high
      - The ring's pull-ups sit in an n-well on ``vloc``, and the ``vdd`` pfets, the output comparator's among them, in wells of their own.
-     - ``tests/test_netlist.py`` (bulk nets); LVS with bulk terminals. The supply bench is open (issue 3).
+     - ``tests/test_netlist.py`` (bulk nets); LVS with bulk terminals; the supply bench at every corner (row 18).
    * - 4
      - A 1 us reset leaves ``fg`` far below ``vrst``, and the benches hid it by starting with ``fg`` at ``vrst``.
      - high
      - t_rst = 10 us from the charge of C_fg at the replica current at ss_cold, from 0.3 V of trapped charge, plus five time constants and the bias start-up (doc/ph_ring.md). The bench starts from ``fg`` = 0 V.
-     - ph_sweep starts every node at 0 V. The reset bench with +-0.3 V of trapped charge is open (issue 3).
+     - Every bench starts every node at 0 V. The reset bench from 0 V and +-0.3 V of trapped charge at ss_cold: the three starts agree within 0.1 %, and the remaining error is row 19.
    * - 5
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
      - high
@@ -46,7 +46,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The SG13G2 reset switch leaks through a small negative V_GS.
      - high
      - sg13_hv_nmos reset switch, or 0.25 V of negative V_GS. On SKY130 the off switch sees V_GS = -``vrst``, 0.35 to 0.48 V.
-     - Open: the leakage bench (issue 3) and the SG13G2 block.
+     - SKY130: the leakage bench and stretch row hold_drift at every corner at 37 C and 85 C. MR's channel carries about 2 aA, but its junction on ``fg`` draws 2.2 fA at 37 C and 285 fA at 85 C, so the reading drifts by up to 4.9 pH/min at 37 C and 566 pH/min at 85 C (row 23). SG13G2: open, the block is not drawn.
    * - 8
      - SG13G2 sense-gate tunnelling drifts ``fg`` by 3 to 5 mV per ms.
      - high
@@ -61,7 +61,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - With a shared virtual ground a minimum follower moved f by only 0.2 %, so the follower-shrunk fault would not be caught.
      - high
      - A foot per stage makes f follow 1/``vloc``. The patched copy is run before the entry is written.
-     - Open (issue 3).
+     - The fault follower_shrunk is entered. It moves the supply figure to 3.4 % to 6.6 %, but the row is already missed without it (2.4 % to 5.2 %), so it cannot be caught yet and stands in signoff/pending.
    * - 11
      - SG13G2 low-voltage MOS models are wrong for fingers wider than 10 um.
      - high
@@ -70,8 +70,8 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 12
      - 66 runs per kit at 60 s each do not fit CI on 2 cores.
      - medium
-     - Each pH step lasts a set number of cycles at the slowest expected frequency for its pH, taken from the extracted run at ss_cold. One ph_sweep run takes 38 to 41 s on one core with the model load; ``.ci/run`` on a clean clone, limited to 2 cores, took 4 min 31 s on 2026-12-23 with the powerup bench and its fault.
-     - doc/ph_ring.md, bench timing. The timed sign-off on 2 cores is open (issue 3).
+     - Each window lasts a set number of edges of ``out``, counted by pausing the simulation on each edge, so a fast corner or a fast faulty ring costs no more cycles than a slow one.
+     - doc/performance.md: a whole sign-off on 2 cores took 898 s, 599 s of it benches and 299 s faults, and no run at tt takes 60 s.
    * - 13
      - The SG13G2 block loses its reading within milliseconds of reset through sense-gate tunnelling, while every bench measures within microseconds.
      - high
@@ -80,12 +80,52 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 14
      - The supply bench resets at each supply, so a shift of the replica current can cancel a shift of ``vloc``, while in use the block is reset at nominal supply and the supply moves later.
      - high
-     - Not built yet. The supply bench will also reset at nominal supply and then move ``vdd`` with ``reset`` low, and report the larger shift.
-     - Open (issue 3); listed under ``ph_ring_sky130:spec:supply_shift``.
+     - The supply bench also resets at nominal supply, then moves ``vdd`` by 5 us ramps with ``reset`` low, and reports the larger shift.
+     - The supply bench reports the larger of both ways. Reset at 1.8 V and then moved, the shift is 1.78 % to 2.76 %; reset at each supply, 2.38 % to 5.19 %. Missed at every corner, listed under ``ph_ring_sky130:spec:supply_shift``.
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
      - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's. Its extracted runs give 0.206 MHz (ss_cold, 1.62 V) to 1.41 MHz (ff_hot, 1.8 V). With the injector MSU3 deleted from the extracted decks, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
      - The powerup row at every corner and both supplies; the fault startup_removed (MSU3 left out of the template) in the faults check.
+   * - 16
+     - ``fg`` floats, and at ngspice's default tolerance charge leaks off it numerically, so the sign-off figures came out too good (f at pH 10 8 % high at tt in a hand run of the earlier decks).
+     - high
+     - ``reltol=1e-4 trtol=1`` for every bench in the configuration's [spice] options, chosen by a convergence run against a run ten times tighter, and every figure run again.
+     - doc/ph_ring.md, section Simulator tolerance: every figure within 0.2 % of f and 0.00003 of R-squared at tt.
+   * - 17
+     - A supply bench that ties the electrode's reference to vdd/2 moves ``sense`` with the supply and ``fg`` with it, so it measures the electrode and not the block.
+     - medium
+     - The supply and ripple benches hold the reference at half the nominal supply, as the patch's reference electrode is not biased from the chip.
+     - The decks of both benches.
+   * - 18
+     - The supply row is missed when the block is reset at nominal supply and the supply moves later, as in use.
+     - high
+     - The supply bench runs both ways and reports the larger. The design change belongs to the supply-rejection issue.
+     - Supply bench at every corner, 2.38 % to 5.19 % against 2 %. Open, listed under ``ph_ring_sky130:spec:supply_shift``.
+   * - 19
+     - The 10 us reset does not settle at ss, -20 C and 1.62 V: the follower stack is still low when reset falls, and ``fg`` is pulled up as the rails settle.
+     - high
+     - The reset bench runs at 1.62 V and 1.8 V, and our own row reset_settling asks for at most 1 % against a settled start. The design change is still to come.
+     - Reset bench: 5.91 % at 1.62 V and 0.93 % at 1.8 V. Open, listed under ``ph_ring_sky130:spec:reset_settling``.
+   * - 20
+     - The ring locks to a ripple near a multiple of its period, so a ripple a little off 1 MHz can break the ripple row.
+     - high
+     - Our own row ripple_detuned runs the ripple bench at 0.95 us and 1.05 us periods at pH 4, 7 and 10.
+     - 1.15 % at ff_hot, pH 10 and 0.95 us against 1 %, 0.49 % or less elsewhere. Open, listed under ``ph_ring_sky130:spec:ripple_detuned``.
+   * - 21
+     - The LEF view had dropped off the list of what is not built, because signoff judges no LEF until one is handed over.
+     - low
+     - The row ``kabringsizer:views:lef`` stands in signoff/pending until both kits' LEF views are written.
+     - signoff/pending.
+   * - 22
+     - With reset high the ring ripples ``fg`` by about 2 mV through the switch, and the level caught when reset falls moves f by up to 6.6 % peak to peak at ss_cold, 1.62 V, whatever the reset time. Found by the reset bench.
+     - high
+     - Not fixed. A quiet ``fg`` at the release (the ring stopped, or ``vrst`` stiffer, while reset is high) is needed together with a longer reset. The reset bench averages its settled start over eight release phases.
+     - Reset bench (printed as f_settled_spread_pct: 6.6 % at 1.62 V and 5.3 % at 1.8 V). Open with row 19.
+   * - 23
+     - Row 7 judged the reset switch by its channel, but on SKY130 the junction of MR's diffusion on ``fg`` leaks about 1000 times more, so a reading holds 0.1 pH for only 1.2 s at 37 C and 11 ms at 85 C. Found by the leakage bench.
+     - high
+     - Measured and stated. No requirement of the specification binds the hold time, so it stands as the stretch row hold_drift; a switch whose junction sees no voltage across it, or a larger C_fg, would lengthen it.
+     - Leakage bench at every corner, 37 C and 85 C, compared at one point with a hand calculation from the operating-point currents (doc/ph_ring.md, Hold drift).
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

@@ -351,11 +351,11 @@ def ph_sweep_figures(record, settle=SETTLE, vdd=None):
     for value, (start, stop) in windows.items():
         frequencies[value] = _window_frequency(record, start, stop, vdd, f"at pH {value}")
 
-    # A sweep that ends early must end on a stopped ring, whose later levels count as 0 Hz.
+    # The bench ends a sweep early only when a level runs out of time, so the ring there is slower
+    # than the floor: that level and every later one count as 0 Hz.
     last = list(windows)[-1]
     if len(windows) < len(PH_STEPS):
-        if frequencies[last] > 0:
-            raise MeasureError(f"the record ends at pH {last} while the ring still runs")
+        frequencies[last] = 0.0
         frequencies.update({value: 0.0 for value in PH_STEPS if value not in windows})
     # a sweep stopped before pH 7 gives the supply current of its last level
     if 7 not in windows:
@@ -442,14 +442,17 @@ def marked_windows(record, count):
 
 
 def marked_frequencies(record, supplies):
-    """Frequency of out in each marked window, one supply each; windows after a stopped one give 0 Hz."""
+    """Frequency of out in each marked window, one supply each.
+
+    The bench ends a run early only when a window runs out of time, so the ring there is slower than
+    the floor: the window that the record ends in and every later one give 0 Hz.
+    """
     count = len(supplies)
     windows = marked_windows(record, count)
     frequencies = [_window_frequency(record, start, stop, supplies[number - 1], f"in window {number}", SETTLE_EDGES)
                    for number, (start, stop) in windows.items()]
     if len(frequencies) < count:
-        if frequencies[-1] > 0:
-            raise MeasureError(f"the record ends after window {len(frequencies)} while the ring still runs")
+        frequencies[-1] = 0.0
         frequencies += [0.0] * (count - len(frequencies))
     return frequencies
 

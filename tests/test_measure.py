@@ -663,11 +663,14 @@ def test_sweep_stopped_at_ph_4(tmp_path):
     assert figures["r2"] == 0.0
 
 
-def test_sweep_ended_on_a_running_ring_fails(tmp_path):
+def test_sweep_ended_on_a_slow_ring_counts_its_last_level_as_stopped(tmp_path):
+    # the bench ends a sweep early only when a level runs out of time, even with a few edges in it
     plateaus = [(4, ring_frequency(4), HOLD), (5, ring_frequency(5), HOLD), (6, ring_frequency(6), HOLD)]
     staircase(tmp_path / "ph_sweep.dat", plateaus=plateaus)
-    with pytest.raises(MeasureError, match="ends at pH 6 while the ring still runs"):
-        ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"))
+    figures = ph_sweep_figures(read_record(tmp_path / "ph_sweep.dat"))
+    assert [figures[f"f_ph{ph}_mhz"] for ph in PH_STEPS[2:]] == [0.0] * 5
+    assert figures["f_ph5_mhz"] > 0
+    assert figures["r2"] == 0.0
 
 
 def test_staircase_out_of_order_fails(tmp_path):

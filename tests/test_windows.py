@@ -163,10 +163,10 @@ def test_record_ending_on_a_stopped_ring_gives_zero_after_it():
     assert marked_frequencies(record, [1.8, 1.8, 1.8]) == [pytest.approx(2.5e6, rel=1e-9), 0.0, 0.0]
 
 
-def test_record_ending_on_a_running_ring_fails():
+def test_record_ending_in_a_window_counts_it_as_stopped():
+    # the bench ends a run early only when a window runs out of time, even with a few edges in it
     record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1), (6_000_000, 12_000_000, 2)])
-    with pytest.raises(MeasureError, match="while the ring still runs"):
-        marked_frequencies(record, [1.8, 1.8, 1.8])
+    assert marked_frequencies(record, [1.8, 1.8, 1.8]) == [pytest.approx(2.5e6, rel=1e-9), 0.0, 0.0]
 
 
 @pytest.mark.parametrize("volts, passes", [(1.8 * 1.049, True), (1.8 * 1.051, False)])

@@ -1,0 +1,39 @@
+# Run time of the sign-off
+
+CI has 60 minutes on a machine that may have only 2 cores, and the SG13G2 block will need about as much time as SKY130. We therefore time a whole sign-off of each kit on 2 cores and keep the SKY130 run well under half of the hour.
+
+## SKY130 on 2 cores
+
+A whole `signoff run signoff/ph_ring_sky130.toml` was timed in a fresh clone of main at 7407c86 on 2026-12-24, after `make sky130`, with every process held to two cores:
+
+    /usr/bin/time -f "%e s wall %U s user" taskset -c 0,1 signoff run signoff/ph_ring_sky130.toml -v
+
+It took 898 s of wall time and 1637 s of user time. Signoff started two ngspice processes at a time.
+
+| Step | Wall time on 2 cores |
+|---|---|
+| DRC, LVS and extraction | 6 s |
+| Benches at every corner, Monte Carlo included (spec) | 599 s |
+| Planted faults, each rebuilt from source and simulated for its row | 299 s |
+
+The unit tests take about 20 s and the build about 2 s on top of this. So the SKY130 part of CI takes about 16 minutes, which leaves more than half of the hour for the second kit. No bench had to be shortened.
+
+## Benches
+
+Each window of a bench lasts a set number of cycles of `out`, not a set time. The deck pauses on every edge of `out` and changes its sources during the pauses, so a fast corner costs no more simulated cycles than a slow one. A ring that stops is caught by a time cap at a floor of 0.1 MHz at pH 7, which is the powerup row's own floor. The fault that shorts the floating gate to the local rail runs the ring near 20 MHz inside while `out` stops, and this cap keeps its run short as well.
+
+Times of single runs in the timed sign-off above, from the run folders' file times, model load included:
+
+| Bench | Runs | tt | Slowest |
+|---|---|---|---|
+| ph_sweep | 5 | 12 s | 18 s (ss_cold) |
+| powerup | 10 | 17 s | 23 s (ff_hot, 1.8 V) |
+| supply | 5 | 41 s | 46 s (ss_cold) |
+| ripple, 1 us period | 5 | 42 s | 71 s (ff_hot) |
+| ripple, detuned, one pH a run | 15 | 36 s (pH 4) | 61 s (ff_hot, pH 4) |
+| reset | 2 (ss_cold only) | | 36 s (1.8 V) |
+| mismatch | 30 | 3 to 4 s | |
+| temperature | 1 (tt only) | 9 s | |
+| leakage | 10 (37 C and 85 C) | 1 s or less | |
+
+Every run at the typical corner stays under 60 s. The ripple runs at ff_hot take longest, because the ring there completes up to 128 cycles within a 32 us burst, and the burst length is fixed by the specification.
