@@ -61,7 +61,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - With a shared virtual ground a minimum follower moved f by only 0.2 %, so the follower-shrunk fault would not be caught.
      - high
      - A foot per stage makes f follow 1/``vloc``. The patched copy is run before the entry is written.
-     - The fault follower_shrunk is entered. It moves the supply figure to 3.4 % to 6.6 %, but the row is already missed without it (2.4 % to 5.2 %), so it cannot be caught yet and stands in signoff/pending.
+     - The fault follower_shrunk is entered. It moves the supply figure to 3.4 % to 6.6 %, and to 100 % at ss_cold where the ring starts too late, but the row is already missed without it (2.4 % to 5.2 %), so it cannot be caught yet and stands in signoff/pending.
    * - 11
      - SG13G2 low-voltage MOS models are wrong for fingers wider than 10 um.
      - high

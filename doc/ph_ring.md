@@ -172,7 +172,7 @@ The post script of ph_sweep also takes the frequency of each pH step from an FFT
 | feedback_open | the feedback wire from the last stage cut | sensitivity | caught, 0 % at every corner |
 | follower_shrunk | M_F at 0.42/0.15 um | supply_shift | not caught, the row is missed without the fault |
 
-With the strap, the ring runs near 23 MHz inside at tt while `out` stops (probed on the earlier run's deck with `fg` tied to `vloc`), and in the patched copy `out` stops at tt, ff_hot and fs and runs at 9 to 12 MHz with no pH response at ss_cold and sf. The shrunk follower moves `vloc` by about 20 mV over the supply range against 10 mV without it, and the supply bench gives 6.6 % (tt), 3.4 % (ff_hot), 3.5 % (sf) and 4.4 % (fs) against 2.4 to 5.2 % without the fault (`signoff sim ... supply` in a patched copy, 2026-12-24). It can be caught only once the design meets the supply row, so the entry stays in signoff/pending as a miss.
+With the strap, the ring runs near 23 MHz inside at tt while `out` stops (probed on the earlier run's deck with `fg` tied to `vloc`), and in the patched copy `out` stops at tt, ff_hot and fs and runs at 9 to 12 MHz with no pH response at ss_cold and sf. The shrunk follower moves `vloc` by about 20 mV over the supply range against 10 mV without it, and the supply bench gives 6.6 % (tt), 3.4 % (ff_hot), 3.5 % (sf) and 4.4 % (fs) against 2.4 to 5.2 % without the fault, and 100 % at ss_cold, where `vloc` falls to about 0.66 V and the ring starts too late for its first window (`signoff sim signoff/ph_ring_sky130.toml supply` in a patched clone of e4f68e0, 2026-12-24). It can be caught only once the design meets the supply row, so the entry stays in signoff/pending as a miss.
 
 ## Results after extraction
 
