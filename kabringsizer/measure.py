@@ -233,8 +233,8 @@ def ph_windows(time, ph, reset, vdd, settle=SETTLE, min_hold=MIN_HOLD):
         (value, first, last) for value, first, last in plateaus if last > first and last - first >= min_hold * longest
     ]
 
-    # The bench ends the sweep at a level where the ring has stopped, so the levels held must be
-    # the first ones of the staircase, in order; ph_sweep_figures decides whether the end is allowed.
+    # The bench ends the sweep early at a level that runs out of time, so the levels held must be
+    # the first ones of the staircase, in order.
     found = [value for value, _, _ in plateaus]
     reached = PH_STEPS[:len(found)]
     missing = [value for value in reached if value not in found]
