@@ -639,6 +639,13 @@ def test_fft_check_takes_the_worse_window(tmp_path, wrong):
     assert fft_check_pct(record, windows, frequencies) == pytest.approx(100 * 0.5 / 5.5, rel=2e-3)
 
 
+@pytest.mark.parametrize("crossing_hz, passes", [(5.0495e6, True), (5.0515e6, False)])
+def test_fft_check_just_past_the_goal(tmp_path, crossing_hz, passes):
+    # against the FFT's 5 MHz these are 0.980 % and 1.0195 % apart, either side of the 1 % goal
+    record, windows = fft_windows(tmp_path)
+    assert (fft_check_pct(record, windows, {4: crossing_hz, 5: 5e6}) <= 1) == passes
+
+
 def test_fft_check_leaves_out_stopped_windows(tmp_path):
     record, windows = fft_windows(tmp_path)
     assert fft_check_pct(record, windows, {4: 0.0, 5: 5e6}) < 0.2
