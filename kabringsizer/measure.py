@@ -262,15 +262,20 @@ def check_nominal(vdd):
         raise MeasureError(f"nominal vdd {vdd} must be a positive number")
 
 
-def _window_frequency(record, start, stop, vdd, where, skip=0):
-    """Frequency of out in the window, crossing at half the recorded supply, which must lie within 5 % of vdd."""
-    time = record["time"]
-    supply = window_mean(time, record["v(vdd)"], start, stop)
+def window_supply(record, start, stop, vdd, where):
+    """Mean of v(vdd) over the window, which must be positive and within 5 % of vdd where vdd is given."""
+    supply = window_mean(record["time"], record["v(vdd)"], start, stop)
     if supply <= 0:
         raise MeasureError(f"v(vdd) averages {supply:g} V {where}")
     if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
         raise MeasureError(f"v(vdd) averages {supply:g} V {where}, more than 5 % from the run's {vdd:g} V")
-    clipped_time, clipped = _clip(time, record["v(out)"], start, stop)
+    return supply
+
+
+def _window_frequency(record, start, stop, vdd, where, skip=0):
+    """Frequency of out in the window, crossing at half the recorded supply."""
+    supply = window_supply(record, start, stop, vdd, where)
+    clipped_time, clipped = _clip(record["time"], record["v(out)"], start, stop)
     return frequency(clipped_time, clipped, supply / 2, skip)
 
 

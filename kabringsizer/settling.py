@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-from kabringsizer.measure import (POWERUP_COLUMNS, VDD_TOLERANCE, MeasureError, check_nominal, release_time,
-                                  rising_crossings, window_mean)
+from kabringsizer.measure import (POWERUP_COLUMNS, MeasureError, check_nominal, release_time, rising_crossings,
+                                  window_supply)
 
 RESET_COLUMNS = POWERUP_COLUMNS
 TRAPPED_STARTS = ("zero", "plus", "minus")  # fg at 0 V, +0.3 V and -0.3 V at t = 0
@@ -30,11 +30,7 @@ def start_frequency(record, settle=SETTLE_CYCLES, cycles=CYCLES, vdd=None):
     time = record["time"]
     released = release_time(record)
 
-    supply = window_mean(time, record["v(vdd)"], released, time[-1])
-    if supply <= 0:
-        raise MeasureError(f"v(vdd) averages {supply:g} V after the reset")
-    if vdd is not None and abs(supply - vdd) > VDD_TOLERANCE * vdd:
-        raise MeasureError(f"v(vdd) averages {supply:g} V after the reset, more than 5 % from the run's {vdd:g} V")
+    supply = window_supply(record, released, time[-1], vdd, "after the reset")
 
     after = time >= released
     crossings = rising_crossings(time[after], record["v(out)"][after], supply / 2)

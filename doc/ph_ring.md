@@ -143,7 +143,7 @@ The reset bench starts `fg` at 0 V and at +0.3 V and -0.3 V of trapped charge (a
 | 1.62 V | 0.2216 | 0.2216 | 0.2214 | 0.2093 | 6.6 % | 5.91 |
 | 1.8 V | 0.2142 | 0.2142 | 0.2142 | 0.2162 | 5.3 % | 0.93 |
 
-Frequencies in MHz at ss_cold (extracted run). The three starts agree within 0.1 %, because `fg` reaches `vrst` by 8 us from each of them. The error comes from the follower stack, which is still at `vfol` = 1.14 V and `vloc` = 0.59 V when reset falls at 1.62 V, against 1.37 V and 0.81 V settled (probed). As a second method, the powerup bench, which ramps the supply over 100 us before its reset, gives 0.2060 MHz at 1.62 V and 0.2145 MHz at 1.8 V, inside the settled range and 1.6 % and 0.8 % below the means. A longer reset alone does not meet the row: hand runs with t_rst = 15 us and 20 us gave 3.6 % and 4.2 %, because any single release then lands anywhere in the ripple. Both a longer t_rst and a quiet `fg` at the release are needed, and the row stays in signoff/pending until the design change.
+Frequencies in MHz at ss_cold (extracted run). The three starts agree within 0.1 %, because `fg` reaches `vrst` by 8 us from each of them. The error comes from the follower stack, which is still at `vfol` = 1.14 V and `vloc` = 0.59 V when reset falls at 1.62 V, against 1.37 V and 0.81 V settled (hand run of the extracted run's ss_cold reset deck with inner nodes recorded, 2026-12-24). As a second method, the powerup bench, which ramps the supply over 100 us before its reset, gives 0.2060 MHz at 1.62 V and 0.2145 MHz at 1.8 V, inside the settled range and 1.6 % and 0.8 % below the means. A longer reset alone does not meet the row: hand runs of the same deck at 1.62 V with t_rst = 15 us and 20 us gave 3.6 % and 4.2 % (2026-12-24), because any single release then lands anywhere in the ripple. Both a longer t_rst and a quiet `fg` at the release are needed, and the row stays in signoff/pending until the design change.
 
 ## Hold drift
 
