@@ -2,15 +2,14 @@ import argparse
 import subprocess
 import sys
 
-from . import netlist
+from . import kit as kits, netlist, spice
 
-KITS = ("sky130",)
 STEPS = ("characterise", "seed", "refine", "build", "all")
 NOT_BUILT = {
-    "characterise": "step 1, ACM characterisation, is not built yet",
     "seed": "step 2, the seed, is not built yet",
     "refine": "step 3, the refinement, is not built yet",
 }
+DRAWN = ("sky130",)
 
 
 def build(kit):
@@ -21,15 +20,40 @@ def signoff(kit):
     return subprocess.run(["signoff", "run", f"signoff/ph_ring_{kit}.toml"], cwd=netlist.ROOT).returncode
 
 
+def characterise(arguments):
+    from . import characterise as step
+    output = arguments.output or netlist.ROOT / "characterisation" / arguments.kit
+    report = step.characterise(arguments.kit, output, arguments.workers, arguments.corner, arguments.device)
+    corners = {name for device in report["devices"].values() for name in device["corners"]}
+    print(f"characterise: {len(report['devices'])} device types at {len(corners)} corners, "
+          f"written to {output}/devices.json")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kabringsizer", description="Size, draw and sign off ph_ring.")
     parser.add_argument("kit")
     parser.add_argument("step", choices=STEPS)
+    parser.add_argument("--workers", type=int, default=spice.workers_available(),
+                        help="ngspice processes at a time (default: the cores this process may use)")
+    parser.add_argument("--corner", action="append", help="characterise: only this corner (repeatable)")
+    parser.add_argument("--device", action="append", help="characterise: only this device type (repeatable)")
+    parser.add_argument("--output", help="characterise: folder for devices.json and the plots")
     arguments = parser.parse_args(argv)
-    if arguments.kit not in KITS:
-        parser.exit(2, f"kabringsizer: no kit {arguments.kit!r} is described; kits: {', '.join(KITS)}\n")
+    try:
+        kits.load(arguments.kit)
+    except kits.KitError as error:
+        parser.exit(2, f"kabringsizer: {error}\n")
     if arguments.step in NOT_BUILT:
         parser.exit(2, f"kabringsizer: {NOT_BUILT[arguments.step]}\n")
+    if arguments.step == "characterise":
+        from .characterise import CharacterisationError
+        try:
+            return characterise(arguments)
+        except (CharacterisationError, kits.KitError, spice.SpiceError) as error:
+            parser.exit(1, f"kabringsizer: {error}\n")
+    if arguments.kit not in DRAWN:
+        parser.exit(2, f"kabringsizer: the {arguments.kit} block is not drawn yet\n")
     try:
         build(arguments.kit)
     except subprocess.CalledProcessError as error:

@@ -1,0 +1,158 @@
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.special import lambertw
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+# UNIFIED CURRENT EQUATION
+def uicm(level):
+    """(V_P - V_S) / phi_t at inversion level i."""
+    root = np.sqrt(1.0 + np.asarray(level, dtype=float))
+    return root - 2.0 + np.log(root - 1.0)
+
+
+def inversion_level(normalised):
+    """Inverse of uicm: with q = sqrt(1 + i) - 1, q + ln q = v + 1, so q = W(e^(v + 1))."""
+    normalised = np.asarray(normalised, dtype=float)
+    q = np.real(lambertw(np.exp(np.minimum(normalised, 600.0) + 1.0)))
+    # Far in weak inversion W(x) = x to double precision, and e^(v + 1) underflows below about -700.
+    q = np.where(normalised < -30.0, np.exp(normalised + 1.0), q)
+    return q * q + 2.0 * q
+
+
+def drain_current(gate, vt0, specific, slope, drain, thermal, sigma=0.0, reference=0.0):
+    """ACM drain current with source and bulk at 0 V: I_S (i_f - i_r), V_P = (V_G - VT) / n, where DIBL
+    lowers the threshold from VT0 at the reference drain voltage by sigma per volt of drain."""
+    pinch = (np.asarray(gate, dtype=float) - vt0 + sigma * (drain - reference)) / slope
+    forward = inversion_level(pinch / thermal)
+    reverse = inversion_level((pinch - drain) / thermal)
+    return specific * (forward - reverse)
+
+
+def threshold_point(drain, thermal):
+    """gm/ID at V_G = VT0 as a share of its weak-inversion peak, and I_D / I_S there."""
+    reverse = float(inversion_level(-drain / thermal))
+    ratio = 2.0 / (2.0 + math.sqrt(1.0 + reverse))
+    return ratio, 3.0 - reverse
+
+
+# EXTRACTION FROM A LINEAR-REGION SWEEP
+def _sweep(gate, current):
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.ndim != 1 or gate.shape != current.shape or len(gate) < 5:
+        raise ExtractionError("a sweep needs at least five points of gate voltage and current")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
+        raise ExtractionError("the sweep holds a value that is not finite")
+    if np.any(np.diff(gate) <= 0):
+        raise ExtractionError("the gate voltage of the sweep does not rise")
+    if np.any(current <= 0):
+        raise ExtractionError("the sweep holds a drain current of zero or of the wrong sign")
+    return gate, current
+
+
+def gm_over_id(gate, current):
+    gate, current = _sweep(gate, current)
+    return np.gradient(np.log(current), gate)
+
+
+def extract(gate, current, drain, thermal):
+    """VT0, I_S and n by the ACM method: VT0 where gm/ID falls to the share of its peak that the UICM
+    gives at this drain voltage (53.1 % at phi_t / 2), I_S from the current there, n from the peak."""
+    gate, current = _sweep(gate, current)
+    ratio, level = threshold_point(drain, thermal)
+    slope = np.gradient(np.log(current), gate)
+    peak_index = int(np.argmax(slope))
+    peak = float(slope[peak_index])
+    if peak <= 0:
+        raise ExtractionError("gm/ID has no positive peak")
+    below = np.nonzero(slope[peak_index:] < ratio * peak)[0]
+    if len(below) == 0:
+        raise ExtractionError(f"gm/ID never falls to {100 * ratio:.1f} % of its peak; sweep the gate higher")
+    after = peak_index + int(below[0])
+    before = after - 1
+    share = (ratio * peak - slope[before]) / (slope[after] - slope[before])
+    vt0 = float(gate[before] + share * (gate[after] - gate[before]))
+    log_current = np.interp(vt0, gate, np.log(current))
+    specific = float(math.exp(log_current) / level)
+    return {"vt0": vt0, "specific": specific, "slope": 1.0 / (thermal * peak), "peak": peak,
+            "peak_gate": float(gate[peak_index]), "ratio": ratio}
+
+
+def fit(gate, current, drain, thermal, start):
+    """Least-squares fit of the ACM current to ln I_D from the gm/ID peak up, as a check of extract()."""
+    gate, current = _sweep(gate, current)
+    first = int(np.argmax(np.gradient(np.log(current), gate)))
+    gate, current = gate[first:], current[first:]
+    if len(gate) < 5:
+        raise ExtractionError("fewer than five points above the gm/ID peak")
+    target = np.log(current)
+
+    def residual(values):
+        vt0, log_specific, slope = values
+        model = drain_current(gate, vt0, math.exp(log_specific), slope, drain, thermal)
+        return np.log(np.maximum(model, 1e-300)) - target
+
+    guess = [start["vt0"], math.log(start["specific"]), start["slope"]]
+    result = least_squares(residual, guess, bounds=([-np.inf, -np.inf, 1.0], [np.inf, np.inf, 5.0]),
+                           x_scale=[0.1, 1.0, 0.1], max_nfev=2000)
+    if not result.success:
+        raise ExtractionError(f"the UICM fit did not converge: {result.message}")
+    vt0, log_specific, slope = result.x
+    return {"vt0": float(vt0), "specific": float(math.exp(log_specific)), "slope": float(slope),
+            "rms_log_error": float(np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def dibl(linear, saturated, drains, thermal, extracted):
+    """DIBL coefficient from the two sweeps at V_G = VT0 - 3 n phi_t, where both are in weak inversion:
+    the part of I_sat / I_lin that the UICM at the two drain voltages does not give, as a threshold shift."""
+    gate = extracted["vt0"] - 3.0 * extracted["slope"] * thermal
+    currents = []
+    for sweep in (linear, saturated):
+        sweep_gate, sweep_current = _sweep(*sweep)
+        if gate < sweep_gate[0] or gate > sweep_gate[-1]:
+            raise ExtractionError(f"the DIBL point {gate:.3f} V lies outside the sweep")
+        currents.append(math.exp(np.interp(gate, sweep_gate, np.log(sweep_current))))
+    model = [float(drain_current(gate, extracted["vt0"], 1.0, extracted["slope"], drain, thermal))
+             for drain in drains]
+    ratio = (currents[1] / currents[0]) / (model[1] / model[0])
+    return extracted["slope"] * thermal * math.log(ratio) / (drains[1] - drains[0])
+
+
+# GM/ID AGAINST INVERSION LEVEL IN SATURATION
+def saturation_table(gate, current, specific, thermal, levels=LEVELS):
+    """gm/ID and the slope factor n = 2 / (phi_t gm/ID (1 + sqrt(1 + i_f))) at set inversion levels
+    i_f = I_D / I_S of a saturation sweep. Levels the sweep does not reach are left out."""
+    gate, current = _sweep(gate, current)
+    slope = np.gradient(np.log(current), gate)
+    level = current / specific
+    rows = []
+    for wanted in levels:
+        rising = np.nonzero(level >= wanted)[0]
+        if len(rising) == 0 or rising[0] == 0:
+            continue
+        after = int(rising[0])
+        before = after - 1
+        share = (math.log(wanted) - math.log(level[before])) / (math.log(level[after]) - math.log(level[before]))
+        at_gate = float(gate[before] + share * (gate[after] - gate[before]))
+        at_slope = float(slope[before] + share * (slope[after] - slope[before]))
+        factor = 2.0 / (thermal * at_slope * (1.0 + math.sqrt(1.0 + wanted)))
+        rows.append({"level": wanted, "gate": at_gate, "gm_id": at_slope, "slope": factor})
+    return rows
+
+
+def gm_over_id_acm(level, slope, thermal):
+    return 2.0 / (slope * thermal * (1.0 + np.sqrt(1.0 + np.asarray(level, dtype=float))))

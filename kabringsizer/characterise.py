@@ -1,0 +1,167 @@
+import datetime
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import acm, kit as kits, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP = 0.005
+SWEEPS = ("lin", "sat")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def select(kit, corners=None, devices=None):
+    """The kit's corners and devices, cut to the names asked for; an unknown name is an error."""
+    chosen = []
+    for table, names, kind in ((kit["corner"], corners, "corner"), (kit["device"], devices, "device")):
+        known = [entry["name"] for entry in table]
+        unknown = sorted(set(names or ()) - set(known))
+        if unknown:
+            raise CharacterisationError(f"{kit['kit']}: no {kind} {', '.join(unknown)}; known: {', '.join(known)}")
+        chosen.append([entry for entry in table if not names or entry["name"] in names])
+    return chosen
+
+
+def points(devices):
+    found = []
+    for device in devices:
+        for length in device["lengths"]:
+            found.append({"index": len(found), "device": device["name"], "polarity": device["polarity"],
+                          "width": device["width"], "length_um": length})
+    return found
+
+
+def drains(kit, corner):
+    thermal = acm.thermal_voltage(corner["temp"])
+    return {"lin": float(f"{thermal / 2:.6g}"), "sat": kit["vdd"] / 2}
+
+
+def deck(kit, corner, devices, chosen):
+    unit = kit["models"]["unit"]
+    drain = drains(kit, corner)
+    return spice.render(
+        "characterise.sp.j2", kit=kit["kit"], corner=corner["name"], temp=f"{corner['temp']:g}",
+        libraries=kit["models"]["library"], section=kit["models"]["section"].format(process=corner["process"]),
+        devices=[{"name": device["name"], "length": f"{device['lengths'][0] * unit:.6g}",
+                  "instance": kits.instance(kit, device["name"], device["width"], f"l_{device['name']}")}
+                 for device in devices],
+        points=[dict(point, length=f"{point['length_um'] * unit:.6g}") for point in chosen],
+        sweeps=[{"name": name, "drain": drain[name]} for name in SWEEPS],
+        vdd=kit["vdd"], step=STEP, results=spice.RESULTS)
+
+
+def sweeps(values, chosen, vdd, source):
+    """The sweeps of each point as arrays; a missing count or value, or a short sweep, is an error."""
+    expected = round(vdd / STEP) + 1
+    found = []
+    for point in chosen:
+        pair = {}
+        for name in SWEEPS:
+            prefix = f"p{point['index']}.{name}"
+            if f"{prefix}.count" not in values:
+                raise CharacterisationError(f"{source}: no {prefix}.count")
+            count = int(values[f"{prefix}.count"])
+            if count != expected:
+                raise CharacterisationError(f"{source}: {prefix} has {count} points, not {expected}")
+            try:
+                gate = [values[f"{prefix}.vg.{index}"] for index in range(count)]
+                current = [values[f"{prefix}.id.{index}"] for index in range(count)]
+            except KeyError as error:
+                raise CharacterisationError(f"{source}: missing value {error.args[0]}") from None
+            pair[name] = (np.array(gate), np.array(current))
+        found.append(pair)
+    return found
+
+
+def figures(point, pair, kit, corner):
+    thermal = acm.thermal_voltage(corner["temp"])
+    drain = drains(kit, corner)
+    label = f"{point['device']} L={point['length_um']:g} at {corner['name']}"
+    try:
+        extracted = acm.extract(*pair["lin"], drain["lin"], thermal)
+        fitted = acm.fit(*pair["lin"], drain["lin"], thermal, extracted)
+        sigma = acm.dibl(pair["lin"], pair["sat"], (drain["lin"], drain["sat"]), thermal, extracted)
+        table = acm.saturation_table(*pair["sat"], extracted["specific"], thermal)
+    except acm.ExtractionError as error:
+        raise CharacterisationError(f"{label}: {error}") from None
+    squares = point["length_um"] / point["width"]
+    return {
+        "l_um": point["length_um"],
+        "vt0_v": round(extracted["vt0"], 5),
+        "is_a": float(f"{extracted['specific']:.5g}"),
+        "isq_a": float(f"{extracted['specific'] * squares:.5g}"),
+        "n": round(extracted["slope"], 4),
+        "gm_id_peak_per_v": round(extracted["peak"], 3),
+        "sigma": round(sigma, 5),
+        "fit": {"vt0_v": round(fitted["vt0"], 5), "is_a": float(f"{fitted['specific']:.5g}"),
+                "n": round(fitted["slope"], 4), "rms_log_error": round(fitted["rms_log_error"], 4)},
+        "saturation": [[row["level"], round(row["gate"], 5), round(row["gm_id"], 3), round(row["slope"], 4)]
+                       for row in table],
+    }
+
+
+def run_name():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    state = " with uncommitted changes" if dirty else ""
+    return f"{datetime.date.today().isoformat()}, main at {commit}{state}"
+
+
+def characterise(kit_name, output, workers, corners=None, devices=None, runs=None, plot=True):
+    kit = kits.load(kit_name)
+    corner_list, device_list = select(kit, corners, devices)
+    chosen = points(device_list)
+    runs = Path(runs) if runs else ROOT / "build" / "characterise" / kit_name
+    jobs = [(deck(kit, corner, device_list, chosen), runs / corner["name"], kit) for corner in corner_list]
+    results = spice.run_all(jobs, workers)
+
+    report = {
+        "generated_by": f"kabringsizer {kit_name} characterise" + "".join(
+            f" --corner {corner['name']}" for corner in corner_list if corners) + "".join(
+            f" --device {device['name']}" for device in device_list if devices),
+        "run": run_name(),
+        "kit": kit_name,
+        "method": "ACM: VT0 where gm/ID falls to 53.1 % of its peak at VDS = phi_t/2, I_S = I_D(VT0) / 0.88, "
+                  "n from the gm/ID peak; UICM least-squares fit above the peak as a check; DIBL coefficient sigma "
+                  "from the two sweeps at VT0 - 3 n phi_t, the threshold falling by sigma per volt above vds_lin_v",
+        "columns": {"saturation": ["i_f", "vg_v", "gm_id_per_v", "n"]},
+        "devices": {},
+    }
+    for corner, values in zip(corner_list, results):
+        source = str(runs / corner["name"] / spice.RESULTS)
+        drain = drains(kit, corner)
+        for point, pair in zip(chosen, sweeps(values, chosen, kit["vdd"], source)):
+            device = report["devices"].setdefault(point["device"], {
+                "polarity": point["polarity"], "w_um": point["width"],
+                "fingers": kits.fingers(kit, point["width"]), "corners": {}})
+            entry = device["corners"].setdefault(corner["name"], {
+                "process": corner["process"], "temp_c": corner["temp"],
+                "vds_lin_v": drain["lin"], "vds_sat_v": drain["sat"], "lengths": []})
+            entry["lengths"].append(figures(point, pair, kit, corner))
+
+    output = Path(output)
+    output.mkdir(parents=True, exist_ok=True)
+    (output / "devices.json").write_text(dump(report))
+    if plot:
+        from . import plots
+        plots.draw(report, output)
+    return report
+
+
+def dump(report):
+    """JSON with each saturation row on one line, to keep the committed file short."""
+    text = json.dumps(report, indent=1)
+    return re.sub(r"\[\s+([-0-9.e+]+),\s+([-0-9.e+]+),\s+([-0-9.e+]+),\s+([-0-9.e+]+)\s+\]",
+                  r"[\1, \2, \3, \4]", text) + "\n"
