@@ -117,8 +117,9 @@ def fit(gate, current, drain, thermal, start):
 
 
 def dibl(linear, saturated, drains, thermal, extracted):
-    """DIBL coefficient from the two sweeps at V_G = VT0 - 3 n phi_t, where both are in weak inversion:
-    the part of I_sat / I_lin that the UICM at the two drain voltages does not give, as a threshold shift."""
+    """DIBL coefficient from the two sweeps at V_G = VT0 - 3 n phi_t. The linear sweep's current there, scaled
+    to the UICM's level, gives the saturation level; the threshold that yields it at the saturation drain
+    voltage, against VT0, is the shift."""
     gate = extracted["vt0"] - 3.0 * extracted["slope"] * thermal
     currents = []
     for sweep in (linear, saturated):
@@ -126,10 +127,11 @@ def dibl(linear, saturated, drains, thermal, extracted):
         if gate < sweep_gate[0] or gate > sweep_gate[-1]:
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies outside the sweep")
         currents.append(math.exp(np.interp(gate, sweep_gate, np.log(sweep_current))))
-    model = [float(drain_current(gate, extracted["vt0"], 1.0, extracted["slope"], drain, thermal))
-             for drain in drains]
-    ratio = (currents[1] / currents[0]) / (model[1] / model[0])
-    return extracted["slope"] * thermal * math.log(ratio) / (drains[1] - drains[0])
+    level = float(drain_current(gate, extracted["vt0"], 1.0, extracted["slope"], drains[0], thermal))
+    # The reverse level at the saturation drain voltage is below e^-20 and is left out.
+    pinch = thermal * float(uicm(level * currents[1] / currents[0]))
+    threshold = gate - extracted["slope"] * pinch
+    return (extracted["vt0"] - threshold) / (drains[1] - drains[0])
 
 
 # GM/ID AGAINST INVERSION LEVEL IN SATURATION

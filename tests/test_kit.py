@@ -1,0 +1,101 @@
+import subprocess
+import sys
+
+import pytest
+
+from kabringsizer import kit as kits
+
+ROOT = kits.ROOT
+
+
+def copy_kits(tmp_path, name, old="", new=""):
+    folder = tmp_path / "kits"
+    folder.mkdir()
+    text = (ROOT / "kits" / f"{name}.toml").read_text()
+    assert old in text
+    (folder / f"{name}.toml").write_text(text.replace(old, new, 1))
+    return folder
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_every_locked_corner_is_described(name):
+    kit = kits.load(name)
+    assert [corner["name"] for corner in kit["corner"]] == ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+    assert {corner["name"]: corner["temp"] for corner in kit["corner"]}["ss_cold"] == -20
+
+
+def test_block_device_types_are_described():
+    assert [device["name"] for device in kits.load("sky130")["device"]] == [
+        "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
+    assert [device["name"] for device in kits.load("sg13g2")["device"]] == [
+        "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"]
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="no kit 'nokit'"):
+        kits.load("nokit")
+
+
+def test_corner_missing_from_the_kit_file_fails(tmp_path):
+    folder = copy_kits(tmp_path, "sky130", '[[corner]]\nname = "fs"\nprocess = "fs"\ntemp = 27\n')
+    with pytest.raises(kits.KitError, match="corner fs of the specification is not described"):
+        kits.load("sky130", folder)
+
+
+def test_corner_at_another_temperature_fails(tmp_path):
+    folder = copy_kits(tmp_path, "sg13g2", 'process = "ss"\ntemp = -20', 'process = "ss"\ntemp = -40')
+    with pytest.raises(kits.KitError, match="ss_cold differs"):
+        kits.load("sg13g2", folder)
+
+
+def test_corner_not_in_the_specification_fails(tmp_path):
+    folder = copy_kits(tmp_path, "sky130", "# DEVICES", '[[corner]]\nname = "hot"\nprocess = "tt"\ntemp = 125\n\n# DEVICES')
+    with pytest.raises(kits.KitError, match="hot are not in the specification"):
+        kits.load("sky130", folder)
+
+
+def test_supply_other_than_the_specification_fails(tmp_path):
+    folder = copy_kits(tmp_path, "sky130", "vdd = 1.8", "vdd = 1.62")
+    with pytest.raises(kits.KitError, match="supply 1.62 V"):
+        kits.load("sky130", folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('polarity = "n"', 'polarity = "x"', "polarity"),
+    ("lengths = [0.15, 0.5, 1.0, 2.0, 4.0]", "lengths = []", "lengths"),
+    ("width = 5.0", 'width = "wide"', "width is not a float"),
+    ('section = "{process}"', "", "no section"),
+    ("vdd = 1.8", "vdd = = 1.8", "sky130.toml"),
+], ids=["polarity", "no_lengths", "width_text", "no_section", "garbled"])
+def test_bad_kit_file_fails(tmp_path, old, new, message):
+    folder = copy_kits(tmp_path, "sky130", old, new)
+    with pytest.raises(kits.KitError, match=message):
+        kits.load("sky130", folder)
+
+
+def test_sg13g2_devices_are_split_into_fingers_of_ten_um_or_less():
+    kit = kits.load("sg13g2")
+    assert kits.instance(kit, "sg13_lv_nmos", 10.0, 1.0) == "sg13_lv_nmos w=1e-05 l=1e-06 ng=1"
+    assert kits.instance(kit, "sg13_lv_nmos", 10.5, 1.0).endswith("ng=2")
+    assert kits.instance(kit, "sg13_lv_pmos", 25.0, "l_x") == "sg13_lv_pmos w=2.5e-05 l={l_x} ng=3"
+
+
+def test_sky130_devices_stay_one_finger():
+    kit = kits.load("sky130")
+    assert kits.instance(kit, "nfet_01v8", 25.0, 0.5) == "sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=1"
+
+
+def test_cli_refuses_unknown_kit_for_characterise_and_writes_nothing(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "kabringsizer", "nokit", "characterise", "--output", str(tmp_path / "out")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2
+    assert "no kit 'nokit' is described" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_cli_refuses_a_corner_the_kit_does_not_have(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "kabringsizer", "sg13g2", "characterise", "--corner", "nocorner",
+                           "--output", str(tmp_path / "out")], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "no corner nocorner" in done.stderr
+    assert not (tmp_path / "out").exists()
