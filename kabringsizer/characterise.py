@@ -161,7 +161,17 @@ def characterise(kit_name, output, workers, corners=None, devices=None, runs=Non
 
 
 def dump(report):
-    """JSON with each saturation row on one line, to keep the committed file short."""
-    text = json.dumps(report, indent=1)
-    return re.sub(r"\[\s+([-0-9.e+]+),\s+([-0-9.e+]+),\s+([-0-9.e+]+),\s+([-0-9.e+]+)\s+\]",
-                  r"[\1, \2, \3, \4]", text) + "\n"
+    """JSON with each length's record on one line, to keep the committed file short."""
+    records = {}
+
+    def mark(entry):
+        key = f"@record{len(records)}@"
+        records[key] = json.dumps(entry)
+        return key
+
+    marked = json.loads(json.dumps(report))
+    for device in marked["devices"].values():
+        for corner in device["corners"].values():
+            corner["lengths"] = [mark(entry) for entry in corner["lengths"]]
+    text = json.dumps(marked, indent=1)
+    return re.sub(r'"(@record\d+@)"', lambda match: records[match.group(1)], text) + "\n"

@@ -38,7 +38,7 @@ def draw(report, folder):
                         f"VDS = {corner['vds_sat_v']:g} V", fontsize=8)
         figure.tight_layout()
         path = folder / f"{name}.png"
-        figure.savefig(path, dpi=72, metadata={"Software": report["generated_by"]})
+        figure.savefig(path, dpi=60, metadata={"Software": report["generated_by"]})
         plt.close(figure)
         written.append(path)
     return written
