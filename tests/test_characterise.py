@@ -141,3 +141,25 @@ def test_uicm_holds_one_dc_point_in_weak_inversion_within_20_percent(request, we
     if device in WEAK_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: SKY130 subthreshold slope"))
     assert abs(weak_errors[kit_name][device]) < 0.20, weak_errors[kit_name][device]
+
+
+# PLOTS AND SELECTION
+def test_plot_is_drawn_for_each_device(tmp_path):
+    from kabringsizer import plots
+    report = committed("sg13g2")
+    written = plots.draw(report, tmp_path)
+    assert [path.name for path in written] == [f"{name}.png" for name in report["devices"]]
+    assert all(path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for path in written)
+
+
+def test_unknown_device_fails():
+    with pytest.raises(step.CharacterisationError, match="no device nodevice"):
+        step.select(kits.load("sky130"), ["tt"], ["nodevice"])
+
+
+def test_specific_current_per_square_follows_the_geometry():
+    for kit_name in ("sky130", "sg13g2"):
+        for device in committed(kit_name)["devices"].values():
+            for corner in device["corners"].values():
+                for entry in corner["lengths"]:
+                    assert entry["isq_a"] == pytest.approx(entry["is_a"] * entry["l_um"] / device["w_um"], rel=1e-3)
