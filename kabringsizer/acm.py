@@ -79,6 +79,8 @@ def extract(gate, current, drain, thermal):
     peak = float(slope[peak_index])
     if peak <= 0:
         raise ExtractionError("gm/ID has no positive peak")
+    if peak_index == 0:
+        raise ExtractionError("gm/ID peaks at the first point of the sweep; start the gate lower")
     below = np.nonzero(slope[peak_index:] < ratio * peak)[0]
     if len(below) == 0:
         raise ExtractionError(f"gm/ID never falls to {100 * ratio:.1f} % of its peak; sweep the gate higher")

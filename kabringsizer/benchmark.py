@@ -27,7 +27,7 @@ def measure(kit_name, corner_name, runs):
         single.update(values)
     single_seconds = time.perf_counter() - start
 
-    differ = sorted(name for name in batch if single.get(name) != batch[name])
+    differ = sorted(name for name in set(batch) | set(single) if single.get(name) != batch.get(name))
     return {"kit": kit_name, "corner": corner_name, "points": len(chosen), "sweeps": sweeps,
             "batch_s": batch_seconds, "single_s": single_seconds,
             "batch_rate": sweeps / batch_seconds, "single_rate": sweeps / single_seconds,

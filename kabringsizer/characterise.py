@@ -11,6 +11,7 @@ from . import acm, kit as kits, spice
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.005
 SWEEPS = ("lin", "sat")
+BELOW = 0.5                                # sweeps start this share of vdd under 0 V
 
 
 class CharacterisationError(Exception):
@@ -43,23 +44,34 @@ def drains(kit, corner):
     return {"lin": float(f"{thermal / 2:.6g}"), "sat": kit["vdd"] / 2}
 
 
+def start(kit):
+    """Gate voltage the sweeps start from. Below 0 V, so that the gm/ID peak of a low-threshold device at
+    the fast, hot corner lies inside the sweep."""
+    return round(round(-BELOW * kit["vdd"] / STEP) * STEP, 6)
+
+
 def deck(kit, corner, devices, chosen):
+    """Each device's length parameter starts at its first point, so a deck of one point needs no reset to
+    get it right."""
     unit = kit["models"]["unit"]
     drain = drains(kit, corner)
+    first = {}
+    for point in chosen:
+        first.setdefault(point["device"], point["length_um"])
     return spice.render(
         "characterise.sp.j2", kit=kit["kit"], corner=corner["name"], temp=f"{corner['temp']:g}",
         libraries=kit["models"]["library"], section=kit["models"]["section"].format(process=corner["process"]),
-        devices=[{"name": device["name"], "length": f"{device['lengths'][0] * unit:.6g}",
+        devices=[{"name": device["name"], "length": f"{first.get(device['name'], device['lengths'][0]) * unit:.6g}",
                   "instance": kits.instance(kit, device["name"], device["width"], f"l_{device['name']}")}
                  for device in devices],
         points=[dict(point, length=f"{point['length_um'] * unit:.6g}") for point in chosen],
         sweeps=[{"name": name, "drain": drain[name]} for name in SWEEPS],
-        vdd=kit["vdd"], step=STEP, results=spice.RESULTS)
+        vdd=kit["vdd"], start=start(kit), step=STEP, results=spice.RESULTS)
 
 
-def sweeps(values, chosen, vdd, source):
+def sweeps(values, chosen, kit, source):
     """The sweeps of each point as arrays; a missing count or value, or a short sweep, is an error."""
-    expected = round(vdd / STEP) + 1
+    expected = round((kit["vdd"] - start(kit)) / STEP) + 1
     found = []
     for point in chosen:
         pair = {}
@@ -142,7 +154,7 @@ def characterise(kit_name, output, workers, corners=None, devices=None, runs=Non
     for corner, values in zip(corner_list, results):
         source = str(runs / corner["name"] / spice.RESULTS)
         drain = drains(kit, corner)
-        for point, pair in zip(chosen, sweeps(values, chosen, kit["vdd"], source)):
+        for point, pair in zip(chosen, sweeps(values, chosen, kit, source)):
             device = report["devices"].setdefault(point["device"], {
                 "polarity": point["polarity"], "w_um": point["width"],
                 "fingers": kits.fingers(kit, point["width"]), "corners": {}})

@@ -22,7 +22,9 @@ def signoff(kit):
 
 def characterise(arguments):
     from . import characterise as step
-    output = arguments.output or netlist.ROOT / "characterisation" / arguments.kit
+    # A run cut to some corners or devices must not overwrite the committed characterisation.
+    default = "build/characterise" if arguments.corner or arguments.device else "characterisation"
+    output = arguments.output or netlist.ROOT / default / arguments.kit
     report = step.characterise(arguments.kit, output, arguments.workers, arguments.corner, arguments.device)
     corners = {name for device in report["devices"].values() for name in device["corners"]}
     print(f"characterise: {len(report['devices'])} device types at {len(corners)} corners, "
@@ -38,7 +40,8 @@ def main(argv=None):
                         help="ngspice processes at a time (default: the cores this process may use)")
     parser.add_argument("--corner", action="append", help="characterise: only this corner (repeatable)")
     parser.add_argument("--device", action="append", help="characterise: only this device type (repeatable)")
-    parser.add_argument("--output", help="characterise: folder for devices.json and the plots")
+    parser.add_argument("--output", help="characterise: folder for devices.json and the plots (default: "
+                        "characterisation/KIT, or build/characterise/KIT for a run cut by --corner or --device)")
     arguments = parser.parse_args(argv)
     try:
         kits.load(arguments.kit)

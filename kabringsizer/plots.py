@@ -11,7 +11,7 @@ from . import acm  # noqa: E402
 
 def draw(report, folder):
     """One figure a device: gm/ID against inversion level in saturation, a panel a corner, a line a length,
-    with the ACM curve of the shortest and the longest length's n dashed."""
+    each with the ACM curve of its own extracted n dotted."""
     folder = Path(folder)
     written = []
     levels = np.logspace(-2, 2, 60)
@@ -38,7 +38,7 @@ def draw(report, folder):
                         f"VDS = {corner['vds_sat_v']:g} V", fontsize=8)
         figure.tight_layout()
         path = folder / f"{name}.png"
-        figure.savefig(path, dpi=60, metadata={"Software": report["generated_by"]})
+        figure.savefig(path, dpi=60, metadata={"Software": f"{report['generated_by']}, run {report['run']}"})
         plt.close(figure)
         written.append(path)
     return written

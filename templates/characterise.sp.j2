@@ -21,7 +21,7 @@ alterparam l_{{ name }} = {{ point.length }}
 reset
 {% for sweep in sweeps -%}
 alter vd_{{ name }} dc = {{ sign * sweep.drain }}
-dc vg_{{ name }} 0 {{ sign * vdd }} {{ sign * step }}
+dc vg_{{ name }} {{ sign * start }} {{ sign * vdd }} {{ sign * step }}
 let gate = {{ sign }} * v(g_{{ name }})
 let drain = {{ -sign }} * i(vd_{{ name }})
 let count = length(gate)

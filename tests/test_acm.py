@@ -8,12 +8,13 @@ from kabringsizer import acm
 STEP = 0.005
 
 
-def sweep(vt0, specific, slope, temp, drain=None, stop=1.8, digits=6):
-    """A UICM sweep as ngspice's echo gives it, to six significant digits."""
+def sweep(vt0, specific, slope, temp, drain=None, stop=1.8, digits=6, floor=1e-15):
+    """A UICM sweep from -0.9 V as ngspice's echo gives it, to six significant digits, on a leakage floor
+    that puts the gm/ID peak inside the sweep."""
     thermal = acm.thermal_voltage(temp)
     drain = thermal / 2 if drain is None else drain
-    gate = np.round(np.arange(0.0, stop + STEP / 2, STEP), 6)
-    current = acm.drain_current(gate, vt0, specific, slope, drain, thermal)
+    gate = np.round(np.arange(-0.9, stop + STEP / 2, STEP), 6)
+    current = acm.drain_current(gate, vt0, specific, slope, drain, thermal) + floor
     return gate, np.array([float(f"{value:.{digits - 1}e}") for value in current]), drain, thermal
 
 
@@ -42,6 +43,7 @@ def test_threshold_point_at_half_the_thermal_voltage():
     (0.45, 1e-7, 1.30, 27),
     (0.62, 4e-8, 1.45, -20),
     (0.30, 2e-6, 1.20, 85),
+    (0.04, 5e-7, 1.30, 85),
 ])
 def test_synthetic_sweep_is_recovered_within_one_percent(vt0, specific, slope, temp):
     gate, current, drain, thermal = sweep(vt0, specific, slope, temp)
@@ -58,16 +60,24 @@ def test_synthetic_sweep_is_recovered_within_one_percent(vt0, specific, slope, t
 def test_plain_exponential_is_not_taken_for_the_uicm():
     # I_S exp((V_G - VT0) / (n phi_t)) never bends, so gm/ID never falls and no VT0 exists.
     thermal = acm.thermal_voltage(27)
-    gate = np.arange(0.0, 0.6, STEP)
+    gate = np.arange(-0.3, 0.6, STEP)
     with pytest.raises(acm.ExtractionError, match="never falls"):
-        acm.extract(gate, 1e-7 * np.exp((gate - 0.45) / (1.3 * thermal)), thermal / 2, thermal)
+        acm.extract(gate, 1e-7 * np.exp((gate - 0.45) / (1.3 * thermal)) + 1e-15, thermal / 2, thermal)
+
+
+def test_peak_on_the_first_point_fails():
+    # A low threshold swept from 0 V: gm/ID is already falling, so the peak, and with it n and VT0, is not known.
+    gate, current, drain, thermal = sweep(0.04, 5e-7, 1.3, 85, floor=0.0)
+    keep = gate >= 0.0
+    with pytest.raises(acm.ExtractionError, match="first point"):
+        acm.extract(gate[keep], current[keep], drain, thermal)
 
 
 def test_dibl_of_a_synthetic_pair_is_recovered():
     thermal = acm.thermal_voltage(27)
-    gate = np.arange(0.0, 1.8 + STEP / 2, STEP)
-    linear = acm.drain_current(gate, 0.45, 1e-7, 1.3, thermal / 2, thermal, 0.04, thermal / 2)
-    saturated = acm.drain_current(gate, 0.45, 1e-7, 1.3, 0.9, thermal, 0.04, thermal / 2)
+    gate = np.arange(-0.9, 1.8 + STEP / 2, STEP)
+    linear = acm.drain_current(gate, 0.45, 1e-7, 1.3, thermal / 2, thermal, 0.04, thermal / 2) + 1e-15
+    saturated = acm.drain_current(gate, 0.45, 1e-7, 1.3, 0.9, thermal, 0.04, thermal / 2) + 1e-15
     found = acm.extract(gate, linear, thermal / 2, thermal)
     sigma = acm.dibl((gate, linear), (gate, saturated), (thermal / 2, 0.9), thermal, found)
     assert sigma == pytest.approx(0.04, rel=0.02)

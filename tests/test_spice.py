@@ -25,11 +25,19 @@ def small_deck(kit, body):
     return f"* test deck\n.lib {kit['models']['library'][0]} mos_tt\n{body}\n.end\n"
 
 
-def test_ngspice_error_fails(tmp_path):
+def test_ngspice_error_fails_although_ngspice_exits_with_0(tmp_path):
+    kit = kits.load("sg13g2")
+    deck = small_deck(kit, "r1 a 0 1k\nv1 a 0 1\n.control\nop\nlet value = i(nosuch)\n"
+                           "echo \"a = 1\" >> results.txt\n.endc")
+    with pytest.raises(spice.SpiceError, match="ngspice: Error"):
+        spice.run(deck, tmp_path / "run", kit)
+
+
+def test_unknown_model_fails(tmp_path):
     kit = kits.load("sg13g2")
     deck = small_deck(kit, "X1 d g 0 0 nosuchmodel w=1u l=1u\nvd d 0 0.6\nvg g 0 0.6\n.control\nop\n"
                            "echo \"a = 1\" >> results.txt\n.endc")
-    with pytest.raises(spice.SpiceError, match="(?i)error"):
+    with pytest.raises(spice.SpiceError, match="ngspice: Error: unknown subckt"):
         spice.run(deck, tmp_path / "run", kit)
 
 
@@ -67,5 +75,7 @@ def test_batch_run_equals_one_process_a_point(tmp_path):
     single = {}
     for point in chosen:
         single.update(spice.run(step.deck(kit, corner, devices, [point]), tmp_path / f"p{point['index']}", kit))
-    assert len(batch) == len(chosen) * 2 * (2 * 241 + 1)
+    assert len(batch) == len(chosen) * 2 * (2 * 361 + 1)
     assert batch == single
+    short, long = (point["index"] for point in chosen[:2])
+    assert batch[f"p{short}.lin.id.300"] > 2 * batch[f"p{long}.lin.id.300"]
