@@ -7,6 +7,8 @@ from scipy.special import lambertw
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
+LEAKAGE = 100.0                            # channel current over the leakage floor where a sweep's channel part starts
+WEAK = 0.1                                 # highest inversion level at the gm/ID peak
 
 
 class ExtractionError(Exception):
@@ -69,18 +71,28 @@ def gm_over_id(gate, current):
     return np.gradient(np.log(current), gate)
 
 
+def channel(gate, current):
+    """The channel's part of a sweep: from where the current last rose past LEAKAGE + 1 times its least
+    value, so that a flat leakage floor bends gm/ID there by 1 % at most."""
+    floor = float(current.min())
+    under = np.nonzero(current - floor < LEAKAGE * floor)[0]
+    start = int(under[-1]) + 1 if len(under) else 0
+    if start > len(current) - 5:
+        raise ExtractionError(f"the current never rises {LEAKAGE:g} times above its floor of {floor:.3g} A")
+    return gate[start:], current[start:]
+
+
 def extract(gate, current, drain, thermal):
-    """VT0, I_S and n by the ACM method: VT0 where gm/ID falls to the share of its peak that the UICM
-    gives at this drain voltage (53.1 % at phi_t / 2), I_S from the current there, n from the peak."""
-    gate, current = _sweep(gate, current)
+    """VT0, I_S and n by the ACM method on the channel's part of the sweep: VT0 where gm/ID falls to the share
+    of its peak that the UICM gives at this drain voltage (53.1 % at phi_t / 2), I_S from the current there,
+    n from the peak."""
+    gate, current = channel(*_sweep(gate, current))
     ratio, level = threshold_point(drain, thermal)
     slope = np.gradient(np.log(current), gate)
     peak_index = int(np.argmax(slope))
     peak = float(slope[peak_index])
-    if peak <= 0:
-        raise ExtractionError("gm/ID has no positive peak")
-    if peak_index == 0:
-        raise ExtractionError("gm/ID peaks at the first point of the sweep; start the gate lower")
+    if peak * thermal > 1.0:
+        raise ExtractionError(f"gm/ID peaks at {peak:.1f} /V, above 1/phi_t, so n would be below 1")
     below = np.nonzero(slope[peak_index:] < ratio * peak)[0]
     if len(below) == 0:
         raise ExtractionError(f"gm/ID never falls to {100 * ratio:.1f} % of its peak; sweep the gate higher")
@@ -90,14 +102,21 @@ def extract(gate, current, drain, thermal):
     vt0 = float(gate[before] + share * (gate[after] - gate[before]))
     log_current = np.interp(vt0, gate, np.log(current))
     specific = float(math.exp(log_current) / level)
-    return {"vt0": vt0, "specific": specific, "slope": 1.0 / (thermal * peak), "peak": peak,
+    slope_factor = 1.0 / (thermal * peak)
+
+    # n holds only if the peak lies in weak inversion; a peak cut off by the sweep's start does not.
+    level_at_peak = float(inversion_level((gate[peak_index] - vt0) / (slope_factor * thermal)))
+    if level_at_peak > WEAK:
+        raise ExtractionError(f"gm/ID peaks at {gate[peak_index]:.3f} V, at an inversion level of "
+                              f"{level_at_peak:.2g}, not in weak inversion; start the gate lower")
+    return {"vt0": vt0, "specific": specific, "slope": slope_factor, "peak": peak,
             "peak_gate": float(gate[peak_index]), "ratio": ratio}
 
 
 def fit(gate, current, drain, thermal, start):
     """Least-squares fit of the ACM current to ln I_D from the gm/ID peak up, as a check of extract()."""
-    gate, current = _sweep(gate, current)
-    first = int(np.argmax(np.gradient(np.log(current), gate)))
+    gate, current = channel(*_sweep(gate, current))
+    first = int(np.searchsorted(gate, start["peak_gate"]))
     gate, current = gate[first:], current[first:]
     if len(gate) < 5:
         raise ExtractionError("fewer than five points above the gm/ID peak")
@@ -109,8 +128,11 @@ def fit(gate, current, drain, thermal, start):
         return np.log(np.maximum(model, 1e-300)) - target
 
     guess = [start["vt0"], math.log(start["specific"]), start["slope"]]
-    result = least_squares(residual, guess, bounds=([-np.inf, -np.inf, 1.0], [np.inf, np.inf, 5.0]),
-                           x_scale=[0.1, 1.0, 0.1], max_nfev=2000)
+    try:
+        result = least_squares(residual, guess, bounds=([-np.inf, -np.inf, 1.0], [np.inf, np.inf, 5.0]),
+                               x_scale=[0.1, 1.0, 0.1], max_nfev=2000)
+    except ValueError as error:
+        raise ExtractionError(f"the UICM fit cannot start: {error}") from None
     if not result.success:
         raise ExtractionError(f"the UICM fit did not converge: {result.message}")
     vt0, log_specific, slope = result.x
@@ -128,6 +150,8 @@ def dibl(linear, saturated, drains, thermal, extracted):
         sweep_gate, sweep_current = _sweep(*sweep)
         if gate < sweep_gate[0] or gate > sweep_gate[-1]:
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies outside the sweep")
+        if gate < channel(sweep_gate, sweep_current)[0][0]:
+            raise ExtractionError(f"the DIBL point {gate:.3f} V lies in the leakage floor")
         currents.append(math.exp(np.interp(gate, sweep_gate, np.log(sweep_current))))
     level = float(drain_current(gate, extracted["vt0"], 1.0, extracted["slope"], drains[0], thermal))
     # The reverse level at the saturation drain voltage is below e^-20 and is left out.

@@ -66,7 +66,7 @@ def deck(kit, corner, devices, chosen):
                  for device in devices],
         points=[dict(point, length=f"{point['length_um'] * unit:.6g}") for point in chosen],
         sweeps=[{"name": name, "drain": drain[name]} for name in SWEEPS],
-        vdd=kit["vdd"], start=start(kit), step=STEP, results=spice.RESULTS)
+        options=kit["models"]["options"], vdd=kit["vdd"], start=start(kit), step=STEP, results=spice.RESULTS)
 
 
 def sweeps(values, chosen, kit, source):

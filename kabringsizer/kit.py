@@ -81,6 +81,7 @@ def load(name, folder=KITS, root=ROOT):
     models["library"] = [expand(item) for item in libraries]
     _need(models, "section", str, where + " models")
     _need(models, "instance", str, where + " models")
+    _need(models, "options", str, where + " models")
     if "spiceinit" in models:
         models["spiceinit"] = expand(_need(models, "spiceinit", str, where + " models"))
     models["unit"] = _need(models, "unit", float, where + " models") if "unit" in models else 1.0

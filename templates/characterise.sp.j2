@@ -3,6 +3,7 @@
 .lib {{ library }} {{ section }}
 {% endfor -%}
 .temp {{ temp }}
+.option {{ options }}
 
 * DEVICES, SOURCE AND BULK ON GROUND
 {% for device in devices -%}

@@ -66,10 +66,10 @@ def test_plain_exponential_is_not_taken_for_the_uicm():
 
 
 def test_peak_on_the_first_point_fails():
-    # A low threshold swept from 0 V: gm/ID is already falling, so the peak, and with it n and VT0, is not known.
+    # A low threshold swept from -0.1 V: gm/ID is already falling, so the peak, and with it n and VT0, is not known.
     gate, current, drain, thermal = sweep(0.04, 5e-7, 1.3, 85, floor=0.0)
-    keep = gate >= 0.0
-    with pytest.raises(acm.ExtractionError, match="first point"):
+    keep = gate >= -0.1
+    with pytest.raises(acm.ExtractionError, match="not in weak inversion"):
         acm.extract(gate[keep], current[keep], drain, thermal)
 
 
@@ -84,22 +84,22 @@ def test_dibl_of_a_synthetic_pair_is_recovered():
 
 
 # THE PEAK IS THE GREATEST GM/ID
-def two_humps(first, second, thermal):
-    """A sweep whose gm/ID has two humps of the given heights, then falls as in strong inversion."""
-    gate = np.arange(0.0, 1.2, 0.002)
-    slope = (first * np.exp(-((gate - 0.15) / 0.05) ** 2) + second * np.exp(-((gate - 0.35) / 0.05) ** 2)
-             + 8.0 / (1.0 + np.exp((gate - 0.5) / 0.05)) + 0.5)
+def two_humps(first, second):
+    """A sweep whose weak-inversion gm/ID of 25.5 /V carries two humps of the given heights, then falls."""
+    gate = np.arange(-0.6, 1.2, 0.002)
+    plateau = 25.0 + first * np.exp(-((gate + 0.2) / 0.05) ** 2) + second * np.exp(-(gate / 0.05) ** 2)
+    slope = plateau / (1.0 + np.exp((gate - 0.5) / 0.08)) + 0.5
     current = 1e-12 * np.exp(np.concatenate(([0.0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(gate)))))
     return gate, current
 
 
-@pytest.mark.parametrize("first, second", [(30.0, 22.0), (22.0, 30.0)], ids=["first_higher", "second_higher"])
+@pytest.mark.parametrize("first, second", [(5.0, 3.0), (3.0, 5.0)], ids=["first_higher", "second_higher"])
 def test_peak_is_the_greater_hump_in_either_order(first, second):
     thermal = acm.thermal_voltage(27)
-    gate, current = two_humps(first, second, thermal)
+    gate, current = two_humps(first, second)
     found = acm.extract(gate, current, thermal / 2, thermal)
-    assert found["peak_gate"] == pytest.approx(0.15 if first > second else 0.35, abs=0.01)
-    assert 1.0 / (found["slope"] * thermal) == pytest.approx(max(first, second) + 8.5, rel=0.02)
+    assert found["peak_gate"] == pytest.approx(-0.2 if first > second else 0.0, abs=0.01)
+    assert found["peak"] == pytest.approx(25.5 + max(first, second), rel=0.01)
 
 
 # SATURATION TABLE
@@ -130,3 +130,44 @@ def test_bad_sweep_fails(change, message):
     gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27)
     with pytest.raises(acm.ExtractionError, match=message):
         acm.extract(*change(gate, current), drain, thermal)
+
+
+# LIMITS OF THE EXTRACTION
+@pytest.mark.parametrize("above, fails", [(100.5, False), (99.5, True)], ids=["just_past", "just_short"])
+def test_channel_starts_where_the_current_passes_101_times_its_floor(above, fails):
+    floor = 1e-15
+    current = floor * np.array([1.0] * 5 + [50.0, 1.0 + above, 150.0, 200.0, 300.0, 400.0, 500.0])
+    gate = np.arange(len(current)) * STEP
+    start, _ = acm.channel(gate, current)
+    assert start[0] == pytest.approx(gate[7] if fails else gate[6])
+
+
+def test_sweep_that_never_leaves_its_floor_fails():
+    gate = np.arange(0.0, 0.1, STEP)
+    with pytest.raises(acm.ExtractionError, match="never rises 100 times"):
+        acm.channel(gate, 1e-15 * (1.0 + 90.0 * gate / gate[-1]))
+
+
+@pytest.mark.parametrize("first_gate, fails", [(0.1587, False), (0.1621, True)], ids=["level_0.097", "level_0.11"])
+def test_peak_must_lie_below_inversion_level_0_1(first_gate, fails):
+    # With no floor the peak is the channel part's first point; these starts put it just under and just over 0.1.
+    thermal = acm.thermal_voltage(27)
+    gate = np.arange(first_gate, 1.2, 0.0001)
+    current = acm.drain_current(gate, 0.45, 1e-7, 1.3, thermal / 2, thermal)
+    if fails:
+        with pytest.raises(acm.ExtractionError, match="inversion level of 0.11"):
+            acm.extract(gate, current, thermal / 2, thermal)
+    else:
+        assert acm.extract(gate, current, thermal / 2, thermal)["vt0"] == pytest.approx(0.455, abs=0.002)
+
+
+@pytest.mark.parametrize("hump, fails", [(12.5, False), (14.0, True)], ids=["peak_38.0", "peak_39.5"])
+def test_peak_above_one_over_phi_t_fails(hump, fails):
+    # 1 / phi_t is 38.7 /V at 27 C.
+    thermal = acm.thermal_voltage(27)
+    gate, current = two_humps(hump, 0.0)
+    if fails:
+        with pytest.raises(acm.ExtractionError, match="above 1/phi_t"):
+            acm.extract(gate, current, thermal / 2, thermal)
+    else:
+        assert acm.extract(gate, current, thermal / 2, thermal)["slope"] == pytest.approx(1.017, abs=0.005)
