@@ -16,7 +16,7 @@ def committed(kit_name):
 
 def fixture_sweeps(text=None):
     text = FIXTURE.read_text() if text is None else text
-    return step.sweeps(spice.parse(text, "fixture"), POINT, 1.2, "fixture")[0]
+    return step.sweeps(spice.parse(text, "fixture"), POINT, kits.load("sg13g2"), "fixture")[0]
 
 
 # ONE POINT BY HAND
@@ -47,13 +47,13 @@ def test_fixture_gives_the_committed_figures():
 # BAD RESULTS
 def test_truncated_results_fail():
     lines = FIXTURE.read_text().splitlines()
-    with pytest.raises(step.CharacterisationError, match="missing value p0.sat.id.240"):
+    with pytest.raises(step.CharacterisationError, match="missing value p0.sat.id.360"):
         fixture_sweeps("\n".join(lines[:-1]) + "\n")
 
 
 def test_short_sweep_fails():
-    text = FIXTURE.read_text().replace("p0.lin.count = 241", "p0.lin.count = 240")
-    with pytest.raises(step.CharacterisationError, match="240 points, not 241"):
+    text = FIXTURE.read_text().replace("p0.lin.count = 361", "p0.lin.count = 360")
+    with pytest.raises(step.CharacterisationError, match="360 points, not 361"):
         fixture_sweeps(text)
 
 
@@ -124,9 +124,10 @@ def test_uicm_holds_one_dc_point_at_vt0_within_20_percent(tmp_path, kit_name):
     assert all(abs(error) < 0.20 for error in errors.values()), errors
 
 
-# Listed misses: below VT0 the SKY130 models' gm/ID falls more slowly than the UICM with n from the peak,
-# so 0.1 V under VT0 the UICM gives 22 to 36 % too little current for these three (doc/characterisation.md).
-WEAK_MISSES = {"nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"}
+# Listed misses: just below VT0 the gm/ID of the SKY130 pMOS models is lower than the UICM's with n from
+# the peak, so their current falls more slowly there and 0.1 V under VT0 the UICM gives 26 to 37 % too
+# little (doc/characterisation.md).
+WEAK_MISSES = {"pfet_01v8", "pfet_01v8_lvt"}
 
 
 @pytest.fixture(scope="module")
@@ -139,7 +140,7 @@ def weak_errors(tmp_path_factory):
 ], ids=lambda value: value)
 def test_uicm_holds_one_dc_point_in_weak_inversion_within_20_percent(request, weak_errors, kit_name, device):
     if device in WEAK_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: SKY130 subthreshold slope"))
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: SKY130 pMOS gm/ID below VT0"))
     assert abs(weak_errors[kit_name][device]) < 0.20, weak_errors[kit_name][device]
 
 
