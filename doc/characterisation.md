@@ -18,7 +18,16 @@ The kit files `kits/sky130.toml` and `kits/sg13g2.toml` give the model library, 
 | SG13G2 | sg13_lv_nmos, sg13_lv_pmos | 5 | 0.13, 0.5, 1, 2, 4 |
 | SG13G2 | sg13_hv_nmos | 5 | 0.45, 1, 2, 4 |
 
-Source and bulk sit on ground. The gate is swept from 0 V to the supply in 5 mV steps, once at VDS = phi_t/2 (12.9 mV at 27 C, 10.9 mV at -20 C) and once at VDS = vdd/2. pMOS devices are swept with negative voltages and reported by magnitude. On SG13G2 every device is split into fingers of 10 um or less, because the low-voltage models hold only up to that width.
+Source and bulk sit on ground. The gate is swept from -vdd/2 to the supply in 5 mV steps, once at VDS = phi_t/2 (12.9 mV at 27 C, 10.9 mV at -20 C) and once at VDS = vdd/2. The sweep starts below 0 V because the gm/ID peak of a low-threshold device at the fast, hot corner (pfet_01v8_lvt, sg13_lv_nmos) lies below 0 V. pMOS devices are swept with negative voltages and reported by magnitude. On SG13G2 every device is split into fingers of 10 um or less, because the low-voltage models hold only up to that width.
+
+The decks run at tolerances set in each kit file and chosen by a convergence run over every device, length and corner. At ngspice's defaults (abstol of 1 pA, gmin of 1e-12) weak-inversion currents near 0.1 nA come out with steps of a few % in gm/ID, and gmin adds a floor of 16 fA that hides the gm/ID peak of the short SKY130 pMOS. On SG13G2 the defaults moved n by up to 4.0 % and I_S by up to 9.3 % against the chosen setting.
+
+| Kit | Options | Against | Largest change of VT0, n, I_S |
+|---|---|---|---|
+| SKY130 | abstol=1e-15 reltol=1e-5 gmin=1e-15 | abstol=1e-16 reltol=1e-6 gmin=1e-16 | 0.09 mV, 0.01 %, 0.15 % |
+| SG13G2 | abstol=1e-14 reltol=1e-5 gmin=1e-15 | abstol=3e-15 reltol=1e-6 gmin=1e-15 | 0.61 mV, 0.41 %, 0.92 % |
+
+The SG13G2 reference ran at four corners. At ss_cold it stalled past 120 s, as every SG13G2 pMOS sweep does at abstol=1e-15, which is why 1e-14 is kept there. Both runs were made on 2026-12-24 by short scripts around `characterise.deck()` with the code of d082f6b, and the scripts are not kept.
 
 One ngspice process runs each corner. It loads the models once and steps through the lengths with `alterparam` and `reset`, and writes every point as a `name = value` line at six significant digits. The reader fails on an ngspice error, an unparsed line, a missing or repeated value, a sweep of the wrong length, a missing results file or a time-out. Every process runs on one thread in its own run folder under `build/characterise/`.
 
@@ -35,23 +44,23 @@ gm/ID at small VDS is 2 / (n phi_t (sqrt(1 + i_f) + sqrt(1 + i_r))), which tends
 - I_S = I_D(VT0) / (3 - i_r) = I_D(VT0) / 0.880, and I_SQ = I_S L / W
 - sigma, the DIBL coefficient, is taken at V_G = VT0 - 3 n phi_t. The ratio of the saturated to the linear current there, beyond what the UICM gives at the two drain voltages, is read as a threshold shift per volt of drain.
 
-The ratio 53.1 % and the factor 0.880 are computed for the exact VDS of each corner. A least-squares fit of ln I_D to the UICM from the gm/ID peak up is kept beside them as a check. For each length, the saturated sweep gives a table of V_G, gm/ID and n = 2 / (phi_t gm/ID (1 + sqrt(1 + i_f))) at i_f = I_D / I_S from 0.01 to 100, which is the gm/ID against inversion level curve that step 2 reads n at the operating point from.
+The ratio 53.1 % and the factor 0.880 are computed for the exact VDS of each corner. The peak is searched only in the channel's part of the sweep, from where the current last rose past 101 times its least value, so that a flat leakage floor bends gm/ID there by 1 % at most. The extraction fails when the peak lies above 1/phi_t (n below 1), or at an inversion level above 0.1 by the extracted figures, which is what a sweep that starts too high gives. A least-squares fit of ln I_D to the UICM from the gm/ID peak up is kept beside the figures as a check. For each length, the saturated sweep gives a table of V_G, gm/ID and n = 2 / (phi_t gm/ID (1 + sqrt(1 + i_f))) at i_f = I_D / I_S from 0.01 to 100, which is the gm/ID against inversion level curve that step 2 reads n at the operating point from. Every table of the committed run reaches all nine levels.
 
 ## Results
 
-At L = 1 um, run `kabringsizer KIT characterise` on 2026-12-24 at cd7a610 (the `run` field of each devices.json). VT0 is given at ss_cold, tt and ff_hot, the rest at tt. The fit columns are the fitted VT0 and n, and the fitted I_S as a multiple of the extracted one.
+At L = 1 um, run `kabringsizer KIT characterise` on 2026-12-24 at fb11926 (the `run` field of each devices.json). VT0 is given at ss_cold, tt and ff_hot, the rest at tt. The fit columns are the fitted VT0 and n, and the fitted I_S as a multiple of the extracted one.
 
 | Device | VT0 (V) | I_SQ (nA) | n | sigma (mV/V) | UICM fit |
 |---|---|---|---|---|---|
-| nfet_01v8 | 0.652 / 0.618 / 0.581 | 142.2 | 1.38 | 6.3 | -5 mV, n 1.47, I_S x0.98 |
-| nfet_01v8_lvt | 0.535 / 0.495 / 0.450 | 118.0 | 1.24 | 11.3 | +1 mV, n 1.34, I_S x1.10 |
-| pfet_01v8 | 0.978 / 0.913 / 0.835 | 9.4 | 1.31 | 1.3 | +81 mV, n 1.65, I_S x4.37 |
-| pfet_01v8_lvt | 0.609 / 0.441 / 0.285 | 16.3 | 1.43 | 35.7 | +60 mV, n 1.71, I_S x2.65 |
-| sg13_lv_nmos | 0.339 / 0.275 / 0.198 | 193.6 | 1.24 | 35.8 | -7 mV, n 1.21, I_S x0.91 |
-| sg13_lv_pmos | 0.436 / 0.372 / 0.302 | 45.4 | 1.19 | 1.4 | -5 mV, n 1.19, I_S x0.93 |
-| sg13_hv_nmos | 0.703 / 0.635 / 0.555 | 60.5 | 1.31 | 5.1 | +12 mV, n 1.36, I_S x1.24 |
+| nfet_01v8 | 0.656 / 0.622 / 0.585 | 151.7 | 1.41 | 6.6 | -12 mV, n 1.46, I_S x0.91 |
+| nfet_01v8_lvt | 0.541 / 0.499 / 0.454 | 127.6 | 1.27 | 11.6 | -7 mV, n 1.32, I_S x1.00 |
+| pfet_01v8 | 0.966 / 0.908 / 0.833 | 8.7 | 1.30 | 1.2 | +77 mV, n 1.60, I_S x4.44 |
+| pfet_01v8_lvt | 0.606 / 0.439 / 0.258 | 15.9 | 1.42 | 35.5 | +53 mV, n 1.66, I_S x2.59 |
+| sg13_lv_nmos | 0.343 / 0.275 / 0.197 | 193.6 | 1.24 | 35.8 | -7 mV, n 1.21, I_S x0.91 |
+| sg13_lv_pmos | 0.440 / 0.377 / 0.302 | 48.8 | 1.23 | 1.5 | -11 mV, n 1.18, I_S x0.84 |
+| sg13_hv_nmos | 0.706 / 0.639 / 0.556 | 63.9 | 1.34 | 5.3 | +12 mV, n 1.38, I_S x1.21 |
 
-Over every corner and length, fit and extraction agree on VT0 within 23 mV for every nMOS type and for sg13_lv_pmos. They do not for the SKY130 pMOS types, where they differ by up to 295 mV (pfet_01v8) and 115 mV (pfet_01v8_lvt). The gm/ID of pfet_01v8 falls from its peak to a shoulder near 14 to 20 /V over about 0.3 V before it falls again (see `characterisation/sky130/pfet_01v8.png`), so no single n describes it, and at L = 0.15 um the 53.1 % point lands on the shoulder and gives VT0 = 0.50 V against 0.91 V at L = 1 um. The ACM figures of pfet_01v8 and pfet_01v8_lvt are therefore only indicative, and step 2 must take their currents from the saturation table. The block uses them as mirrors and pull-ups, not in weak inversion.
+Over every corner and length, fit and extraction agree on VT0 within 26 mV for every nMOS type and for sg13_lv_pmos. They do not for the SKY130 pMOS types, where they differ by up to 333 mV (pfet_01v8) and 80 mV (pfet_01v8_lvt). The gm/ID of pfet_01v8 falls from its peak to a shoulder near 14 to 20 /V over about 0.3 V before it falls again (see `characterisation/sky130/pfet_01v8.png`), so no single n describes it, and at L = 0.15 um the 53.1 % point lands on the shoulder and gives VT0 = 0.45 V at tt against 0.91 V at L = 1 um. The ACM figures of pfet_01v8 and pfet_01v8_lvt are therefore only indicative, and step 2 must take their currents from the saturation table. The block uses them as mirrors and pull-ups, not in weak inversion.
 
 The SKY130 library's sf section is commented as slow nMOS and fast pMOS, but its parameters lower the nMOS threshold by 27 mV and raise the pMOS one by 37 mV. The extraction agrees: at sf, nfet_01v8 has VT0 29 mV under tt and pfet_01v8 43 mV over it, and fs is the other way. On SG13G2, sf has the slow nMOS. The sign-off runs both skewed corners on each kit, so the coverage is the same, but a figure named sf means the opposite skew on the two kits.
 
@@ -59,8 +68,8 @@ The SKY130 library's sf section is commented as slow nMOS and fast pMOS, but its
 
 - A synthetic UICM sweep, rounded to six digits as ngspice writes it, gives back VT0, I_S and n within 1 % at -20, 27 and 85 C, by extraction and by the fit (`tests/test_acm.py`). A synthetic pair with a known DIBL coefficient gives it back within 2 %.
 - One sweep of ngspice (sg13_lv_nmos, 5/1 um, tt, in `tests/fixtures/characterise/`) is extracted by hand from six of its rows in `tests/test_characterise.py`, and the tool's VT0, I_S and n agree with it within 0.1 %.
-- The UICM with the committed VT0, I_S, n and sigma is held to a fresh ngspice operating point of each device type in saturation (VDS = vdd/2) at V_G = VT0, L = 1 um, tt, within 20 %. It gives -8.2 % (nfet_01v8), -3.2 % (nfet_01v8_lvt), +15.8 % (pfet_01v8), -7.4 % (pfet_01v8_lvt), -3.6 % (sg13_lv_nmos), -3.7 % (sg13_lv_pmos) and -3.9 % (sg13_hv_nmos).
-- The same test 0.1 V under VT0, in weak inversion, gives 0.2 %, -3.3 % and -3.2 % on SG13G2 and -16.5 % on nfet_01v8. It misses on three SKY130 types, which stand in the tests as listed misses: nfet_01v8_lvt -21.7 %, pfet_01v8 -36.4 % and pfet_01v8_lvt -25.5 %. Below VT0 the SKY130 models' gm/ID falls more slowly than the UICM with n from the peak, so the model gives too little current there. Step 2 sizes the sense device in weak inversion and must therefore use n at the operating point, not n from the peak.
-- A run of one process for all lengths of a corner gives exactly the values of one process a length (`tests/test_spice.py`, and all 28,920 values of the SKY130 benchmark).
+- The UICM with the committed VT0, I_S, n and sigma is held to a fresh ngspice operating point of each device type in saturation (VDS = vdd/2) at V_G = VT0, L = 1 um, tt, within 20 %. It gives -9.8 % (nfet_01v8), -4.8 % (nfet_01v8_lvt), +16.7 % (pfet_01v8), -7.1 % (pfet_01v8_lvt), -3.6 % (sg13_lv_nmos), -5.4 % (sg13_lv_pmos) and -5.1 % (sg13_hv_nmos).
+- The same test 0.1 V under VT0, in weak inversion, gives 0.2 %, 1.0 % and -1.0 % on SG13G2, and -14.4 % (nfet_01v8) and -18.9 % (nfet_01v8_lvt). It misses on the two SKY130 pMOS types, which stand in the tests as listed misses: pfet_01v8 -36.7 % and pfet_01v8_lvt -26.0 %. Just below VT0 their gm/ID is lower than the UICM's with n from the peak, so their current falls more slowly there and the UICM gives too little. Step 2 sizes the sense device in weak inversion and must therefore use n at the operating point, not n from the peak.
+- A run of one process for all lengths of a corner gives exactly the values of one process a length (`tests/test_spice.py`, and all 43,320 values of the SKY130 benchmark).
 
 CI runs the characterisation of one device type at one corner on each kit (nfet_01v8 and sg13_lv_nmos at tt) and checks it against the committed figures.

@@ -45,13 +45,13 @@ The sizing tool runs ngspice in batch: one process a corner loads the models onc
     taskset -c 2 python -m kabringsizer.benchmark sky130
     taskset -c 3 python -m kabringsizer.benchmark sg13g2
 
-at 10919f3 on 2026-12-24, the two kits side by side. A point is one device length, with its two DC sweeps.
+at 4c6d107 on 2026-12-24, the two kits side by side. A point is one device length, with its two DC sweeps.
 
 | Kit | Points at tt | One process, models loaded once | One process a point | Ratio |
 |---|---|---|---|---|
-| SKY130 | 20 (40 sweeps) | 6.51 s, 6.14 sweeps/s | 78.07 s, 0.51 sweeps/s | 12.0 |
-| SG13G2 | 14 (28 sweeps) | 1.69 s, 16.53 sweeps/s | 3.54 s, 7.91 sweeps/s | 2.1 |
+| SKY130 | 20 (40 sweeps) | 10.48 s, 3.82 sweeps/s | 95.84 s, 0.42 sweeps/s | 9.1 |
+| SG13G2 | 14 (28 sweeps) | 3.30 s, 8.49 sweeps/s | 4.85 s, 5.78 sweeps/s | 1.5 |
 
-Both ways gave the same 28,920 values on SKY130 and 13,524 on SG13G2. The SKY130 library takes about 3 s to load, so the batch pays off there most. On SG13G2 the models load in a fraction of a second, and writing the values line by line from ngspice's control language takes most of the time.
+Both ways gave the same 43,320 values on SKY130 and 20,244 on SG13G2. The SKY130 library takes about 3 s to load, so the batch pays off there most. On SG13G2 the models load in a fraction of a second, and writing the values line by line from ngspice's control language takes most of the time.
 
-The whole characterisation of both kits at five corners took 18.4 s (SKY130) and 7.0 s (SG13G2) of wall time, run side by side with four workers each on four cores each (`/usr/bin/time` at cd7a610). CI characterises one device type at one corner on each kit, in about 5 s.
+The whole characterisation of both kits at five corners took 28.0 s (SKY130) and 11.9 s (SG13G2) of wall time, run side by side with four workers each on four cores each (`/usr/bin/time` at 4c6d107). CI characterises one device type at one corner on each kit, in about 7 s.
