@@ -66,11 +66,6 @@ def _sweep(gate, current):
     return gate, current
 
 
-def gm_over_id(gate, current):
-    gate, current = _sweep(gate, current)
-    return np.gradient(np.log(current), gate)
-
-
 def channel(gate, current):
     """The channel's part of a sweep: from where the current last rose past LEAKAGE + 1 times its least
     value, so that a flat leakage floor bends gm/ID there by 1 % at most."""
@@ -154,7 +149,7 @@ def dibl(linear, saturated, drains, thermal, extracted):
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies in the leakage floor")
         currents.append(math.exp(np.interp(gate, sweep_gate, np.log(sweep_current))))
     level = float(drain_current(gate, extracted["vt0"], 1.0, extracted["slope"], drains[0], thermal))
-    # The reverse level at the saturation drain voltage is below e^-20 and is left out.
+    # At the saturation drain voltage the reverse level is below 1e-8 of the forward one and is left out.
     pinch = thermal * float(uicm(level * currents[1] / currents[0]))
     threshold = gate - extracted["slope"] * pinch
     return (extracted["vt0"] - threshold) / (drains[1] - drains[0])
@@ -163,8 +158,8 @@ def dibl(linear, saturated, drains, thermal, extracted):
 # GM/ID AGAINST INVERSION LEVEL IN SATURATION
 def saturation_table(gate, current, specific, thermal, levels=LEVELS):
     """gm/ID and the slope factor n = 2 / (phi_t gm/ID (1 + sqrt(1 + i_f))) at set inversion levels
-    i_f = I_D / I_S of a saturation sweep. Levels the sweep does not reach are left out."""
-    gate, current = _sweep(gate, current)
+    i_f = I_D / I_S of the channel's part of a saturation sweep. Levels it does not reach are left out."""
+    gate, current = channel(*_sweep(gate, current))
     slope = np.gradient(np.log(current), gate)
     level = current / specific
     rows = []

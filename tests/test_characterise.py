@@ -82,6 +82,8 @@ def test_every_device_type_and_corner_is_characterised(kit_name):
         assert list(corners) == [corner["name"] for corner in kit["corner"]]
         for corner in corners.values():
             assert [entry["l_um"] for entry in corner["lengths"]] == device["lengths"]
+            for entry in corner["lengths"]:
+                assert [row[0] for row in entry["saturation"]] == list(acm.LEVELS)
 
 
 @pytest.mark.parametrize("kit_name, device", [("sg13g2", "sg13_lv_nmos"), ("sky130", "nfet_01v8")])
