@@ -7,8 +7,8 @@ from scipy.special import lambertw
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
-LEAKAGE = 100.0                            # channel current over the leakage floor where a sweep's channel part starts
-WEAK = 0.1                                 # highest inversion level at the gm/ID peak
+LEAKAGE = 100.0                            # current over the leakage floor where a sweep's channel part starts
+WEAK = 0.03                                # highest inversion level at the gm/ID peak
 
 
 class ExtractionError(Exception):
@@ -67,14 +67,21 @@ def _sweep(gate, current):
 
 
 def channel(gate, current):
-    """The channel's part of a sweep: from where the current last rose past LEAKAGE + 1 times its least
-    value, so that a flat leakage floor bends gm/ID there by 1 % at most."""
-    floor = float(current.min())
-    under = np.nonzero(current - floor < LEAKAGE * floor)[0]
-    start = int(under[-1]) + 1 if len(under) else 0
+    """The channel's part of a sweep, with the leakage floor taken off. The floor is the least current,
+    unless that lies on the first point with the current still rising steeply there, where it is the
+    channel's own and nothing is taken off. The part starts where the rest last rose past LEAKAGE times
+    the floor, so that a floor that is not flat bends gm/ID there by 1 % at most."""
+    lowest = int(np.argmin(current))
+    rise = np.gradient(np.log(current), gate)
+    if lowest == 0 and rise[0] > 0.5 * rise.max():
+        return gate, current
+    floor = float(current[lowest])
+    rest = current - floor
+    under = np.nonzero(rest < LEAKAGE * floor)[0]
+    start = int(under[-1]) + 1
     if start > len(current) - 5:
         raise ExtractionError(f"the current never rises {LEAKAGE:g} times above its floor of {floor:.3g} A")
-    return gate[start:], current[start:]
+    return gate[start:], rest[start:]
 
 
 def extract(gate, current, drain, thermal):
@@ -103,9 +110,9 @@ def extract(gate, current, drain, thermal):
     level_at_peak = float(inversion_level((gate[peak_index] - vt0) / (slope_factor * thermal)))
     if level_at_peak > WEAK:
         raise ExtractionError(f"gm/ID peaks at {gate[peak_index]:.3f} V, at an inversion level of "
-                              f"{level_at_peak:.2g}, not in weak inversion; start the gate lower")
+                              f"{level_at_peak:.3g}, not in weak inversion; start the gate lower")
     return {"vt0": vt0, "specific": specific, "slope": slope_factor, "peak": peak,
-            "peak_gate": float(gate[peak_index]), "ratio": ratio}
+            "peak_gate": float(gate[peak_index]), "peak_at_floor": peak_index == 0, "ratio": ratio}
 
 
 def fit(gate, current, drain, thermal, start):
@@ -145,9 +152,10 @@ def dibl(linear, saturated, drains, thermal, extracted):
         sweep_gate, sweep_current = _sweep(*sweep)
         if gate < sweep_gate[0] or gate > sweep_gate[-1]:
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies outside the sweep")
-        if gate < channel(sweep_gate, sweep_current)[0][0]:
+        part_gate, part_current = channel(sweep_gate, sweep_current)
+        if gate < part_gate[0]:
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies in the leakage floor")
-        currents.append(math.exp(np.interp(gate, sweep_gate, np.log(sweep_current))))
+        currents.append(math.exp(np.interp(gate, part_gate, np.log(part_current))))
     level = float(drain_current(gate, extracted["vt0"], 1.0, extracted["slope"], drains[0], thermal))
     # At the saturation drain voltage the reverse level is below 1e-8 of the forward one and is left out.
     pinch = thermal * float(uicm(level * currents[1] / currents[0]))

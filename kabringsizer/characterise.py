@@ -111,6 +111,8 @@ def figures(point, pair, kit, corner):
         "isq_a": float(f"{extracted['specific'] * squares:.5g}"),
         "n": round(extracted["slope"], 4),
         "gm_id_peak_per_v": round(extracted["peak"], 3),
+        "peak_gate_v": round(extracted["peak_gate"], 3),
+        "peak_at_floor": extracted["peak_at_floor"],
         "sigma": round(sigma, 5),
         "fit": {"vt0_v": round(fitted["vt0"], 5), "is_a": float(f"{fitted['specific']:.5g}"),
                 "n": round(fitted["slope"], 4), "rms_log_error": round(fitted["rms_log_error"], 4)},

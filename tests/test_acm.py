@@ -134,31 +134,43 @@ def test_bad_sweep_fails(change, message):
 
 # LIMITS OF THE EXTRACTION
 @pytest.mark.parametrize("above, fails", [(100.5, False), (99.5, True)], ids=["just_past", "just_short"])
-def test_channel_starts_where_the_current_passes_101_times_its_floor(above, fails):
+def test_channel_starts_where_the_current_passes_100_times_its_floor_above_it(above, fails):
     floor = 1e-15
     current = floor * np.array([1.0] * 5 + [50.0, 1.0 + above, 150.0, 200.0, 300.0, 400.0, 500.0])
     gate = np.arange(len(current)) * STEP
-    start, _ = acm.channel(gate, current)
+    start, rest = acm.channel(gate, current)
     assert start[0] == pytest.approx(gate[7] if fails else gate[6])
+    assert rest[-1] == pytest.approx(499.0 * floor)
 
 
 def test_sweep_that_never_leaves_its_floor_fails():
-    gate = np.arange(0.0, 0.1, STEP)
+    current = 1e-15 * np.concatenate(([2.0], np.ones(5), np.linspace(1.0, 90.0, 10)))
+    gate = np.arange(len(current)) * STEP
     with pytest.raises(acm.ExtractionError, match="never rises 100 times"):
-        acm.channel(gate, 1e-15 * (1.0 + 90.0 * gate / gate[-1]))
+        acm.channel(gate, current)
 
 
-@pytest.mark.parametrize("first_gate, fails", [(0.1587, False), (0.1621, True)], ids=["level_0.097", "level_0.11"])
-def test_peak_must_lie_below_inversion_level_0_1(first_gate, fails):
-    # With no floor the peak is the channel part's first point; these starts put it just under and just over 0.1.
+def test_least_current_on_a_steep_first_point_is_the_channel_own():
+    gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27, floor=0.0)
+    keep = gate >= 0.2
+    part_gate, part_current = acm.channel(gate[keep], current[keep])
+    assert part_gate[0] == gate[keep][0]
+    assert np.array_equal(part_current, current[keep])
+
+
+@pytest.mark.parametrize("first_gate, fails", [(0.2736, False), (0.2760, True)], ids=["level_0.0288", "level_0.0310"])
+def test_peak_must_lie_below_inversion_level_0_03(first_gate, fails):
+    # With no floor the peak is the sweep's first point; these starts put it just under and just over 0.03.
     thermal = acm.thermal_voltage(27)
     gate = np.arange(first_gate, 1.2, 0.0001)
     current = acm.drain_current(gate, 0.45, 1e-7, 1.3, thermal / 2, thermal)
     if fails:
-        with pytest.raises(acm.ExtractionError, match="inversion level of 0.11"):
+        with pytest.raises(acm.ExtractionError, match="inversion level of 0.031,"):
             acm.extract(gate, current, thermal / 2, thermal)
     else:
-        assert acm.extract(gate, current, thermal / 2, thermal)["vt0"] == pytest.approx(0.455, abs=0.002)
+        found = acm.extract(gate, current, thermal / 2, thermal)
+        assert found["slope"] == pytest.approx(1.3, rel=0.015)
+        assert found["vt0"] == pytest.approx(0.45, abs=0.002)
 
 
 @pytest.mark.parametrize("hump, fails", [(12.5, False), (14.0, True)], ids=["peak_38.0", "peak_39.5"])

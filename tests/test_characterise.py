@@ -83,7 +83,8 @@ def test_every_device_type_and_corner_is_characterised(kit_name):
         for corner in corners.values():
             assert [entry["l_um"] for entry in corner["lengths"]] == device["lengths"]
             for entry in corner["lengths"]:
-                assert [row[0] for row in entry["saturation"]] == list(acm.LEVELS)
+                levels = [row[0] for row in entry["saturation"]]
+                assert levels == list(acm.LEVELS[acm.LEVELS.index(levels[0]):])
 
 
 @pytest.mark.parametrize("kit_name, device", [("sg13g2", "sg13_lv_nmos"), ("sky130", "nfet_01v8")])
