@@ -56,7 +56,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The plain weak-inversion current formula is 11 times low on SKY130.
      - medium
      - The ACM relations in the characterisation and the inverse UICM in the seed.
-     - Characterisation: ``tests/test_acm.py`` recovers VT0, I_S and n from a synthetic UICM sweep within 1 %, and ``tests/test_characterise.py`` holds the UICM to an ngspice operating point at VT0 in saturation within 20 % for every device type (3.6 to 16.7 %). 0.1 V under VT0 the two SKY130 pMOS types miss by 26 and 37 % (listed misses, doc/characterisation.md), so the seed must use n at the operating point. The seed is open.
+     - Characterisation: ``tests/test_acm.py`` recovers VT0, I_S and n from a synthetic UICM sweep within 1 %, and ``tests/test_characterise.py`` holds the UICM to an ngspice operating point at VT0 in saturation within 20 % for every device type (3.6 to 17.3 %). 0.1 V under VT0 the two SKY130 pMOS types miss by 26 and 37 % (listed misses, doc/characterisation.md), so the seed must use n at the operating point. The seed is open.
    * - 10
      - With a shared virtual ground a minimum follower moved f by only 0.2 %, so the follower-shrunk fault would not be caught.
      - high
