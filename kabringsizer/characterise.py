@@ -149,9 +149,11 @@ def characterise(kit_name, output, workers, corners=None, devices=None, runs=Non
             f" --device {device['name']}" for device in device_list if devices),
         "run": run_name(),
         "kit": kit_name,
-        "method": "ACM: VT0 where gm/ID falls to 53.1 % of its peak at VDS = phi_t/2, I_S = I_D(VT0) / 0.88, "
-                  "n from the gm/ID peak; UICM least-squares fit above the peak as a check; DIBL coefficient sigma "
-                  "from the two sweeps at VT0 - 3 n phi_t, the threshold falling by sigma per volt above vds_lin_v",
+        "method": "ACM on the part of each sweep 100 times above its leakage floor, with the floor taken off: "
+                  "VT0 where gm/ID falls to 53.1 % of its peak at VDS = phi_t/2, I_S = I_D(VT0) / 0.88, "
+                  "n from the gm/ID peak (peak_at_floor: the peak is that part's first point); UICM least-squares "
+                  "fit above the peak as a check; DIBL coefficient sigma from the two sweeps at VT0 - 3 n phi_t, "
+                  "the threshold falling by sigma per volt above vds_lin_v",
         "columns": {"saturation": ["i_f", "vg_v", "gm_id_per_v", "n"]},
         "devices": {},
     }

@@ -12,10 +12,6 @@ class KitError(Exception):
     pass
 
 
-def names():
-    return sorted(path.stem for path in KITS.glob("*.toml"))
-
-
 def expand(text):
     """A path of the kit file with $PDK_ROOT filled in."""
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
