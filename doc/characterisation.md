@@ -54,7 +54,7 @@ A least-squares fit of ln I_D to the UICM from the gm/ID peak up is kept beside 
 
 ## Results
 
-At L = 1 um, run `kabringsizer KIT characterise` on 2026-12-24 at 26ac706 (the `run` field of each devices.json). VT0 is given at ss_cold, tt and ff_hot, the rest at tt. The fit columns are the fitted VT0 and n, and the fitted I_S as a multiple of the extracted one.
+At L = 1 um, run `kabringsizer KIT characterise` on 2026-12-24 at df1e78a (the `run` field of each devices.json). VT0 is given at ss_cold, tt and ff_hot, the rest at tt. The fit columns are the fitted VT0 and n, and the fitted I_S as a multiple of the extracted one.
 
 | Device | VT0 (V) | I_SQ (nA) | n | sigma (mV/V) | UICM fit |
 |---|---|---|---|---|---|
