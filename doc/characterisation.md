@@ -27,7 +27,7 @@ The decks run at tolerances set in each kit file and chosen by convergence runs 
 | SKY130 | abstol=1e-15 reltol=1e-5 gmin=1e-15 | abstol=1e-16 reltol=1e-6 gmin=1e-16 | 1.7 mV, 0.10 %, 2.4 % |
 | SG13G2 | abstol=1e-14 reltol=1e-5 gmin=1e-15 | abstol=3e-15 reltol=1e-6 gmin=1e-15 | 0.62 mV, 0.41 %, 0.93 % |
 
-All four largest SKY130 changes are on pfet_01v8 at L = 0.15 um at sf, whose VT0 sits on the shoulder described under Results. The SG13G2 reference ran at four corners; at ss_cold it stalled past 120 s. An abstol of 1e-15 stalls every SG13G2 pMOS sweep, which is why 1e-14 is kept there. The runs were made on 2026-12-24 by a short script around `characterise.deck()` with the code of 78889ed, which is not kept.
+All four largest SKY130 changes are on pfet_01v8 at L = 0.15 um at sf, whose VT0 sits on the shoulder described under Results. The SG13G2 reference ran at four corners, because at ss_cold it stalled past 120 s. An abstol of 1e-15 stalls every SG13G2 pMOS sweep, which is why 1e-14 is kept there. The runs were made on 2026-12-24 by a short script around `characterise.deck()` with the code of 78889ed, which is not kept.
 
 One ngspice process runs each corner. It loads the models once and steps through the lengths with `alterparam` and `reset`, and writes every point as a `name = value` line at six significant digits. The reader fails on an ngspice error, an unparsed line, a missing or repeated value, a sweep of the wrong length, a missing results file or a time-out. Every process runs on one thread in its own run folder under `build/characterise/`.
 
