@@ -65,8 +65,9 @@ def test_supply_other_than_the_specification_fails(tmp_path):
     ("lengths = [0.15, 0.5, 1.0, 2.0, 4.0]", "lengths = []", "lengths"),
     ("width = 5.0", 'width = "wide"', "width is not a float"),
     ('section = "{process}"', "", "no section"),
+    ('options = "abstol=1e-15 reltol=1e-5 gmin=1e-15"', "", "no options"),
     ("vdd = 1.8", "vdd = = 1.8", "sky130.toml"),
-], ids=["polarity", "no_lengths", "width_text", "no_section", "garbled"])
+], ids=["polarity", "no_lengths", "width_text", "no_section", "no_options", "garbled"])
 def test_bad_kit_file_fails(tmp_path, old, new, message):
     folder = copy_kits(tmp_path, "sky130", old, new)
     with pytest.raises(kits.KitError, match=message):

@@ -79,3 +79,21 @@ def test_batch_run_equals_one_process_a_point(tmp_path):
     assert batch == single
     short, long = (point["index"] for point in chosen[:2])
     assert batch[f"p{short}.lin.id.300"] > 2 * batch[f"p{long}.lin.id.300"]
+
+
+def test_benchmark_finds_a_value_missing_from_one_way(tmp_path, monkeypatch):
+    # Every value but one dropped from the first single-point run must agree; the dropped one must show.
+    from kabringsizer import benchmark
+    run = spice.run
+
+    def dropping(deck, folder, kit):
+        values = run(deck, folder, kit)
+        if folder.name == "point0":
+            values.pop("p0.lin.id.100")
+        return values
+
+    monkeypatch.setattr(benchmark.spice, "run", dropping)
+    result = benchmark.measure("sg13g2", "tt", tmp_path)
+    assert result["points"] == 14 and result["sweeps"] == 28
+    assert result["values"] == 28 * (2 * 361 + 1)
+    assert result["differ"] == ["p0.lin.id.100"]
