@@ -19,7 +19,7 @@ $(OSDI): veriloga/isfet_electrode.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-$(SKY130)/ph_ring.spice $(SKY130)/devices.tcl &: design/sky130/sizes.toml templates/ph_ring_sky130.spice.j2 kabringsizer/netlist.py
+$(SKY130)/ph_ring.spice $(SKY130)/devices.tcl &: design/sky130/sizes.toml templates/ph_ring_sky130.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
 	$(PYTHON) -m kabringsizer.netlist design/sky130/sizes.toml $(SKY130)
 
 $(SKY130)/ph_ring.gds: layout/sky130/ph_ring.tcl $(SKY130)/devices.tcl

@@ -1,11 +1,8 @@
 import argparse
 import sys
 import time
-from pathlib import Path
 
-from . import characterise as step, kit as kits, spice
-
-ROOT = Path(__file__).resolve().parent.parent
+from . import ROOT, characterise as step, kit as kits, spice
 
 
 def measure(kit_name, corner_name, runs):

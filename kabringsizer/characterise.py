@@ -6,9 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import acm, kit as kits, spice
+from . import ROOT, acm, kit as kits, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.005
 SWEEPS = ("lin", "sat")
 BELOW = 0.5                                # sweeps start this share of vdd under 0 V

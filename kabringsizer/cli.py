@@ -2,7 +2,7 @@ import argparse
 import subprocess
 import sys
 
-from . import kit as kits, netlist, spice
+from . import ROOT, kit as kits, netlist, spice
 
 STEPS = ("characterise", "seed", "refine", "build", "all")
 NOT_BUILT = {
@@ -13,18 +13,18 @@ DRAWN = ("sky130",)
 
 
 def build(kit):
-    subprocess.run(["make", "-C", str(netlist.ROOT), kit, f"PYTHON={sys.executable}"], check=True)
+    subprocess.run(["make", "-C", str(ROOT), kit, f"PYTHON={sys.executable}"], check=True)
 
 
 def signoff(kit):
-    return subprocess.run(["signoff", "run", f"signoff/ph_ring_{kit}.toml"], cwd=netlist.ROOT).returncode
+    return subprocess.run(["signoff", "run", f"signoff/ph_ring_{kit}.toml"], cwd=ROOT).returncode
 
 
 def characterise(arguments):
     from . import characterise as step
     # A run cut to some corners or devices must not overwrite the committed characterisation.
     default = "build/characterise" if arguments.corner or arguments.device else "characterisation"
-    output = arguments.output or netlist.ROOT / default / arguments.kit
+    output = arguments.output or ROOT / default / arguments.kit
     report = step.characterise(arguments.kit, output, arguments.workers, arguments.corner, arguments.device)
     corners = {name for device in report["devices"].values() for name in device["corners"]}
     print(f"characterise: {len(report['devices'])} device types at {len(corners)} corners, "

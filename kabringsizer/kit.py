@@ -3,7 +3,8 @@ import os
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import ROOT
+
 KITS = ROOT / "kits"
 POLARITIES = ("n", "p")
 

@@ -2,9 +2,8 @@ import re
 import tomllib
 from pathlib import Path
 
-import jinja2
+from . import spice
 
-ROOT = Path(__file__).resolve().parent.parent
 TERMINALS = {"fet": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0", "r1", "sub")}
 
 
@@ -24,15 +23,9 @@ def read_sizes(path):
 
 
 def render(sizes, source):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
     try:
-        template = environment.get_template(f"ph_ring_{sizes['kit']}.spice.j2")
-    except jinja2.TemplateNotFound:
-        raise NetlistError(f"no schematic template for kit {sizes['kit']}") from None
-    try:
-        return template.render(source=source, **sizes)
-    except jinja2.UndefinedError as error:
+        return spice.render(f"ph_ring_{sizes['kit']}.spice.j2", source=source, **sizes)
+    except spice.SpiceError as error:
         raise NetlistError(f"{source}: {error}") from None
 
 

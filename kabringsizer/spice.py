@@ -8,7 +8,8 @@ from pathlib import Path
 
 import jinja2
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import ROOT
+
 RESULTS = "results.txt"
 LINE = re.compile(r"^(\S+) = (\S+)$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from kabringsizer import acm, characterise as step, kit as kits, spice
+from kabringsizer import ROOT, acm, characterise as step, kit as kits, spice
 
-ROOT = kits.ROOT
+
 FIXTURE = Path(__file__).parent / "fixtures" / "characterise" / "sg13_lv_nmos_tt_l1.txt"
 POINT = [{"index": 0, "device": "sg13_lv_nmos", "polarity": "n", "width": 5.0, "length_um": 1.0}]
 

@@ -3,9 +3,7 @@ import sys
 
 import pytest
 
-from kabringsizer import kit as kits
-
-ROOT = kits.ROOT
+from kabringsizer import ROOT, kit as kits
 
 
 def copy_kits(tmp_path, name, old="", new=""):
@@ -36,28 +34,17 @@ def test_unknown_kit_fails():
         kits.load("nokit")
 
 
-def test_corner_missing_from_the_kit_file_fails(tmp_path):
-    folder = copy_kits(tmp_path, "sky130", '[[corner]]\nname = "fs"\nprocess = "fs"\ntemp = 27\n')
-    with pytest.raises(kits.KitError, match="corner fs of the specification is not described"):
-        kits.load("sky130", folder)
-
-
-def test_corner_at_another_temperature_fails(tmp_path):
-    folder = copy_kits(tmp_path, "sg13g2", 'process = "ss"\ntemp = -20', 'process = "ss"\ntemp = -40')
-    with pytest.raises(kits.KitError, match="ss_cold differs"):
-        kits.load("sg13g2", folder)
-
-
-def test_corner_not_in_the_specification_fails(tmp_path):
-    folder = copy_kits(tmp_path, "sky130", "# DEVICES", '[[corner]]\nname = "hot"\nprocess = "tt"\ntemp = 125\n\n# DEVICES')
-    with pytest.raises(kits.KitError, match="hot are not in the specification"):
-        kits.load("sky130", folder)
-
-
-def test_supply_other_than_the_specification_fails(tmp_path):
-    folder = copy_kits(tmp_path, "sky130", "vdd = 1.8", "vdd = 1.62")
-    with pytest.raises(kits.KitError, match="supply 1.62 V"):
-        kits.load("sky130", folder)
+@pytest.mark.parametrize("name, old, new, message", [
+    ("sky130", '[[corner]]\nname = "fs"\nprocess = "fs"\ntemp = 27\n', "", "corner fs of the specification is not described"),
+    ("sg13g2", 'process = "ss"\ntemp = -20', 'process = "ss"\ntemp = -40', "ss_cold differs"),
+    ("sky130", "# DEVICES", '[[corner]]\nname = "hot"\nprocess = "tt"\ntemp = 125\n\n# DEVICES',
+     "hot are not in the specification"),
+    ("sky130", "vdd = 1.8", "vdd = 1.62", "supply 1.62 V"),
+], ids=["corner_missing", "other_temperature", "corner_not_specified", "other_supply"])
+def test_corners_other_than_the_specification_fail(tmp_path, name, old, new, message):
+    folder = copy_kits(tmp_path, name, old, new)
+    with pytest.raises(kits.KitError, match=message):
+        kits.load(name, folder)
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -4,9 +4,9 @@ import sys
 
 import pytest
 
-from kabringsizer import netlist
+from kabringsizer import ROOT, netlist
 
-SIZES = netlist.ROOT / "design/sky130/sizes.toml"
+SIZES = ROOT / "design/sky130/sizes.toml"
 
 
 def rendered():
@@ -73,10 +73,10 @@ def test_garbled_sizes_fail(tmp_path):
 
 
 def test_cli_refuses_unknown_kit_and_writes_nothing(tmp_path):
-    before = sorted((netlist.ROOT / "build").rglob("*")) if (netlist.ROOT / "build").exists() else []
+    before = sorted((ROOT / "build").rglob("*")) if (ROOT / "build").exists() else []
     done = subprocess.run([sys.executable, "-m", "kabringsizer", "nokit", "build"], capture_output=True, text=True,
-                          cwd=netlist.ROOT)
+                          cwd=ROOT)
     assert done.returncode == 2
     assert "nokit" in done.stderr
-    after = sorted((netlist.ROOT / "build").rglob("*")) if (netlist.ROOT / "build").exists() else []
+    after = sorted((ROOT / "build").rglob("*")) if (ROOT / "build").exists() else []
     assert before == after

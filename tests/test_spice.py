@@ -25,27 +25,17 @@ def small_deck(kit, body):
     return f"* test deck\n.lib {kit['models']['library'][0]} mos_tt\n{body}\n.end\n"
 
 
-def test_ngspice_error_fails_although_ngspice_exits_with_0(tmp_path):
+@pytest.mark.parametrize("body, message", [
+    ("r1 a 0 1k\nv1 a 0 1\n.control\nop\nlet value = i(nosuch)\necho \"a = 1\" >> results.txt\n.endc",
+     "ngspice: Error: no such function"),
+    ("X1 d g 0 0 nosuchmodel w=1u l=1u\nvd d 0 0.6\nvg g 0 0.6\n.control\nop\necho \"a = 1\" >> results.txt\n.endc",
+     "ngspice: Error: unknown subckt"),
+    ("r1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc", "no results.txt"),
+], ids=["error_with_exit_0", "unknown_model", "no_results"])
+def test_failed_run_fails(tmp_path, body, message):
     kit = kits.load("sg13g2")
-    deck = small_deck(kit, "r1 a 0 1k\nv1 a 0 1\n.control\nop\nlet value = i(nosuch)\n"
-                           "echo \"a = 1\" >> results.txt\n.endc")
-    with pytest.raises(spice.SpiceError, match="ngspice: Error"):
-        spice.run(deck, tmp_path / "run", kit)
-
-
-def test_unknown_model_fails(tmp_path):
-    kit = kits.load("sg13g2")
-    deck = small_deck(kit, "X1 d g 0 0 nosuchmodel w=1u l=1u\nvd d 0 0.6\nvg g 0 0.6\n.control\nop\n"
-                           "echo \"a = 1\" >> results.txt\n.endc")
-    with pytest.raises(spice.SpiceError, match="ngspice: Error: unknown subckt"):
-        spice.run(deck, tmp_path / "run", kit)
-
-
-def test_run_without_results_fails(tmp_path):
-    kit = kits.load("sg13g2")
-    deck = small_deck(kit, "r1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc")
-    with pytest.raises(spice.SpiceError, match="no results.txt"):
-        spice.run(deck, tmp_path / "run", kit)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(small_deck(kit, body), tmp_path / "run", kit)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
