@@ -74,8 +74,8 @@ The SKY130 library's sf section is commented as slow nMOS and fast pMOS, but its
 
 - A synthetic UICM sweep, rounded to six digits as ngspice writes it, gives back VT0, I_S and n within 1 % at -20, 27 and 85 C, by extraction and by the fit (`tests/test_acm.py`). A synthetic pair with a known DIBL coefficient gives it back within 2 %.
 - One sweep of ngspice (sg13_lv_nmos, 5/1 um, tt, in `tests/fixtures/characterise/`) is extracted by hand from six of its rows in `tests/test_characterise.py`, and the tool's VT0, I_S and n agree with it within 0.1 %.
-- The UICM with the committed VT0, I_S, n and sigma is held to a fresh ngspice operating point of each device type in saturation (VDS = vdd/2) at V_G = VT0, L = 1 um, tt, within 20 %. It gives -9.7 % (nfet_01v8), -4.6 % (nfet_01v8_lvt), +17.3 % (pfet_01v8), -6.9 % (pfet_01v8_lvt), -3.6 % (sg13_lv_nmos), -5.3 % (sg13_lv_pmos) and -5.1 % (sg13_hv_nmos).
-- The same test 0.1 V under VT0, in weak inversion, gives 0.2 %, 0.6 % and -1.0 % on SG13G2, and -14.6 % (nfet_01v8) and -19.1 % (nfet_01v8_lvt). It misses on the two SKY130 pMOS types, which stand in the tests as listed misses: pfet_01v8 -37.0 % and pfet_01v8_lvt -26.4 %. Just below VT0 their gm/ID is lower than the UICM's with n from the peak, so their current falls more slowly there and the UICM gives too little. Step 2 sizes the sense device in weak inversion and must therefore use n at the operating point, not n from the peak.
+- The UICM with the committed VT0, I_S, n and sigma is held to a fresh ngspice operating point of each device type in saturation (VDS = vdd/2) at V_G = VT0, L = 1 um, tt, within 20 %. Run by hand through the test's own function at 78889ed, it gives -9.7 % (nfet_01v8), -4.6 % (nfet_01v8_lvt), +17.3 % (pfet_01v8), -6.9 % (pfet_01v8_lvt), -3.6 % (sg13_lv_nmos), -5.3 % (sg13_lv_pmos) and -5.1 % (sg13_hv_nmos).
+- The same test 0.1 V under VT0, in weak inversion, in the same run, gives 0.2 %, 0.6 % and -1.0 % on SG13G2, and -14.6 % (nfet_01v8) and -19.1 % (nfet_01v8_lvt). It misses on the two SKY130 pMOS types, which stand in the tests as listed misses: pfet_01v8 -37.0 % and pfet_01v8_lvt -26.4 %. Just below VT0 their gm/ID is lower than the UICM's with n from the peak, so their current falls more slowly there and the UICM gives too little. Step 2 sizes the sense device in weak inversion and must therefore use n at the operating point, not n from the peak.
 - A run of one process for all lengths of a corner gives exactly the values of one process a length (`tests/test_spice.py`, and all 43,320 values of the SKY130 benchmark).
 
 CI runs the characterisation of one device type at one corner on each kit (nfet_01v8 and sg13_lv_nmos at tt) and checks it against the committed figures.
