@@ -4,8 +4,8 @@
 * circuit fails; ph_sweep covers the fast ramp of 1 us. The measurement window holds six cycles at
 * the slowest expected pH 7 frequency, as in ph_sweep.
 .param t_ramp = 100u
-.param t_rst = 10u
-.param f_slow = 0.19meg
+.param t_rst = 20u
+.param f_slow = 0.17meg
 .param cycles = 6
 .param edge = 10n
 .param t_release = {t_ramp + t_rst}

@@ -1,7 +1,7 @@
 * reset: pH 7 after the stated reset from fg at 0 V and at +-0.3 V of trapped charge, against a settled start
 
-.param t_rst = 10u
-.param t_settled = 30u  $ settled with reset high from about 20 us at ss_cold
+.param t_rst = 20u
+.param t_settled = 40u  $ settled with reset high from about 16 us at ss_cold and 1.62 V
 .param t_ramp = 1u
 .param edge = 10n
 .param start = 0  $ 0 zero, 1 plus, 2 minus, 3 settled
@@ -34,10 +34,10 @@ let settle = 3
 let cycles = 6
 let slowest = 0.1meg
 
-* Once the ring runs with reset high it ripples fg by about 2 mV, so the level caught at the release,
-* and with it f, depends on the ring's phase (7 % peak to peak at ss_cold). The settled start is
-* therefore released at phases spread evenly over one ring period, measured in its first run, and
-* the post script takes the mean.
+* A ring that runs with reset high ripples fg, and the level caught at the release then depends on
+* the ring's phase (7 % peak to peak at ss_cold before the ring was held in reset). The settled
+* start is therefore released at phases spread evenly over one ring period, measured in its first
+* run, and the post script takes the mean.
 let phases = 8
 let period = 0
 set names = ( zero plus minus )

@@ -10,15 +10,19 @@ X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 W={{ size.w }} L={
 * BETA-MULTIPLIER BIAS
 {{ fet("MB1", "vbn", "vbn", "vss", "vss", "nfet_01v8", bias.unit_n) }}
 {% for unit in range(bias.ratio) -%}
-{{ fet("MB2_%d" % (unit + 1), "vbp", "vbn", "vr", "vss", "nfet_01v8", bias.unit_n) }}
+{{ fet("MB2_%d" % (unit + 1), "vq", "vbn", "vr", "vss", "nfet_01v8", bias.unit_n) }}
 {% endfor -%}
+{{ fet("MBC", "vbp", "vcn", "vq", "vss", "nfet_01v8", bias.cascode_n) }}
 {% for segment in range(bias.resistor.segments) -%}
 {% set top = "vr" if segment == 0 else "vr%d" % segment -%}
 {% set bottom = "vss" if segment == bias.resistor.segments - 1 else "vr%d" % (segment + 1) -%}
 XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 L={{ bias.resistor.l }} mult=1
 {% endfor -%}
-{{ fet("MPB1", "vbn", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
+{{ fet("MPB1", "vp1", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
+{{ fet("MPB1C", "vbn", "vbp", "vp1", "vdd", "pfet_01v8_lvt", bias.cascode_p) }}
 {{ fet("MPB2", "vbp", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
+{{ fet("MPBN", "vcn", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
+{{ fet("MBN", "vcn", "vcn", "vss", "vss", "nfet_01v8", bias.cascode_bias) }}
 
 * START-UP
 {{ fet("MSU1", "xs", "vfol", "vdd", "vdd", "pfet_01v8", bias.startup_pull_up) }}
@@ -27,7 +31,8 @@ XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 
 
 * REPLICA AND RESET SWITCH
 {% for unit in range(reset.feed_units) -%}
-{{ fet("MPR%d" % (unit + 1), "vrst", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
+{{ fet("MPR%d" % (unit + 1), "vpr", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
+{{ fet("MPRC%d" % (unit + 1), "vrst", "vbp", "vpr", "vdd", "pfet_01v8_lvt", bias.cascode_p) }}
 {% endfor -%}
 {% for unit in range(reset.replica_units) -%}
 {{ fet("MP%d" % (unit + 1), "vrst", "vrst", "vss", "vss", "nfet_01v8", ring.sense) }}
@@ -77,4 +82,11 @@ XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 
 {{ fet("MIN", "c4", "c3", "vss", "vss", "nfet_01v8", output.inverter_n) }}
 {{ fet("MOP", "out", "c4", "vdd", "vdd", "pfet_01v8", output.driver_p) }}
 {{ fet("MON", "out", "c4", "vss", "vss", "nfet_01v8", output.driver_n) }}
+
+* RING HOLD
+* While reset is high MH holds r{{ last - 1 }} at vloc. It fights only the starved pull-down of its
+* stage, so the ring stands still and the release finds fg and every node at the same level.
+{{ fet("MHP", "rstb", "reset", "vdd", "vdd", "pfet_01v8", output.inverter_p) }}
+{{ fet("MHN", "rstb", "reset", "vss", "vss", "nfet_01v8", output.inverter_n) }}
+{{ fet("MH", "r%d" % (last - 1), "rstb", "vloc", "vloc", "pfet_01v8_lvt", ring.hold) }}
 .ends ph_ring

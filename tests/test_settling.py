@@ -237,7 +237,17 @@ def test_deck_counts_what_the_module_measures():
     assert re.search(rf"^let settle = {SETTLE_CYCLES}$", text, re.MULTILINE)
     assert re.search(rf"^let cycles = {CYCLES}$", text, re.MULTILINE)
     assert re.search(rf"^let phases = {PHASES}$", text, re.MULTILINE)
-    assert re.search(r"^\.param t_rst = 10u$", text, re.MULTILINE)
+    assert re.search(r"^\.param t_rst = 20u$", text, re.MULTILINE)
+
+
+def test_every_bench_resets_for_the_stated_time():
+    # The reset bench judges the reset time that the other benches use.
+    stated = re.search(r"^\.param t_rst = (\S+)$", DECK.read_text(), re.MULTILINE).group(1)
+    decks = sorted(DECK.parent.glob("*.sp"))
+    times = {deck.name: re.findall(r"^\.param t_rst = (\S+)$", deck.read_text(), re.MULTILINE) for deck in decks}
+    assert len([name for name, found in times.items() if found]) >= 7
+    for name, found in times.items():
+        assert found in ([], [stated]), name
 
 
 # POST SCRIPT

@@ -341,7 +341,9 @@ proc row_extent {row key} {
 # downwards into the one below.  Stubs on met1 meet met2 tracks, which are
 # packed from the left, and a net found in several channels gets a met1 spine
 # in its lane or in a column beside the rows.  A reserved track is left free
-# between two spines for the caller to draw.
+# between two spines for the caller to draw.  A shielded net gets tracks of
+# its own at the far side of each channel and the outermost column, with vss
+# tracks and vss columns on both sides.
 
 proc pack_intervals {intervals spacing} {
     set slots {}
@@ -358,7 +360,7 @@ proc pack_intervals {intervals spacing} {
 
 proc lay_out {cell rows options} {
     global pitch channel_gap metal_gap row_gap well_row_gap
-    set options [dict merge {lanes {} reach {} reserved {} sides 0 keep_right {}} $options]
+    set options [dict merge {lanes {} reach {} reserved {} sides 0 keep_right {} shields {}} $options]
     dict with options {}
 
     # CHANNEL MEMBERSHIP
@@ -385,10 +387,15 @@ proc lay_out {cell rows options} {
     }
     set last_channel [expr {2 * [llength $rows]}]
     set middle [expr {($left + $right) / 2.0}]
+    foreach net $shields {
+        if {![dict exists $channels $net]} {error "shielded net $net has no terminal in $cell"}
+        foreach channel [dict keys [dict get $channels $net]] {dict set channels vss $channel 1}
+    }
 
     # SPINES
     set spine_x {}
     set columns {left {} right {}}
+    set guarded {left {} right {}}
     dict for {net seen} $channels {
         if {[dict exists $lanes $net]} {
             dict set spine_x $net [dict get $lanes $net]
@@ -406,14 +413,29 @@ proc lay_out {cell rows options} {
         if {$sides && $net ni $keep_right && [::tcl::mathop::+ {*}$xs] / [llength $xs] < $middle} {
             set side left
         }
-        dict lappend columns $side [list $net $low $high]
+        if {$net in $shields} {
+            dict lappend guarded $side $net
+        } else {
+            dict lappend columns $side [list $net $low $high]
+        }
     }
-    dict for {net slot} [pack_intervals [dict get $columns right] 1] {
-        dict set spine_x $net [expr {$right + 0.63 + $slot * $pitch}]
+    set shield_x {}
+    foreach side {right left} sign {1 -1} {
+        set edge [expr {$side eq "right" ? $right + 0.63 : $left - 0.63}]
+        set slots [pack_intervals [dict get $columns $side] 1]
+        dict for {net slot} $slots {
+            dict set spine_x $net [expr {$edge + $sign * $slot * $pitch}]
+        }
+        set next [expr {[dict size $slots] ? [extreme max [dict values $slots]] + 1 : 0}]
+        if {[llength [dict get $guarded $side]] == 0} continue
+        lappend shield_x [expr {$edge + $sign * $next * $pitch}]
+        foreach net [lsort [dict get $guarded $side]] {
+            dict set spine_x $net [expr {$edge + $sign * ($next + 1) * $pitch}]
+            lappend shield_x [expr {$edge + $sign * ($next + 2) * $pitch}]
+            incr next 2
+        }
     }
-    dict for {net slot} [pack_intervals [dict get $columns left] 1] {
-        dict set spine_x $net [expr {$left - 0.63 - $slot * $pitch}]
-    }
+    if {[llength $shields] && ![dict exists $spine_x vss]} {error "no vss spine in $cell to tie the shields to"}
 
     # TRACKS
     set spans {}
@@ -423,14 +445,20 @@ proc lay_out {cell rows options} {
     }
     set track_of {}
     set track_count {}
+    set shield_tracks {}
     for {set channel 0} {$channel < $last_channel} {incr channel} {
         set intervals {}
+        set group {}
         dict for {key xs} $spans {
             lassign [split $key ,] c net
             if {$c != $channel} continue
             if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
-            lappend intervals [list $net [expr {[extreme min $xs] - 0.16}] [expr {[extreme max $xs] + 0.16}]]
             dict set spans $key $xs
+            if {$net in $shields} {
+                lappend group $net
+                continue
+            }
+            lappend intervals [list $net [expr {[extreme min $xs] - 0.16}] [expr {[extreme max $xs] + 0.16}]]
         }
         dict for {name wanted} $reserved {
             lassign $wanted c net_a net_b
@@ -439,8 +467,20 @@ proc lay_out {cell rows options} {
             lappend intervals [list reserved:$name [expr {[extreme min $xs] - 0.16}] [expr {[extreme max $xs] + 0.16}]]
         }
         set slots [pack_intervals $intervals 0.14]
+        set count [expr {[dict size $slots] ? [extreme max [dict values $slots]] + 1 : 0}]
+        if {[llength $group]} {
+            set xs [list [dict get $spine_x vss] {*}$shield_x]
+            foreach net $group {lappend xs {*}[dict get $spans $channel,$net]}
+            set span [list [expr {[extreme min $xs] - 0.16}] [expr {[extreme max $xs] + 0.16}]]
+            dict set shield_tracks $channel,$count $span
+            foreach net [lsort $group] {
+                dict set slots $net [incr count]
+                dict set shield_tracks $channel,[incr count] $span
+            }
+            incr count
+        }
         dict for {net slot} $slots {dict set track_of $channel,$net $slot}
-        dict set track_count $channel [expr {[dict size $slots] ? [extreme max [dict values $slots]] + 1 : 0}]
+        dict set track_count $channel $count
     }
 
     # VERTICAL PLACEMENT
@@ -547,6 +587,20 @@ proc lay_out {cell rows options} {
         if {[dict exists $spine_x $net]} {
             via1 [dict get $spine_x $net] $ty
             dict lappend spine_y $net $ty
+        }
+    }
+    set shield_y {}
+    dict for {key span} $shield_tracks {
+        lassign [split $key ,] channel slot
+        set ty [dict get $track_y $channel,$slot]
+        horizontal_wire {*}$span $ty
+        foreach x [list [dict get $spine_x vss] {*}$shield_x] {via1 $x $ty}
+        dict lappend spine_y vss $ty
+        lappend shield_y $ty
+    }
+    if {[llength $shield_x] && [llength $shield_y] > 1} {
+        foreach x $shield_x {
+            vertical_wire $x [expr {[extreme min $shield_y] - 0.16}] [expr {[extreme max $shield_y] + 0.16}]
         }
     }
     set spines {}
@@ -774,14 +828,16 @@ proc draw_ring {cell} {
 # COMPARATOR
 # The output comparator is a cell of its own, so that its inner nets stay
 # within its few microns and only its shared nets reach the top level, all
-# through its bottom edge.
+# through its bottom edge.  The ring nodes r4 and r5 run between vss shields,
+# clear of the full-swing nets c3, c4 and out.  The ring hold MH and its
+# inverter sit here too, on r4.
 
 set comparator_rows {
-    {well:vdd MCT MC1 MC2 MCP MIP MOP}
-    {MCM1 MCM2 MCN MIN MON}
+    {well:vdd MCT MC1 MC2 MCP MIP MOP MHP well:vloc MH}
+    {MCM1 MCM2 MCN MIN MON MHN}
 }
 
-proc draw_block {cell name specs} {
+proc draw_block {cell name specs {shields {}}} {
     set rows {}
     foreach spec $specs {
         set row [build_row $spec]
@@ -818,7 +874,7 @@ proc draw_block {cell name specs} {
     load $cell
     set reach {}
     foreach net $exits {dict set reach $net bottom}
-    set routed [lay_out $cell $rows [dict create reach $reach]]
+    set routed [lay_out $cell $rows [dict create reach $reach shields $shields]]
     set spines [dict get $routed spines]
 
     set terms {}
@@ -836,8 +892,8 @@ proc draw_block {cell name specs} {
 set floorplan {
     {ring comparator CL RB[0-9]*}
     {CG CF CS MP[0-9]* MF}
-    {well:vdd MPB[0-9]* MPR[0-9]* MPF[0-9]* MSU[0-9]* * well:vloc *}
-    {MB1 MB2_[0-9]* MBL[0-9]* MFD MFX MSU[0-9]* MR *}
+    {well:vdd MPB* MPR* MPF[0-9]* MSU[0-9]* * well:vloc *}
+    {MB1 MB2_[0-9]* MBC MBN MBL[0-9]* MFD MFX MSU[0-9]* MR *}
 }
 
 proc draw_top {cell blocks} {
@@ -854,7 +910,7 @@ proc draw_top {cell blocks} {
     load $cell
     set reach {}
     foreach net [list {*}$::ports fg vloc] {dict set reach $net top}
-    set routed [lay_out $cell $rows [dict create reach $reach sides 1 keep_right {fg vloc}]]
+    set routed [lay_out $cell $rows [dict create reach $reach sides 1 keep_right {fg vloc} shields fg]]
     set spines [dict get $routed spines]
 
     # fg and vloc are carried up to strap_y, clear of every track, so that the
@@ -882,7 +938,7 @@ proc main {} {
     file delete -force ph_ring.gds
     namespace eval :: {source devices.tcl}
     set blocks [dict create ring [draw_ring ph_ring_osc]]
-    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows]
+    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows {r4 r5}]
     draw_top ph_ring $blocks
     load ph_ring
     gds write ph_ring
