@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, and rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, and rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 54b09ba).
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +30,12 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 4
      - A 1 us reset leaves ``fg`` far below ``vrst``, and the benches hid it by starting with ``fg`` at ``vrst``.
      - high
-     - t_rst = 10 us from the charge of C_fg at the replica current at ss_cold, from 0.3 V of trapped charge, plus five time constants and the bias start-up (doc/ph_ring.md). The bench starts from ``fg`` = 0 V.
-     - Every bench starts every node at 0 V. The reset bench from 0 V and +-0.3 V of trapped charge at ss_cold: the three starts agree within 0.1 %, and the remaining error is row 19.
+     - t_rst = 20 us, set by the follower stack's start at ss_cold and 1.62 V, which outlasts the charge of C_fg from 0.3 V of trapped charge at the replica current (doc/ph_ring.md, Reset time). The first cut had 10 us (row 19). The bench starts from ``fg`` = 0 V.
+     - Every bench starts every node at 0 V. The reset bench from 0 V and +-0.3 V of trapped charge at ss_cold: the three starts agree within 0.01 %, and the row reset_settling is met (row 19).
    * - 5
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
      - high
-     - nfet_01v8_lvt follower with L = 2 um. ``vfol`` is 1.24 to 1.39 V over ff, tt and ss in the design note's operating-point runs, so the feed keeps 1.62 V - 1.39 V = 0.23 V at the low supply at ss_cold (hand calculation). The powerup bench runs the block at 1.62 V at every corner.
+     - nfet_01v8_lvt follower with L = 2 um. ``vfol`` is 1.25 to 1.35 V over ff, tt and ss in the design note's operating-point runs, so the feed keeps 1.62 V - 1.35 V = 0.27 V at the low supply at ss_cold (hand calculation). The powerup bench runs the block at 1.62 V at every corner.
      - doc/ph_ring.md, headroom section; ph_sweep at ss_cold. The seed's check is open (issue 4 and later).
    * - 6
      - The SG13G2 ring at ss_cold on a 0.45 to 0.5 V rail is barely starved.
@@ -61,7 +61,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - With a shared virtual ground a minimum follower moved f by only 0.2 %, so the follower-shrunk fault would not be caught.
      - high
      - A foot per stage makes f follow 1/``vloc``. The patched copy is run before the entry is written.
-     - The fault follower_shrunk is entered. It moves the supply figure to 3.4 % to 6.6 %, and to 100 % at ss_cold where the ring starts too late, but the row is already missed without it (2.4 % to 5.2 %), so it cannot be caught yet and stands in signoff/pending.
+     - The fault follower_shrunk is caught by spec:supply_shift: 4.01 % at ss_cold and 2.36 % at fs against 0.36 % to 1.27 % without it.
    * - 11
      - SG13G2 low-voltage MOS models are wrong for fingers wider than 10 um.
      - high
@@ -81,11 +81,11 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The supply bench resets at each supply, so a shift of the replica current can cancel a shift of ``vloc``, while in use the block is reset at nominal supply and the supply moves later.
      - high
      - The supply bench also resets at nominal supply, then moves ``vdd`` by 5 us ramps with ``reset`` low, and reports the larger shift.
-     - The supply bench reports the larger of both ways. Reset at 1.8 V and then moved, the shift is 1.78 % to 2.76 %; reset at each supply, 2.38 % to 5.19 %. Missed at every corner, listed under ``ph_ring_sky130:spec:supply_shift``.
+     - The supply bench reports the larger of both ways. Reset at 1.8 V and then moved, the shift is 0.36 % to 1.27 %; reset at each supply, 0.23 % to 0.43 %. Met at every corner (2.76 % and 5.19 % before the change of row 18).
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
-     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's. Its extracted runs give 0.206 MHz (ss_cold, 1.62 V) to 1.41 MHz (ff_hot, 1.8 V). With the injector MSU3 deleted from the extracted decks, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
+     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's frequency in the first cut. Its extracted runs give 0.175 MHz (ss_cold, 1.8 V) to 1.21 MHz (ff_hot, 1.62 V). With the injector MSU3 deleted from the extracted decks, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
      - The powerup row at every corner and both supplies; the fault startup_removed (MSU3 left out of the template) in the faults check.
    * - 16
      - ``fg`` floats, and at ngspice's default tolerance charge leaks off it numerically, so the sign-off figures came out too good (f at pH 10 8 % high at tt in a hand run of the earlier decks).
@@ -100,18 +100,18 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 18
      - The supply row is missed when the block is reset at nominal supply and the supply moves later, as in use.
      - high
-     - The supply bench runs both ways and reports the larger. The design change belongs to the supply-rejection issue.
-     - Supply bench at every corner, 2.38 % to 5.19 % against 2 %. Open, listed under ``ph_ring_sky130:spec:supply_shift``.
+     - The supply bench runs both ways and reports the larger. A change at each path's cause: ``r4`` and ``r5`` between ``vss`` shields away from the comparator's ``c3`` (1.93 to 0.04 fF), ``fg`` between ``vss`` shields (2.44 to 0.37 fF to ``vbp``, 14.4 to 0.46 fF to ``vloc``), cascodes that hold the bias current within 0.05 % over the supply range, and the ring held while ``reset`` is high (doc/ph_ring.md, Supply rejection).
+     - Supply bench at every corner, 0.36 % to 1.27 % against 2 %, both ways measured. Met.
    * - 19
      - The 10 us reset does not settle at ss, -20 C and 1.62 V: the follower stack is still low when reset falls, and ``fg`` is pulled up as the rails settle.
      - high
-     - The reset bench runs at 1.62 V and 1.8 V, and our own row reset_settling asks for at most 1 % against a settled start. The design change is still to come.
-     - Reset bench: 5.91 % at 1.62 V and 0.93 % at 1.8 V. Open, listed under ``ph_ring_sky130:spec:reset_settling``.
+     - The reset bench runs at 1.62 V and 1.8 V, and our own row reset_settling asks for at most 1 % against a settled start. t_rst is now 20 us, and the ring stands still while ``reset`` is high (row 22).
+     - Reset bench: 0.005 % at 1.62 V and 0.016 % at 1.8 V (5.91 % and 0.93 % before). Met.
    * - 20
      - The ring locks to a ripple near a multiple of its period, so a ripple a little off 1 MHz can break the ripple row.
      - high
      - Our own row ripple_detuned runs the ripple bench at 0.95 us and 1.05 us periods at pH 4, 7 and 10.
-     - 1.15 % at ff_hot, pH 10 and 0.95 us against 1 %, 0.49 % or less elsewhere. Open, listed under ``ph_ring_sky130:spec:ripple_detuned``.
+     - 0.23 % at most (tt, pH 10, 0.95 us) against 1 %; 1.15 % at ff_hot, pH 10 before, where the ring then ran near half the ripple frequency. Met; a lock at other ring frequencies is not excluded (doc/ph_ring.md, Ripple).
    * - 21
      - The LEF view had dropped off the list of what is not built, because signoff judges no LEF until one is handed over.
      - low
@@ -120,8 +120,8 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 22
      - With reset high the ring ripples ``fg`` by about 2 mV through the switch, and the level caught when reset falls moves f by up to 6.6 % peak to peak at ss_cold, 1.62 V, whatever the reset time. Found by the reset bench.
      - high
-     - Not fixed. A quiet ``fg`` at the release (the ring stopped, or ``vrst`` stiffer, while reset is high) is needed together with a longer reset. The reset bench averages its settled start over eight release phases.
-     - Reset bench (printed as f_settled_spread_pct: 6.6 % at 1.62 V and 5.3 % at 1.8 V). Open with row 19.
+     - MH holds ``r4`` at ``vloc`` while ``reset`` is high, so the ring stands still and ``fg`` is quiet at the release. The reset bench still averages its settled start over eight release phases.
+     - Reset bench (printed as f_settled_spread_pct: 0.024 % at 1.62 V and 0.020 % at 1.8 V, against 6.6 % and 5.3 % before). Met with row 19.
    * - 23
      - Row 7 judged the reset switch by its channel, but on SKY130 the junction of MR's diffusion on ``fg`` leaks about 1000 times more, so a reading holds 0.1 pH for only 1.2 s at 37 C and 11 ms at 85 C. Found by the leakage bench.
      - high

@@ -1,6 +1,6 @@
 # kabringsizer
 
-kabringsizer sizes, draws and signs off `ph_ring`, a pH-to-frequency converter for an on-body pH patch. A membrane on the `sense` pad couples the electrolyte potential through a MiM divider onto a floating gate `fg`. Five sense transistors on `fg`, one in the foot of each stage, starve the pull-downs of a ring oscillator, so the ring's frequency falls exponentially with pH and `out` carries a full-swing square wave whose frequency encodes pH. The ring runs on a local rail `vloc` from an NMOS follower, and a beta-multiplier bias feeds the follower's gate stack, the bleed and the reset replica. While `reset` is high, `fg` is tied to the replica's gate voltage `vrst`, which sets the sense current and clears trapped charge.
+kabringsizer sizes, draws and signs off `ph_ring`, a pH-to-frequency converter for an on-body pH patch. A membrane on the `sense` pad couples the electrolyte potential through a MiM divider onto a floating gate `fg`. Five sense transistors on `fg`, one in the foot of each stage, starve the pull-downs of a ring oscillator, so the ring's frequency falls exponentially with pH and `out` carries a full-swing square wave whose frequency encodes pH. The ring runs on a local rail `vloc` from an NMOS follower, and a beta-multiplier bias feeds the follower's gate stack, the bleed and the reset replica. While `reset` is high, `fg` is tied to the replica's gate voltage `vrst`, which sets the sense current and clears trapped charge, and the ring stands still so that `fg` is quiet when `reset` falls.
 
 The block is built on SKY130 at 1.8 V. The SG13G2 version at 1.2 V is not drawn yet. The sizing tool's first step characterises the devices of both kits at every corner of the specification. The design note is [doc/ph_ring.md](doc/ph_ring.md), the device characterisation is in [doc/characterisation.md](doc/characterisation.md), the design review table is [doc/design_review.rst](doc/design_review.rst), and run times are in [doc/performance.md](doc/performance.md).
 
@@ -9,7 +9,7 @@ The block is built on SKY130 at 1.8 V. The SG13G2 version at 1.2 V is not drawn 
 | vdd | supply | 1.8 V |
 | vss | ground | substrate and ground |
 | sense | analog in | outer plate of the sensor capacitor |
-| reset | digital in | high ties `fg` to `vrst`, low lets it float |
+| reset | digital in | high ties `fg` to `vrst` and holds the ring, low lets `fg` float; high for at least t_rst = 20 us at power-up |
 | out | digital out | square wave at f(pH), full `vdd` swing |
 
 ## Tools
