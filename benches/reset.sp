@@ -34,10 +34,10 @@ let settle = 3
 let cycles = 6
 let slowest = 0.1meg
 
-* A ring that runs with reset high ripples fg, and the level caught at the release then depends on
-* the ring's phase (7 % peak to peak at ss_cold before the ring was held in reset). The settled
-* start is therefore released at phases spread evenly over one ring period, measured in its first
-* run, and the post script takes the mean.
+* A ring that ran with reset high rippled fg, so the level caught at the release depended on the
+* ring's phase (7 % peak to peak at ss_cold). The settled start is released at phases spread evenly
+* over one ring period, measured in its first run, and the post script takes the mean. The spread
+* of those phases shows whether the hold still keeps the ring still.
 let phases = 8
 let period = 0
 set names = ( zero plus minus )

@@ -112,9 +112,8 @@ foreach level 4 7 10
 
       * burst
       let start = time[length(time) - 1]
-      * The reference's window outlasts the longest burst by 320 ns, more than the 50 ns step limit,
-      * so that its edges after the window follow every burst's end. A window exactly as long as
-      * the 1.05 us burst ended 0.3 ns before it once, where the two runs took different steps.
+      * Both runs stop on the first step past their window, so the reference outlasts the longest
+      * burst by more than the 50 ns step limit, and its edges after the window follow every burst.
       let ripple = 1060n
       let amplitude = 0
       if $period > 0

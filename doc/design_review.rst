@@ -31,7 +31,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - A 1 us reset leaves ``fg`` far below ``vrst``, and the benches hid it by starting with ``fg`` at ``vrst``.
      - high
      - t_rst = 20 us, set by the follower stack's start at ss_cold and 1.62 V, which outlasts the charge of C_fg from 0.3 V of trapped charge at the replica current (doc/ph_ring.md, Reset time). The first cut had 10 us (row 19). The bench starts from ``fg`` = 0 V.
-     - Every bench starts every node at 0 V. The reset bench from 0 V and +-0.3 V of trapped charge at ss_cold: the three starts agree within 0.01 %, and the row reset_settling is met (row 19).
+     - Every bench starts every node at 0 V. The reset bench from 0 V and +-0.3 V of trapped charge at ss_cold: the three starts agree within 0.02 %, and the row reset_settling is met (row 19).
    * - 5
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
      - high
@@ -45,7 +45,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 7
      - The SG13G2 reset switch leaks through a small negative V_GS.
      - high
-     - sg13_hv_nmos reset switch, or 0.25 V of negative V_GS. On SKY130 the off switch sees V_GS = -``vrst``, 0.35 to 0.48 V.
+     - sg13_hv_nmos reset switch, or 0.25 V of negative V_GS. On SKY130 the off switch sees V_GS = -``vrst``, 0.33 to 0.46 V (design note, operating point).
      - SKY130: the leakage bench and stretch row hold_drift at every corner at 37 C and 85 C. MR's channel carries about 2 aA, but its junction on ``fg`` draws 2.2 fA at 37 C and 285 fA at 85 C, so the reading drifts by up to 4.9 pH/min at 37 C and 566 pH/min at 85 C (row 23). SG13G2: open, the block is not drawn.
    * - 8
      - SG13G2 sense-gate tunnelling drifts ``fg`` by 3 to 5 mV per ms.
@@ -85,7 +85,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
-     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's frequency in the first cut. Its extracted runs give 0.175 MHz (ss_cold, 1.8 V) to 1.21 MHz (ff_hot, 1.62 V). With the injector MSU3 deleted from the extracted decks, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
+     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's frequency in the first cut. Its extracted runs give 0.175 MHz (ss_cold, 1.8 V) to 1.21 MHz (ff_hot, 1.62 V). With the injector MSU3 deleted from the extracted decks of the earlier run, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
      - The powerup row at every corner and both supplies; the fault startup_removed (MSU3 left out of the template) in the faults check.
    * - 16
      - ``fg`` floats, and at ngspice's default tolerance charge leaks off it numerically, so the sign-off figures came out too good (f at pH 10 8 % high at tt in a hand run of the earlier decks).
@@ -100,7 +100,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 18
      - The supply row is missed when the block is reset at nominal supply and the supply moves later, as in use.
      - high
-     - The supply bench runs both ways and reports the larger. A change at each path's cause: ``r4`` and ``r5`` between ``vss`` shields away from the comparator's ``c3`` (1.93 to 0.04 fF), ``fg`` between ``vss`` shields (2.44 to 0.37 fF to ``vbp``, 14.4 to 0.46 fF to ``vloc``), cascodes that hold the bias current within 0.05 % over the supply range, and the ring held while ``reset`` is high (doc/ph_ring.md, Supply rejection).
+     - The supply bench runs both ways and reports the larger. A change at each path's cause: ``r4`` and ``r5`` between ``vss`` shields away from the comparator's ``c3`` (1.93 to 0.04 fF), ``fg`` between ``vss`` shields (2.44 to 0.37 fF to ``vbp``), cascodes that hold the bias current within 0.05 % over the supply range, and the ring held while ``reset`` is high (doc/ph_ring.md, Supply rejection).
      - Supply bench at every corner, 0.36 % to 1.27 % against 2 %, both ways measured. Met.
    * - 19
      - The 10 us reset does not settle at ss, -20 C and 1.62 V: the follower stack is still low when reset falls, and ``fg`` is pulled up as the rails settle.

@@ -85,8 +85,8 @@ XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 
 
 * RING HOLD
 * While reset is high MH holds r{{ last - 1 }} at vloc. It fights only the starved pull-down of its
-* stage, so the ring stands still and the release finds fg and every node at the same level.
-{{ fet("MHP", "rstb", "reset", "vdd", "vdd", "pfet_01v8", output.inverter_p) }}
-{{ fet("MHN", "rstb", "reset", "vss", "vss", "nfet_01v8", output.inverter_n) }}
+* stage, so the ring stands still and every release finds fg and the ring at the same levels.
+{{ fet("MHP", "rstb", "reset", "vdd", "vdd", "pfet_01v8", ring.hold_inverter) }}
+{{ fet("MHN", "rstb", "reset", "vss", "vss", "nfet_01v8", ring.hold_inverter) }}
 {{ fet("MH", "r%d" % (last - 1), "rstb", "vloc", "vloc", "pfet_01v8_lvt", ring.hold) }}
 .ends ph_ring

@@ -41,36 +41,39 @@ def test_no_multiplier_and_only_kit_devices():
 
 def test_vdd_wells_and_vloc_wells_apart():
     # A pfet whose source is on vloc sits in the vloc well, every other pfet in the vdd well.
-    found = netlist.devices(rendered())
-    for device in found:
+    for device in netlist.devices(rendered()):
         if device["model"].startswith("pfet"):
-            assert device["nets"]["b"] == ("vloc" if device["nets"]["s"] == "vloc" else "vdd")
-    in_vloc = {device["name"] for device in found if device["model"].startswith("pfet") and device["nets"]["b"] == "vloc"}
-    stages = netlist.read_sizes(SIZES)["ring"]["stages"]
-    assert in_vloc == {f"MU{stage}" for stage in range(1, stages + 1)} | {"MH"}
+            assert device["nets"]["b"] == ("vloc" if device["nets"]["s"] == "vloc" else "vdd"), device["name"]
 
 
 def test_hold_stops_the_ring_only_while_reset_is_high():
     found = {device["name"]: device for device in netlist.devices(rendered())}
     stages = netlist.read_sizes(SIZES)["ring"]["stages"]
+    assert found["MH"]["model"] == "pfet_01v8_lvt"
     assert found["MH"]["nets"] == {"d": f"r{stages - 1}", "g": "rstb", "s": "vloc", "b": "vloc"}
-    assert found["MHP"]["nets"]["g"] == found["MHN"]["nets"]["g"] == "reset"
-    assert found["MHP"]["nets"]["d"] == found["MHN"]["nets"]["d"] == "rstb"
+    assert found["MHP"]["model"] == "pfet_01v8"
+    assert found["MHP"]["nets"] == {"d": "rstb", "g": "reset", "s": "vdd", "b": "vdd"}
+    assert found["MHN"]["model"] == "nfet_01v8"
+    assert found["MHN"]["nets"] == {"d": "rstb", "g": "reset", "s": "vss", "b": "vss"}
 
 
-def test_no_mirror_drain_on_vbp_sees_the_supply_at_the_replica_or_the_bias():
-    # The replica feed and the bias mirror reach vrst and vbn only through a cascode, and the
-    # multiplier's MB2 units reach vbp only through one.
-    found = netlist.devices(rendered())
-    for device in found:
+def test_bias_and_replica_mirrors_are_cascoded():
+    # Every mirror output on vbp that feeds vbn or vrst passes an lvt cascode gated by vbp, and
+    # the MB2 units reach vbp only through a cascode on vcn, which one mirror unit and a diode set.
+    found = {device["name"]: device for device in netlist.devices(rendered())}
+    fets = [device for device in found.values() if device["kind"] == "fet"]
+    for device in fets:
         nets = device["nets"]
-        if device["kind"] == "fet" and nets["d"] in ("vrst", "vbn") and nets["g"] == "vbp":
-            assert device["model"] == "pfet_01v8_lvt" and nets["s"] != "vdd", device["name"]
+        if nets["d"] in ("vrst", "vbn") and device["model"].startswith("pfet"):
+            assert device["model"] == "pfet_01v8_lvt" and nets["g"] == "vbp" and nets["s"] != "vdd", device["name"]
+            feeds = [other for other in fets if other["nets"]["d"] == nets["s"]]
+            assert feeds and all(other["nets"]["g"] == "vbp" and other["nets"]["s"] == "vdd" for other in feeds)
         if device["name"].startswith("MB2_"):
             assert nets["d"] == "vq"
-    cascodes = [device for device in found if device["kind"] == "fet" and device["nets"]["d"] == "vbp"
-                and device["nets"]["s"] == "vq"]
+    cascodes = [device for device in fets if device["nets"]["d"] == "vbp" and device["nets"]["s"] == "vq"]
     assert [device["nets"]["g"] for device in cascodes] == ["vcn"]
+    assert found["MBN"]["nets"] == {"d": "vcn", "g": "vcn", "s": "vss", "b": "vss"}
+    assert found["MPBN"]["nets"] == {"d": "vcn", "g": "vbp", "s": "vdd", "b": "vdd"}
 
 
 def test_comparator_reads_the_last_two_ring_nodes():

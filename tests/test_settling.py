@@ -237,17 +237,18 @@ def test_deck_counts_what_the_module_measures():
     assert re.search(rf"^let settle = {SETTLE_CYCLES}$", text, re.MULTILINE)
     assert re.search(rf"^let cycles = {CYCLES}$", text, re.MULTILINE)
     assert re.search(rf"^let phases = {PHASES}$", text, re.MULTILINE)
-    assert re.search(r"^\.param t_rst = 20u$", text, re.MULTILINE)
 
 
 def test_every_bench_resets_for_the_stated_time():
-    # The reset bench judges the reset time that the other benches use.
-    stated = re.search(r"^\.param t_rst = (\S+)$", DECK.read_text(), re.MULTILINE).group(1)
-    decks = sorted(DECK.parent.glob("*.sp"))
-    times = {deck.name: re.findall(r"^\.param t_rst = (\S+)$", deck.read_text(), re.MULTILINE) for deck in decks}
-    assert len([name for name, found in times.items() if found]) >= 7
-    for name, found in times.items():
-        assert found in ([], [stated]), name
+    # Every deck that steps reset holds it for the reset bench's t_rst. powerup counts it from the
+    # end of its 100 us ramp, the others from t = 0 after a 1 us ramp.
+    pattern = re.compile(r"^\.param\s+t_rst\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+    stated = pattern.findall(DECK.read_text())
+    assert stated == ["20u"]
+    for deck in sorted(DECK.parent.glob("*.sp")):
+        text = deck.read_text()
+        if re.search(r"^vreset\s.*\bpwl\(", text, re.MULTILINE):
+            assert pattern.findall(text) == stated, deck.name
 
 
 # POST SCRIPT

@@ -341,9 +341,9 @@ proc row_extent {row key} {
 # downwards into the one below.  Stubs on met1 meet met2 tracks, which are
 # packed from the left, and a net found in several channels gets a met1 spine
 # in its lane or in a column beside the rows.  A reserved track is left free
-# between two spines for the caller to draw.  A shielded net gets tracks of
-# its own at the far side of each channel and the outermost column, with vss
-# tracks and vss columns on both sides.
+# between two spines for the caller to draw.  Shielded nets get tracks of
+# their own at the far side of each channel and the outer columns, with vss
+# tracks and vss columns on both sides of each.
 
 proc pack_intervals {intervals spacing} {
     set slots {}
@@ -395,7 +395,7 @@ proc lay_out {cell rows options} {
     # SPINES
     set spine_x {}
     set columns {left {} right {}}
-    set guarded {left {} right {}}
+    set shielded {left {} right {}}
     dict for {net seen} $channels {
         if {[dict exists $lanes $net]} {
             dict set spine_x $net [dict get $lanes $net]
@@ -414,7 +414,7 @@ proc lay_out {cell rows options} {
             set side left
         }
         if {$net in $shields} {
-            dict lappend guarded $side $net
+            dict lappend shielded $side $net
         } else {
             dict lappend columns $side [list $net $low $high]
         }
@@ -427,9 +427,9 @@ proc lay_out {cell rows options} {
             dict set spine_x $net [expr {$edge + $sign * $slot * $pitch}]
         }
         set next [expr {[dict size $slots] ? [extreme max [dict values $slots]] + 1 : 0}]
-        if {[llength [dict get $guarded $side]] == 0} continue
+        if {[llength [dict get $shielded $side]] == 0} continue
         lappend shield_x [expr {$edge + $sign * $next * $pitch}]
-        foreach net [lsort [dict get $guarded $side]] {
+        foreach net [lsort [dict get $shielded $side]] {
             dict set spine_x $net [expr {$edge + $sign * ($next + 1) * $pitch}]
             lappend shield_x [expr {$edge + $sign * ($next + 2) * $pitch}]
             incr next 2
@@ -598,10 +598,12 @@ proc lay_out {cell rows options} {
         dict lappend spine_y vss $ty
         lappend shield_y $ty
     }
-    if {[llength $shield_x] && [llength $shield_y] > 1} {
-        foreach x $shield_x {
-            vertical_wire $x [expr {[extreme min $shield_y] - 0.16}] [expr {[extreme max $shield_y] + 0.16}]
-        }
+    set shield_columns {}
+    foreach x $shield_x {
+        set low [expr {[extreme min $shield_y] - 0.16}]
+        set high [expr {[extreme max $shield_y] + 0.16}]
+        vertical_wire $x $low $high
+        lappend shield_columns [list $x $low $high]
     }
     set spines {}
     dict for {net x} $spine_x {
@@ -618,7 +620,16 @@ proc lay_out {cell rows options} {
     }
     set all_tracks [dict values $track_y]
     return [dict create spines $spines reserved $kept top [extreme max $all_tracks] \
-        bottom [extreme min $all_tracks]]
+        bottom [extreme min $all_tracks] shields $shield_columns]
+}
+
+# Carry the shield columns on to height y, beside shielded spines carried there.
+proc reach_shields {routed y} {
+    foreach column [dict get $routed shields] {
+        lassign $column x low high
+        if {$y < $low} {vertical_wire $x [expr {$y - 0.16}] $low}
+        if {$y > $high} {vertical_wire $x $high [expr {$y + 0.16}]}
+    }
 }
 
 # Carry a spine on to height y.
@@ -828,9 +839,9 @@ proc draw_ring {cell} {
 # COMPARATOR
 # The output comparator is a cell of its own, so that its inner nets stay
 # within its few microns and only its shared nets reach the top level, all
-# through its bottom edge.  The ring nodes r4 and r5 run between vss shields,
-# clear of the full-swing nets c3, c4 and out.  The ring hold MH and its
-# inverter sit here too, on r4.
+# through its bottom edge.  The two ring nodes at its inputs run between vss
+# shields, away from the full-swing nets c3, c4 and out.  The ring hold MH and
+# its inverter sit here too.
 
 set comparator_rows {
     {well:vdd MCT MC1 MC2 MCP MIP MOP MHP well:vloc MH}
@@ -883,6 +894,7 @@ proc draw_block {cell name specs {shields {}}} {
         reach_spine $spines $net $exit_y
         lappend terms [list $net [lindex [dict get $spines $net] 0] [expr {$exit_y - 0.16}] down]
     }
+    reach_shields $routed $exit_y
     record $cell $terms
     return [dict create name $name cell $cell kind block terms $terms]
 }
@@ -913,12 +925,9 @@ proc draw_top {cell blocks} {
     set routed [lay_out $cell $rows [dict create reach $reach sides 1 keep_right {fg vloc} shields fg]]
     set spines [dict get $routed spines]
 
-    # fg and vloc are carried up to strap_y, clear of every track, so that the
-    # two can be strapped there with link.
+    # The columns of fg and vloc reach the top clear of every other net, so
+    # that a test can strap the two at strap_y with link.
     set strap_y [expr {[dict get $routed top] + 0.5}]
-    foreach net {fg vloc} {
-        reach_spine $spines $net $strap_y
-    }
 
     # PORTS
     set label_y [expr {$strap_y + 0.5}]
@@ -938,7 +947,8 @@ proc main {} {
     file delete -force ph_ring.gds
     namespace eval :: {source devices.tcl}
     set blocks [dict create ring [draw_ring ph_ring_osc]]
-    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows {r4 r5}]
+    set inputs [list [dict get $::devices MC1 nets g] [dict get $::devices MC2 nets g]]
+    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows $inputs]
     draw_top ph_ring $blocks
     load ph_ring
     gds write ph_ring
