@@ -18,6 +18,10 @@ It took 898 s of wall time and 1637 s of user time. Signoff started two ngspice 
 
 The unit tests take about 20 s and the build about 2 s on top of this. So the SKY130 part of CI takes about 16 minutes, which leaves more than half of the hour for the second kit. No bench had to be shortened.
 
+## After the supply-rejection change
+
+The reset now lasts 20 us, the ring runs about a fifth slower, and the faults check runs the whole supply bench for the shrunk follower. `.ci/run` in a fresh clone of main at 8171070, with an empty HOME and held to two cores by taskset, took 20 min 54 s, of which the benches took 693 s and the faults 487 s of the sign-off, against 599 s and 299 s above. The single runs of the table below were not timed again.
+
 ## Benches
 
 Each window of a bench lasts a set number of cycles of `out`, not a set time. The deck pauses on every edge of `out` and changes its sources during the pauses, so a fast corner costs no more simulated cycles than a slow one. A ring that stops is caught by a time cap at a floor of 0.1 MHz at pH 7, which is the powerup row's own floor. The fault that shorts the floating gate to the local rail runs the ring near 20 MHz inside while `out` stops, and this cap keeps its run short as well.
