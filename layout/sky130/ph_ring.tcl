@@ -839,9 +839,9 @@ proc draw_ring {cell} {
 # COMPARATOR
 # The output comparator is a cell of its own, so that its inner nets stay
 # within its few microns and only its shared nets reach the top level, all
-# through its bottom edge.  The two ring nodes at its inputs run between vss
-# shields, away from the full-swing nets c3, c4 and out.  The ring hold MH and
-# its inverter sit here too.
+# through its bottom edge.  The two ring nodes at its inputs and the bias vbp
+# run between vss shields, away from the full-swing nets c3, c4 and out.  The
+# ring hold MH and its inverter sit here too.
 
 set comparator_rows {
     {well:vdd MCT MC1 MC2 MCP MIP MOP MHP well:vloc MH}
@@ -947,8 +947,8 @@ proc main {} {
     file delete -force ph_ring.gds
     namespace eval :: {source devices.tcl}
     set blocks [dict create ring [draw_ring ph_ring_osc]]
-    set inputs [list [dict get $::devices MC1 nets g] [dict get $::devices MC2 nets g]]
-    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows $inputs]
+    set quiet [list [dict get $::devices MC1 nets g] [dict get $::devices MC2 nets g] [dict get $::devices MCT nets g]]
+    dict set blocks comparator [draw_block ph_ring_comparator comparator $::comparator_rows $quiet]
     draw_top ph_ring $blocks
     load ph_ring
     gds write ph_ring
