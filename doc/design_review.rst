@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, and rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 9e6f35e).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, and rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - A stopped ring gives 0/0 in the step figure and NaN in r2, so a planted fault is voided instead of caught.
      - high
      - The post script applies the zero-frequency rules: a step between two zeros is 0 %, any zero sets r2 to 0, and no figure is NaN.
-     - ``tests/test_measure.py`` and ``tests/test_windows.py`` (stopped ring, zeros, a sweep that ends on a stopped ring, garbled records). The faults feedback_open and floating_gate_short are caught by spec:sensitivity with figures of 0 % to 0.06 %.
+     - ``tests/test_measure.py`` and ``tests/test_windows.py`` (stopped ring, zeros, a sweep that ends on a stopped ring, garbled records). The faults feedback_open and floating_gate_short are caught by spec:sensitivity with figures of 0 % to 0.25 %.
    * - 3
      - A pull-up well on ``vdd`` puts the supply into the pull-ups through the body effect.
      - high
@@ -61,7 +61,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - With a shared virtual ground a minimum follower moved f by only 0.2 %, so the follower-shrunk fault would not be caught.
      - high
      - A foot per stage makes f follow 1/``vloc``. The patched copy is run before the entry is written.
-     - The fault follower_shrunk is caught by spec:supply_shift: 4.03 % at ss_cold and 2.37 % at fs against 0.38 % to 1.27 % without it.
+     - The fault follower_shrunk is caught by spec:supply_shift: 3.97 % at ss_cold and 2.34 % at fs against 0.37 % to 1.23 % without it.
    * - 11
      - SG13G2 low-voltage MOS models are wrong for fingers wider than 10 um.
      - high
@@ -81,11 +81,11 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The supply bench resets at each supply, so a shift of the replica current can cancel a shift of ``vloc``, while in use the block is reset at nominal supply and the supply moves later.
      - high
      - The supply bench also resets at nominal supply, then moves ``vdd`` by 5 us ramps with ``reset`` low, and reports the larger shift.
-     - The supply bench reports the larger of both ways. Reset at 1.8 V and then moved, the shift is 0.38 % to 1.27 %, and reset at each supply 0.24 % to 0.42 %. Met at every corner (2.76 % and 5.19 % before the change of row 18).
+     - The supply bench reports the larger of both ways. Reset at 1.8 V and then moved, the shift is 0.37 % to 1.23 %, and reset at each supply 0.24 % to 0.40 %. Met at every corner (2.76 % and 5.19 % before the change of row 18).
    * - 15
      - No bench powers the block up from 0 V, so a dead start-up passes.
      - high
-     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's frequency in the first cut. Its extracted runs give 0.174 MHz (ss_cold, 1.8 V) to 1.21 MHz (ff_hot, 1.62 V). With the injector MSU3 deleted from the extracted decks of the earlier run, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
+     - ph_sweep starts with every node at 0 V and ramps ``vdd`` from 0 V in 1 us, so the bias must start by itself at every corner after extraction. The powerup bench ramps ``vdd`` from 0 V in 100 us at 1.62 V and 1.8 V, holds the reset for t_rst and measures the pH 7 frequency; the project's own row powerup asks for at least 0.1 MHz, half the slowest corner's frequency in the first cut. Its extracted runs give 0.175 MHz (ss_cold, 1.8 V) to 1.22 MHz (ff_hot, 1.62 V). With the injector MSU3 deleted from the extracted decks of the earlier run, hand runs at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz.
      - The powerup row at every corner and both supplies; the fault startup_removed (MSU3 left out of the template) in the faults check.
    * - 16
      - ``fg`` floats, and at ngspice's default tolerance charge leaks off it numerically, so the sign-off figures came out too good (f at pH 10 8 % high at tt in a hand run of the earlier decks).
@@ -100,18 +100,18 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 18
      - The supply row is missed when the block is reset at nominal supply and the supply moves later, as in use.
      - high
-     - The supply bench runs both ways and reports the larger. A change at each path's cause: ``r4`` and ``r5`` between ``vss`` shields away from the comparator's ``c3`` (1.93 to 0.04 fF), ``fg`` between ``vss`` shields (2.44 to 0.37 fF to ``vbp``), cascodes that hold the bias current within 0.05 % over the supply range, and the ring held while ``reset`` is high (doc/ph_ring.md, Supply rejection).
-     - Supply bench at every corner, 0.38 % to 1.27 % against 2 %, both ways measured. Met.
+     - The supply bench runs both ways and reports the larger. A change at each path's cause: ``r4`` and ``r5`` between ``vss`` shields away from the comparator's ``c3`` (1.93 to 0.04 fF), ``fg`` between ``vss`` shields (2.44 to 0.37 fF to ``vbp``), cascodes that hold the bias current within 0.1 % over the supply range at pH 7 and 10 (0.64 % at fs, pH 4 and 1.98 V), and the ring held while ``reset`` is high (doc/ph_ring.md, Supply rejection).
+     - Supply bench at every corner, 0.37 % to 1.23 % against 2 %, both ways measured. Met.
    * - 19
      - The 10 us reset does not settle at ss, -20 C and 1.62 V: the follower stack is still low when reset falls, and ``fg`` is pulled up as the rails settle.
      - high
      - The reset bench runs at 1.62 V and 1.8 V, and our own row reset_settling asks for at most 1 % against a settled start. t_rst is now 20 us, and the ring stands still while ``reset`` is high (row 22).
-     - Reset bench: 0.013 % at 1.62 V and 0.006 % at 1.8 V (5.91 % and 0.93 % before). Met.
+     - Reset bench: 0.010 % at 1.62 V and 0.012 % at 1.8 V (5.91 % and 0.93 % before). Met.
    * - 20
      - The ring locks to a ripple near a multiple of its period, so a ripple a little off 1 MHz can break the ripple row.
      - high
      - Our own row ripple_detuned runs the ripple bench at 0.95 us and 1.05 us periods at pH 4, 7 and 10.
-     - 0.21 % at most (fs, pH 10, 1.05 us) against 1 %, and 1.15 % at ff_hot, pH 10 before. Met. The ring still locks to a ripple at twice its frequency (0.96 % in a hand run at ff_hot, doc/ph_ring.md, Ripple).
+     - 0.28 % at most (fs, pH 10, 1.05 us) against 1 %, and 1.15 % at ff_hot, pH 10 before. Met. The ring still locks to a ripple at twice its frequency, 1.08 % in a hand run at ff_hot, pH 10 and 1.235 us, a period that no row covers (doc/ph_ring.md, Ripple).
    * - 21
      - The LEF view had dropped off the list of what is not built, because signoff judges no LEF until one is handed over.
      - low
@@ -121,7 +121,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - With reset high the ring ripples ``fg`` by about 2 mV through the switch, and the level caught when reset falls moves f by up to 6.6 % peak to peak at ss_cold, 1.62 V, whatever the reset time. Found by the reset bench.
      - high
      - MH holds ``r4`` at ``vloc`` while ``reset`` is high, so the ring stands still and ``fg`` is quiet at the release. The reset bench still averages its settled start over eight release phases.
-     - Reset bench (printed as f_settled_spread_pct: 0.015 % at 1.62 V and 0.025 % at 1.8 V, against 6.6 % and 5.3 % before). Met with row 19.
+     - Reset bench (printed as f_settled_spread_pct: 0.016 % at 1.62 V and 0.033 % at 1.8 V, against 6.6 % and 5.3 % before). Met with row 19.
    * - 23
      - Row 7 judged the reset switch by its channel, but on SKY130 the junction of MR's diffusion on ``fg`` leaks about 1000 times more, so a reading holds 0.1 pH for only 1.2 s at 37 C and 11 ms at 85 C. Found by the leakage bench.
      - high

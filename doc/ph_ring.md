@@ -1,10 +1,10 @@
 # ph_ring on SKY130: design note
 
-The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. The supply-rejection work then added the cascoded bias, the ring hold and the shields (section Supply rejection). Figures marked "operating point" come from an ngspice `.op` of the schematic at 1.8 V with `reset` high (so `fg` = `vrst` and the ring held), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-24 at 9e6f35e, with the simulator tolerances of the section below; CI prints the same table on every run. "Previous run" marks the sign-off of 2026-12-24 at b9328ea, before the supply-rejection change. "Earlier run" marks the sign-off of 2026-12-23 at the commit that added the comparator, at ngspice's default tolerances, and "probed" marks reruns of that run's decks by hand with inner nodes recorded. "Path probe" marks hand runs of the held part of the supply deck, with `fg`, `vloc`, `vr`, `vrst` and `vbp` recorded, on the extracted netlists of c3ea73d (before the change) and 9e6f35e (after), 2026-12-24.
+The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. The supply-rejection work then added the cascoded bias, the ring hold and the shields (section Supply rejection). Figures marked "operating point" come from an ngspice `.op` of the schematic at 1.8 V with `reset` high (so `fg` = `vrst` and the ring held), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-24 at 13865cc, with the simulator tolerances of the section below; CI prints the same table on every run. "Previous run" marks the sign-off of 2026-12-24 at b9328ea, before the supply-rejection change. "Earlier run" marks the sign-off of 2026-12-23 at the commit that added the comparator, at ngspice's default tolerances, and "probed" marks reruns of that run's decks by hand with inner nodes recorded. "Path probe" marks hand runs of the held part of the supply deck, with `fg`, `vloc`, `vr`, `vrst` and `vbp` recorded, on the extracted netlists of c3ea73d (before the change) and 13865cc (after), 2026-12-24.
 
 ## Circuit
 
-- Bias: a beta multiplier in weak inversion (MB1 against four parallel units MB2, K = 4) with four 22.5 um segments of res_xhigh_po_0p35 in series in the source of MB2, and a pfet_01v8 mirror (W/L = 2/4). The MB2 units reach `vbp` through a cascode MBC (nfet_01v8, 4/1), whose gate `vcn` is the gate voltage of a long diode MBN (0.42/8) fed by one more mirror unit MPBN. MPB1 reaches `vbn` through a pfet_01v8_lvt cascode MPB1C (2/1) with its gate on `vbp`. A start-up branch pulls `xs` high through MSU1 while the follower's gate `vfol` is low, and MSU3 then joins `vbp` to `vbn`. That pulls `vbp` down and opens the mirrors, MPBN and, through `vcn`, the cascode. Once `vfol` is up, MSU1 is off and the branch draws no current. With the cascode, the settled `vbp` lies below `vbn` at ss_cold (0.538 V against 0.558 V at 1.62 V), so there MSU3 only holds the two together until `xs` falls, between 6 and 7 us.
+- Bias: a beta multiplier in weak inversion (MB1 against four parallel units MB2, K = 4) with four 22.5 um segments of res_xhigh_po_0p35 in series in the source of MB2, and a pfet_01v8 mirror (W/L = 2/4). The MB2 units reach `vbp` through a cascode MBC (nfet_01v8, 4/1), whose gate `vcn` is the gate voltage of a long diode MBN (0.42/8) fed by one more mirror unit MPBN. MPB1 reaches `vbn` through a pfet_01v8_lvt cascode MPB1C (2/1) with its gate on `vbp`. A start-up branch pulls `xs` high through MSU1 while the follower's gate `vfol` is low, and MSU3 then joins `vbp` to `vbn`. That pulls `vbp` down and opens the mirrors, MPBN and, through `vcn`, the cascode. Once `vfol` is up, MSU1 is off and the branch draws no current. With the cascode, the settled `vbp` lies below `vbn` at ss_cold (0.538 V against 0.558 V at 1.62 V), so there MSU3 only holds the two together until `xs` falls, at about 7 us at 1.62 V.
 - Reset: three mirror units MPR feed the replica M_P (six sense-device units, diode-connected), whose gate voltage is `vrst`, each through a pfet_01v8_lvt cascode MPRC (2/1) on `vbp`. MR ties `fg` to `vrst` while `reset` is high.
 - Ring hold: an inverter MHP and MHN on `vdd` makes `rstb` from `reset`, and MH (pfet_01v8_lvt, 0.42/0.35, in the `vloc` well) holds `r4` at `vloc` while `reset` is high. It fights only the starved pull-down of stage 4, which draws 31 nA at tt (operating point), so the ring stands still with `r1`, `r3` and `r4` high, and `out` stands too.
 - Coupling: C_S (15 x 15 um) from `sense` to `fg` and C_G (16.5 x 16.5 um) from `fg` to `vss`, both cap_mim_m3_1 with the top plate on `fg`.
@@ -21,7 +21,7 @@ The first cut of `design/sky130/sizes.toml` was sized by the hand calculations b
 | Replica current | 3 x I_ref | 0.19 uA | 0.191 uA at tt (operating point) |
 | Sense current, all stages, pH 7 | 5/6 x I_rep | 0.16 uA | 32 nA per replica unit at tt (operating point) |
 | Coupling k | C_S / (C_S + C_G + C_par) = 450 / (450 + 545 + 310) fF | 0.34 | 0.342 at tt, `fg` moves 20.4 mV per pH (earlier run, probed); 0.349 at tt from the leakage bench's AC run (previous run) |
-| Step per pH | 1 - exp(-2.302 k / n), n = 1.35 | 44 % | 27.1 % (fs) to 36.1 % (ss_cold), least step of each corner (extracted run) |
+| Step per pH | 1 - exp(-2.302 k / n), n = 1.35 | 44 % | 27.2 % (fs) to 36.1 % (ss_cold), least step of each corner (extracted run) |
 | Sense inversion level, pH 4, ff_hot | I_S / (I_spec W/L), about 0.25 uA / (0.5 uA x 10) | 0.05 | |
 | vloc | lower diode's V_GS at 2 I_ref | 0.75 to 0.85 V | 0.80 V ss, 0.79 V tt, 0.79 V ff (operating point) |
 | vfol | vloc + V_GS(MF) | 1.3 to 1.45 V | 1.35 V ss, 1.30 V tt, 1.25 V ff (operating point) |
@@ -32,17 +32,17 @@ The step per pH is smaller than the weak-inversion estimate because part of each
 
 The cascode lowers the voltage on R by 5.5 mV at tt, because MB2's drain no longer sits at `vbp` (0.79 V, operating point). With a DIBL coefficient of 0.0064 for an L = 2 um nfet_01v8 (characterisation at tt), the 0.65 V that the cascode takes off MB2's drain raises its threshold by 4.2 mV. The other 1.3 mV was not traced.
 
-The plan aims at 2 to 8 MHz at pH 7. This cut runs at 0.18 MHz (ss_cold) to 1.2 MHz (ff_hot) after extraction (extracted run), because the wide pull-ups load every node with about 40 fF of gate capacitance and the wiring of `r4` and `r5` to the comparator carries 34 and 36 fF with their shields, against 8 fF on the other ring nodes (extraction of 9e6f35e). No row of the specification binds the frequency, and a higher one costs sense current.
+The plan aims at 2 to 8 MHz at pH 7. This cut runs at 0.175 MHz (ss_cold) to 1.2 MHz (ff_hot) after extraction (extracted run), because the wide pull-ups load every node with about 40 fF of gate capacitance and the wiring of `r4` and `r5` to the comparator carries 34 and 35 fF with their shields, against 8 fF on the other ring nodes (extraction of 13865cc). No row of the specification binds the frequency, and a higher one costs sense current.
 
 ### Output comparator
 
 A ring stage swings from `vloc` only down to where its input turns on the pull-up, and each node falls for about three stage delays before its input returns. At ff_hot and pH 10 the pull-up sources the sense current with only about 0.1 V of V_SG, so the nodes swing only from 0.8 V down to 0.66 V (earlier run, probed). An inverter with a fixed trip point does not follow that, and a chain of ring-stage copies with their pull-downs held on did not either: each copy slews at the same sense current and stopped toggling at ff_hot and fs at pH 7 to 10 after extraction. Two adjacent ring nodes, however, cross once on every edge whatever their swing, so a comparator of `r4` against `r5` toggles at the ring's frequency at every corner.
 
 - The crossing lies near the ring's trip point, between 0.2 V at ss_cold and 0.7 V at ff_hot. A pfet pair with its tail on `vdd` covers the whole range. The tail node `ct` moves between 0.74 and 1.41 V at ss_cold and ff_hot (earlier run, probed), so the tail keeps at least 0.39 V.
-- The tail current slews `c2`, about 18.5 fF (11.5 fF of wiring in the extraction of 9e6f35e, 4 fF of gate and 3 fF of drains), at 0.33 uA / 18.5 fF = 18 V/us. 1 V then takes 56 ns, against the shortest half period of 141 ns at ff_hot and pH 4 (3.55 MHz, extracted run).
-- The second stage charges about 16 fF on `c3` with 0.37 uA, which gives 1.8 V in 78 ns. In the earlier run at ff_hot and pH 4 `c3` swings the full 0 to 1.8 V (probed). The first try, with bias-unit mirrors of L = 4 um in parallel, had 18 fF of wiring on `c3`, and `c3` swung only to 1.06 V there.
+- The tail current slews `c2`, about 18 fF (11 fF of wiring in the extraction of 13865cc, 4 fF of gate and 3 fF of drains), at 0.33 uA / 18 fF = 18 V/us. 1 V then takes 55 ns, against the shortest half period of 140 ns at ff_hot and pH 4 (3.57 MHz, extracted run).
+- The second stage charges about 16 fF on `c3` (11 fF of wiring in the extraction of 13865cc) with 0.37 uA, which gives 1.8 V in 78 ns. In the earlier run at ff_hot and pH 4 `c3` swings the full 0 to 1.8 V (probed). The first try, with bias-unit mirrors of L = 4 um in parallel, had 18 fF of wiring on `c3`, and `c3` swung only to 1.06 V there.
 - The pair's offset, about 7 mV for 1/0.5 lvt devices, is small against the 0.12 V by which `r4` and `r5` differ at ff_hot and pH 10.
-- `c3` swings the full supply once a period, so its charge on a ring node follows `vdd`. Before the shields, 1.93 fF of wiring ran between `c3` and `r5`, and between `vss` shields it is 0.04 fF. All full-swing nets together (`c2`, `c3`, `c4` and `out`) keep 0.28 fF on `r4` and 0.13 fF on `r5` (extractions of c3ea73d and 9e6f35e).
+- `c3` swings the full supply once a period, so its charge on a ring node follows `vdd`. Before the shields, 1.93 fF of wiring ran between `c3` and `r5`, and between `vss` shields it is 0.04 fF. All full-swing nets together (`c2`, `c3`, `c4` and `out`) keep 0.31 fF on `r4` and 0.12 fF on `r5`. The comparator's `vbp` column is shielded too, because a first layout with shielded ring inputs alone (9e6f35e) had put it beside `c3` with 2.76 fF, and it keeps 0.17 fF (extractions of c3ea73d, 9e6f35e and 13865cc).
 
 ## Headroom at the slow, cold corner
 
@@ -61,7 +61,7 @@ While `fg` is below `vrst`, the replica diode is off and only I_rep charges C_fg
 | Follower stack at 1.62 V | `vfol` rises from 0.47 V at 5 us to within 2 mV of 1.351 V at 16 us | 16 us |
 | t_rst | the longest, rounded up | 20 us |
 
-The charge and the start-up run at once, so the longest part sets t_rst. In a hand run of the extracted deck of 9e6f35e at ss_cold and 1.62 V with `reset` held high, the start-up branch lets go between 5 and 8 us, once `vfol` passes about 0.65 V. `vfol` then still slews at about 0.1 V/us and pulls `vbn` up through 2.5 fF of wiring, so at 10 us the bias current is 2.3 % and `vrst` 1.1 mV above their final values. At 2.7 % of f per mV of `fg` at ss_cold, that explains about 3 % of the 4.9 % that the reset bench found at 1.62 V with t_rst = 10 us. That sign-off ran on 2026-12-24 on the circuit of 54b09ba before its reset time was changed, and the rest of the error was not traced. From 16 us on `vrst` stays within 0.01 mV of 461.15 mV. The first cut used t_rst = 10 us, which the reset bench showed to be too short at 1.62 V (section Reset settling).
+The charge and the start-up run at once, so the longest part sets t_rst. In a hand run of the extracted deck of 13865cc at ss_cold and 1.62 V with `reset` held high, the start-up branch lets go between 5 and 8 us, once `vfol` passes about 0.65 V. `vfol` then still slews at about 0.1 V/us and pulls `vbn` up through 2.5 fF of wiring, so at 10 us the bias current is still 1.6 % and `vrst` 0.5 mV above their final values. With t_rst = 10 us the reset bench found 4.9 % at 1.62 V, in a sign-off of 2026-12-24 on the circuit of 54b09ba before its reset time was changed. From 16 us on `vrst` stays within 0.01 mV of 461.15 mV. The first cut used t_rst = 10 us, which the reset bench showed to be too short at 1.62 V (section Reset settling).
 
 ## Power-up
 
@@ -69,11 +69,11 @@ A beta multiplier also rests at zero current, so every bench starts with all nod
 
 | Corner | 1.62 V | 1.8 V |
 |---|---|---|
-| tt | 0.447 | 0.446 |
-| ss_cold | 0.175 | 0.174 |
-| ff_hot | 1.21 | 1.21 |
-| sf | 0.280 | 0.280 |
-| fs | 0.811 | 0.809 |
+| tt | 0.449 | 0.448 |
+| ss_cold | 0.175 | 0.175 |
+| ff_hot | 1.22 | 1.21 |
+| sf | 0.281 | 0.280 |
+| fs | 0.815 | 0.814 |
 
 Frequencies in MHz (extracted run). With the injector MSU3 deleted from the extracted decks, hand runs of the earlier run at tt (1.8 V), ss_cold (1.62 V) and ff_hot (1.62 V) gave 0 MHz, and the fault startup_removed, which plants the same defect in the template, is caught at every corner and supply (0 MHz, extracted run). A first try that took the cascode's gate from `vx` in the `vfol` stack started at ss_cold only as slowly as `vfol` rose, and its runs reset at 1.62 V gave 0 Hz at ss_cold (supply bench on the schematic, 2026-12-24).
 
@@ -111,7 +111,7 @@ The supply and ripple benches hold the electrode's reference at half the nominal
 
 ## Supply current
 
-At tt and pH 7 (operating point): bias 0.19 uA in its three branches, replica 0.19 uA, `vfol` stack 0.13 uA, bleed 0.20 uA and comparator 0.70 uA. The held ring draws 0.03 uA there. Running, the ring draws about the sense current, 5/6 x 0.19 uA = 0.16 uA, and the output with its 50 fF load adds C V f = 50 fF x 1.8 V x 0.45 MHz = 0.04 uA. The sum, 1.61 uA, matches the extracted run's 1.60 uA at tt within 1 %. The extracted run gives 1.01 uA at ss_cold to 3.11 uA at ff_hot against the 5 uA row. The bias currents are proportional to absolute temperature and rise at ff_hot.
+At tt and pH 7 (operating point): bias 0.19 uA in its three branches, replica 0.19 uA, `vfol` stack 0.13 uA, bleed 0.20 uA and comparator 0.70 uA. The held ring draws 0.03 uA there. Running, the ring draws about the sense current, 5/6 x 0.19 uA = 0.16 uA, and the output with its 50 fF load adds C V f = 50 fF x 1.8 V x 0.45 MHz = 0.04 uA. The sum, 1.61 uA, matches the extracted run's 1.58 uA at tt within 2 %. The extracted run gives 1.01 uA at ss_cold to 3.01 uA at ff_hot against the 5 uA row. The bias currents are proportional to absolute temperature and rise at ff_hot.
 
 ## Supply rejection
 
@@ -122,13 +122,13 @@ The supply bench moves `vdd` in two ways and reports the larger shift against no
 
 | Corner | Reset at each supply, before | after | Reset at 1.8 V, then moved, before | after |
 |---|---|---|---|---|
-| tt | 2.45 % | 0.28 % | 2.14 % | 0.62 % |
-| ss_cold | 4.84 % | 0.30 % | 2.31 % | 0.66 % |
-| ff_hot | 2.38 % | 0.24 % | 2.20 % | 0.38 % |
-| sf | 5.19 % | 0.42 % | 1.78 % | 0.48 % |
-| fs | 2.97 % | 0.27 % | 2.76 % | 1.27 % |
+| tt | 2.45 % | 0.32 % | 2.14 % | 0.58 % |
+| ss_cold | 4.84 % | 0.29 % | 2.31 % | 0.66 % |
+| ff_hot | 2.38 % | 0.24 % | 2.20 % | 0.37 % |
+| sf | 5.19 % | 0.40 % | 1.78 % | 0.47 % |
+| fs | 2.97 % | 0.34 % | 2.76 % | 1.23 % |
 
-Largest shift over pH 4, 7 and 10, before in the previous run and after in the extracted run. The row asks for at most 2 % and is met at every corner. The worst case is now fs, pH 4, at 1.98 V with `reset` low. As a second measurement at one point, the path probe at fs counts its own edges on the same stimulus and gives +1.27 % there, against the bench's 1.267 %. Before the change a hand deck gave 2.14 % at tt against the bench's 2.14 %, and a review of the earlier layout 2.73 % at fs, pH 10, 1.62 V against our 2.76 %.
+Largest shift over pH 4, 7 and 10, before in the previous run and after in the extracted run. The row asks for at most 2 % and is met at every corner. The worst case is now fs, pH 4, at 1.98 V with `reset` low. As a second measurement at one point, the path probe at fs counts its own edges on the same stimulus and gives +1.23 % there, against the bench's 1.228 %. Before the change a hand deck gave 2.14 % at tt against the bench's 2.14 %, and a review of the earlier layout 2.73 % at fs, pH 10, 1.62 V against our 2.76 %.
 
 ### Paths
 
@@ -136,24 +136,26 @@ The review of the first layout found four paths, and three of them now have a ch
 
 | Path | Before | After | Change |
 |---|---|---|---|
-| Comparator output `c3` onto ring node `r5` | 1.93 fF of wiring, and deleting it took the shift from -2.73/+2.67 % to -1.03/+1.00 % (review of the first layout) | 0.04 fF, and deleting it takes the shift from -0.46/+0.37 % to -0.43/+0.33 % | `r4` and `r5` between `vss` shields in the comparator cell |
+| Comparator output `c3` onto ring node `r5` | 1.93 fF of wiring, and deleting it took the shift from -2.73/+2.67 % to -1.03/+1.00 % (review of the first layout) | 0.04 fF, and deleting it takes the shift from -0.45/+0.35 % to -0.41/+0.32 % | `r4` and `r5` between `vss` shields in the comparator cell |
 | Wiring onto `fg` | `fg` moves -0.55/+0.50 mV, worth -1.0/+0.9 % of f. 2.44 fF to `vbp` and 0.44 fF to `vdd`, which follow the supply, 14.4 fF to `vloc` | `fg` moves -0.16/+0.11 mV, worth -0.3/+0.2 %. 0.37 fF to `vbp` and 0.44 fF to `vdd`, 0.46 fF to `vloc` | `fg` in tracks and a column of its own between `vss` shields |
-| Bias current | `vr` moves -2.4/+2.3 % and `vrst` -1.03/+0.91 mV, worth about -1.9/+1.7 % of f with a reset at each supply | `vr` moves +0.02/+0.06 % and `vrst` +0.05/+0.01 mV, under 0.1 % of f | cascodes on the MB2 drains, on MPB1 and on the replica feed |
-| `vloc` | -5.3/+4.8 mV | -2.4/+2.0 mV | none of its own, but the bias current that feeds and bleeds it no longer moves |
+| Bias current | `vr` moves -2.4/+2.3 % and `vrst` -1.03/+0.91 mV, worth about -1.9/+1.7 % of f with a reset at each supply | `vr` moves -0.05/+0.08 % and `vrst` by 0.03 mV at most, under 0.1 % of f | cascodes on the MB2 drains, on MPB1 and on the replica feed |
+| `vloc` | -5.3/+4.8 mV | -2.4/+1.9 mV | none of its own, but the bias current that feeds and bleeds it no longer moves |
 
-1 mV on `fg` is worth 1.84 % of f before and 1.96 % after, the slope of ln f against the mean of `fg` from pH 7 to pH 10 in the same runs. The capacitances come from the extractions of c3ea73d and 9e6f35e. The 0.81 fF to `vbp` and `vdd` alone move `fg` by 0.81 fF x 0.18 V / 1.35 pF = 0.11 mV, as measured. After the change, the -0.16 mV on `fg` accounts for -0.3 % of the -0.46 % and the comparator path for 0.04 %. `vloc` at pH 10 is worth little (below), and the last 0.1 % was not traced.
+1 mV on `fg` is worth 1.84 % of f before and 1.96 % after, the slope of ln f against the mean of `fg` from pH 7 to pH 10 in the same runs. The capacitances come from the extractions of c3ea73d and 13865cc. The 0.81 fF to `vbp` and `vdd` alone move `fg` by 0.81 fF x 0.18 V / 1.35 pF = 0.11 mV, which matches the rise of 0.11 mV. After the change, the -0.16 mV on `fg` accounts for -0.3 % of the -0.45 % and the comparator path for 0.04 %. `vloc` at pH 10 is worth little (below), and the last 0.1 % was not traced.
 
-With the moved method the largest shift is now at pH 4, where the ring draws the most current from `vloc`. At fs, pH 4 and 1.98 V, `vloc` rises by 6.8 mV and `fg` by 0.22 mV. A 50 nA load on `vloc` in a path probe at fs moved `vloc` by -2.5 mV and f by -0.38 % at pH 4, and `vloc` by -6.4 mV and f by -0.08 % at pH 10, about 0.15 % and 0.01 % per mV. At pH 4 `vloc` therefore gives about 1.0 % and `fg` about 0.4 % (1.75 % per mV there), together about 1.4 % against the 1.27 % measured. `vloc` is the path to work on if the margin has to grow. The `vfol` feed is not cascoded, because it has only 0.27 V at ss_cold and 1.62 V.
+At fs and tt the moved method now gives its largest shift at pH 4, where the ring draws the most current from `vloc`. At fs, pH 4 and 1.98 V, `vloc` rises by 6.7 mV and `fg` by 0.22 mV. A 50 nA load on `vloc` in a path probe at fs moved `vloc` by -2.5 mV and f by -0.39 % at pH 4, about 0.15 % per mV. At pH 10 it moved `vloc` by -6.4 mV and f by -0.16 %, most of which came from the 0.08 mV that `fg` followed through its wiring. At pH 4 `vloc` therefore gives about 1.0 % and `fg` about 0.4 % (1.75 % per mV there), together about 1.4 % against the 1.23 % measured.
 
-With a reset at each supply, the ring used to run while `reset` was high and rippled `fg` by about 2 mV, so each release caught a different level (section Reset settling). The ring hold removes that, and the cascoded bias keeps `vrst` within 0.05 mV over the supply range, so this method now gives the smaller figure at every corner.
+The rise of `vloc` at pH 4 follows `vfol`, which rises by 6.1 mV there while the bias current rises by 0.64 %, against under 1 mV and 0.1 % at pH 7 and 10. It persists with every wiring capacitance of `vfol` deleted from the extracted deck (path probe at fs), so it comes through the devices, and it was not traced further. `vloc` is the path to work on if the margin has to grow. The `vfol` feed is not cascoded, because it has only 0.27 V at ss_cold and 1.62 V.
+
+With a reset at each supply, the ring used to run while `reset` was high and rippled `fg` by about 2 mV, so each release caught a different level (section Reset settling). The ring hold removes that, and at pH 7, where the benches reset, the cascoded bias keeps `vrst` within 0.05 mV over the supply range (path probes), so this method now gives the smaller figure at every corner.
 
 ## Ripple
 
 The ring runs at 0.04 to 0.41 MHz at pH 10, so a 32 us burst can hold fewer than three of its periods and the zero-crossing frequency cannot be taken within it. The ripple bench therefore runs each pH twice from the same start, once with the burst and once without. Both runs pause on the same edge, three edges after the pH step, and the burst starts there. After the burst both rings run at the same frequency again, so the lead of the rippled run's third edge after the burst over the reference's, counted with the whole cycles between them, is the number of cycles the burst added. The shift of the mean frequency is that number over the cycles of the reference in the burst. The square is built from two pulse sources set during the pause, so `vdd` is centred on nominal during the burst and nominal outside it.
 
 - As a second method at one point, at tt and pH 4 the burst holds 58 cycles, and the zero-crossing frequencies of the two runs over the burst differ by 0.029 %, against 0.025 % from the phase (previous run).
-- At 1 us the largest shift is 0.08 % (ss_cold, pH 10), against 0.33 % in the previous run, and the row is met at every corner (extracted run).
-- At 0.95 us and 1.05 us, our own row ripple_detuned finds at most 0.21 % (fs, pH 10, 1.05 us), and 0.06 % at ff_hot and pH 10 (extracted run). The previous run found 1.15 % at ff_hot, pH 10 and 0.95 us, where the ring locked to every other ripple period, and a review of the earlier layout 1.20 % at the same point. The lock is still there, only away from these periods. The ring now runs at 0.40 MHz at ff_hot and pH 10 instead of 0.52 MHz, and a hand run of the ripple deck there on the extraction of 9e6f35e at ripple periods of 1.17, 1.232 and 1.295 us gave +0.08 %, -0.82 % and +0.06 %. At 1.232 us, near twice the ring's frequency, the shift comes close to the 1 % that the row allows. A ripple near twice the ring's frequency is therefore the case to watch, and the bench runs only its three periods.
+- At 1 us the largest shift is 0.08 % (fs, pH 10), against 0.33 % in the previous run, and the row is met at every corner (extracted run).
+- At 0.95 us and 1.05 us, our own row ripple_detuned finds at most 0.28 % (fs, pH 10, 1.05 us), and 0.04 % at ff_hot and pH 10 (extracted run). The previous run found 1.15 % at ff_hot, pH 10 and 0.95 us, where the ring locked to every other ripple period, and a review of the earlier layout 1.20 % at the same point. The lock is still there, only away from these periods. The ring now runs at 0.405 MHz at ff_hot and pH 10 instead of 0.52 MHz. Hand runs of the ripple deck there on the extraction of 13865cc gave +0.05 %, -0.82 %, -0.99 %, -1.08 %, -0.67 % and +0.06 % at ripple periods of 1.17, 1.228, 1.232, 1.235, 1.241 and 1.295 us. So a ripple at twice the ring's frequency (1.235 us) still pulls it by more than the 1 % that the ripple row allows at 1 MHz. No row of the specification covers that period, and the bench runs only its three periods.
 - The reference run's window lasts 32 x 1.06 us, longer than the longest burst. Both runs stop on the first time step past their window, so a reference exactly as long as the 1.05 us burst could end before it. That happened once at fs, by 0.3 ns, in the sign-off of the circuit of 54b09ba with t_rst = 10 us, and the post script refused the record.
 - The detuned runs take one pH a run (`at = {ph_level = [4, 7, 10], detuned = 1}`), to keep each run short.
 - The burst always starts just after a rising edge of `out`, so each pH sees one starting phase of ripple against ring. A lock whose sign depends on that phase could be missed.
@@ -166,72 +168,72 @@ The reset bench starts `fg` at 0 V and at +0.3 V and -0.3 V of trapped charge (a
 |---|---|---|---|---|---|---|---|
 | previous, t_rst = 10 us | 1.62 V | 0.2216 | 0.2216 | 0.2214 | 0.2093 | 6.6 % | 5.91 |
 | previous, t_rst = 10 us | 1.8 V | 0.2142 | 0.2142 | 0.2142 | 0.2162 | 5.3 % | 0.93 |
-| extracted, t_rst = 20 us | 1.62 V | 0.17489 | 0.17485 | 0.17485 | 0.17487 | 0.015 % | 0.013 |
-| extracted, t_rst = 20 us | 1.8 V | 0.17461 | 0.17463 | 0.17461 | 0.17462 | 0.025 % | 0.006 |
+| extracted, t_rst = 20 us | 1.62 V | 0.17541 | 0.17541 | 0.17539 | 0.17541 | 0.016 % | 0.010 |
+| extracted, t_rst = 20 us | 1.8 V | 0.17511 | 0.17513 | 0.17510 | 0.17512 | 0.033 % | 0.012 |
 
 Frequencies in MHz at ss_cold. Two faults met here, and each needed its own change:
 
-- With `reset` high the running ring rippled `fg` by about 2 mV peak to peak through the switch, and the level caught when `reset` fell moved f by up to 6.6 % peak to peak. With the ring held, the eight releases agree within 0.025 %.
-- At 1.62 V the follower stack had not settled when `reset` fell after 10 us (`vfol` 1.14 V and `vloc` 0.59 V against 1.37 V and 0.81 V settled, hand run of the previous run's ss_cold deck). With the old wiring, `fg` followed `vloc` through 14.4 fF. With the shields that path is 0.46 fF, but the rising `vfol` still holds `vrst` 0.9 mV high at 10 us (section Reset time). A t_rst of 20 us covers it. Hand runs of the previous deck at 1.62 V with t_rst = 15 us and 20 us gave 3.6 % and 4.2 %, because each release still landed anywhere in the ripple. The hold and the longer reset were needed together.
+- With `reset` high the running ring rippled `fg` by about 2 mV peak to peak through the switch, and the level caught when `reset` fell moved f by up to 6.6 % peak to peak. With the ring held, the eight releases agree within 0.033 %.
+- At 1.62 V the follower stack had not settled when `reset` fell after 10 us (`vfol` 1.14 V and `vloc` 0.59 V against 1.37 V and 0.81 V settled, hand run of the previous run's ss_cold deck). With the old wiring, `fg` followed `vloc` through 14.4 fF. With the shields that path is 0.46 fF, but the rising `vfol` still holds `vrst` 0.5 mV high at 10 us (section Reset time). A t_rst of 20 us covers it. Hand runs of the previous deck at 1.62 V with t_rst = 15 us and 20 us gave 3.6 % and 4.2 %, because each release still landed anywhere in the ripple. The hold and the longer reset were needed together.
 
-As a second method, the powerup bench, which ramps the supply over 100 us before its reset, gives 0.17458 MHz at 1.62 V and 0.17431 MHz at 1.8 V, 0.2 % below the settled means. Its window starts at the release and drops only the first quarter, while the reset bench lets three cycles pass first, so the two agree on the level after the reset but not to the reset bench's 0.02 %.
+As a second method, the powerup bench, which ramps the supply over 100 us before its reset, gives 0.17511 MHz at 1.62 V and 0.17483 MHz at 1.8 V, 0.2 % below the settled means. Its window starts at the release and drops only the first quarter, while the reset bench lets three cycles pass first, so the two agree on the level after the reset but not to the reset bench's 0.02 %.
 
 ## Hold drift
 
 While `reset` is low, `fg` drifts by I_L / C_fg, and a pH step moves it by k S, so the reading drifts by I_L / (C_S,eff S) pH per second, where C_S,eff S is the charge per pH that `sense` couples onto `fg`. The leakage bench holds `fg` through 1 GOhm from a bench-only source at the voltage that a reset at pH 7 and a step to pH 4 or pH 10 would leave on it. It reads I_L as the current through that source, C_S,eff from the AC current into the hold at 10 kHz, and S from the electrode at pH 4 and pH 10. gmin is set to 1e-24 S in this bench, because the default 1e-12 S across MR's junction alone would draw 0.4 pA from `fg`.
 
-I_L is -2.15 fA at 37 C and -285 fA at 85 C at every corner (extracted run, stretch row hold_drift). It is the reverse current of MR's diffusion on `fg`, while MR's channel, held off by V_GS = -`vrst`, carries about 2 aA. The reading therefore drifts towards higher pH, by 3.9 pH/min (ss_cold) to 4.9 pH/min (ff_hot) at 37 C and 445 to 566 pH/min at 85 C. C_S,eff is 425 fF at ff_hot and 540 fF at ss_cold, including 22 fF of wiring between `fg` and `sense`. A reading therefore holds within 0.1 pH for 1.2 s at 37 C and for 11 ms at 85 C at ff_hot.
+I_L is -2.15 to -2.16 fA at 37 C and -285 fA at 85 C at every corner (extracted run, stretch row hold_drift). It is the reverse current of MR's diffusion on `fg`, while MR's channel, held off by V_GS = -`vrst`, carries about 2 aA. The reading therefore drifts towards higher pH, by 3.9 pH/min (ss_cold) to 4.9 pH/min (ff_hot) at 37 C and 445 to 566 pH/min at 85 C. C_S,eff is 425 fF at ff_hot and 540 fF at ss_cold, including 21 fF of wiring between `fg` and `sense` (extraction of 13865cc). A reading therefore holds within 0.1 pH for 1.2 s at 37 C and for 11 ms at 85 C at ff_hot.
 
 As a hand check at tt, 37 C and pH 10, MR's currents in a hand operating point of the extracted deck sum to -2.152 fA. With C_S = 2.00 fF/um2 x 225 um2 + 0.19 fF/um x 60 um = 461.4 fF and S = 2.302 kT/q = 61.5 mV, this gives +4.55 pH/min, against the bench's +4.37 pH/min; the 4 % is the wiring capacitance. The kit's junction parameters give 2.22 fA at 37 C and 293 fA at 85 C, within 3 % of the bench. On the schematic the bench gives 21 pH/min, because the template gives MR no junction area or perimeter and the model then uses a fixed 1e-14 A. The schematic is not used for sign-off.
 
 ## Mismatch and temperature
 
-The mismatch bench runs pH 7 once a sample. Over the 30 fixed-seed samples at tt, f is 0.392 to 0.527 MHz with a mean of 0.452 MHz and a sigma of 0.0345 MHz, so sigma/mean is 7.6 % against the stretch row's 10 % (extracted run, 5.7 % in the previous run). The mean lies 1.2 % above the nominal ph_sweep run's 0.446 MHz. The cascode lowered the voltage on R from 48 to 42.5 mV, so a threshold difference between MB1 and MB2 moves the bias current by about an eighth more. This was not separated from the other causes by a run.
+The mismatch bench runs pH 7 once a sample. Over the 30 fixed-seed samples at tt, f is 0.385 to 0.514 MHz with a mean of 0.450 MHz and a sigma of 0.0341 MHz, so sigma/mean is 7.6 % against the stretch row's 10 % (extracted run, 5.7 % in the previous run). The mean lies 0.5 % above the nominal ph_sweep run's 0.448 MHz. The cascode lowered the voltage on R from 48 to 42.5 mV, so a threshold difference between MB1 and MB2 moves the bias current by about an eighth more. This was not separated from the other causes by a run.
 
-The temperature bench runs pH 7 at -20, 27 and 85 C at tt. f is 0.268, 0.446 and 0.768 MHz, so the drift against 27 C is 72 % (extracted run, 65 % in the previous run), a stretch row with no limit. The 27 C run agrees with ph_sweep's 0.446 MHz within 0.1 %. The reset sets the sense current from the replica current at each temperature, and that current follows the bias, which rises with temperature (section Supply current).
+The temperature bench runs pH 7 at -20, 27 and 85 C at tt. f is 0.269, 0.448 and 0.772 MHz, so the drift against 27 C is 72 % (extracted run, 65 % in the previous run), a stretch row with no limit. The 27 C run agrees with ph_sweep's 0.448 MHz within 0.1 %. The reset sets the sense current from the replica current at each temperature, and that current follows the bias, which rises with temperature (section Supply current).
 
 ## Frequency cross-check
 
-The post script of ph_sweep also takes the frequency of each pH step from an FFT of the same record: the window is resampled onto a uniform grid, windowed (Hann), zero-padded and the largest peak above DC is interpolated. The largest disagreement with the zero-crossing frequency is 0.039 % (tt), against a goal of at most 1 % on the stretch row fft_check (extracted run). Windows of a stopped ring are left out, and a window the FFT refuses counts as 100 %.
+The post script of ph_sweep also takes the frequency of each pH step from an FFT of the same record: the window is resampled onto a uniform grid, windowed (Hann), zero-padded and the largest peak above DC is interpolated. The largest disagreement with the zero-crossing frequency is 0.032 % (ss_cold), against a goal of at most 1 % on the stretch row fft_check (extracted run). Windows of a stopped ring are left out, and a window the FFT refuses counts as 100 %.
 
 ## Planted faults
 
 | Fault | Patch | Row | Result (faults check of the extracted run) |
 |---|---|---|---|
 | startup_removed | MSU3 left out of the template | powerup | caught, 0 MHz at every corner and supply |
-| floating_gate_short | a met2 strap from `fg` to `vloc` | sensitivity | caught, 0 % to 0.06 % |
+| floating_gate_short | a met2 strap from `fg` to `vloc` | sensitivity | caught, 0 % to 0.25 % |
 | feedback_open | the feedback wire from the last stage cut | sensitivity | caught, 0 % at every corner |
-| follower_shrunk | M_F at 0.42/0.15 um | supply_shift | caught, 4.03 % (ss_cold) and 2.37 % (fs) |
+| follower_shrunk | M_F at 0.42/0.15 um | supply_shift | caught, 3.97 % (ss_cold) and 2.34 % (fs) |
 
-With the strap, the ring runs near 23 MHz inside at tt while `out` stops (probed on the earlier run's deck with `fg` tied to `vloc`), and in the patched copy `out` stops at tt, ff_hot and fs and runs at 9 to 12 MHz with no pH response at ss_cold and sf. The shrunk follower moves `vloc` with the supply, and in the faults check of the extracted run the supply bench gives 4.03 % (ss_cold), 2.37 % (fs), 1.14 % (tt), 0.91 % (sf) and 0.67 % (ff_hot) against 0.38 to 1.27 % without the fault, so the row catches it at two corners. In the previous run the row was missed without the fault (2.4 to 5.2 %), and the entry stood in signoff/pending as a miss.
+With the strap, the ring runs near 23 MHz inside at tt while `out` stops (probed on the earlier run's deck with `fg` tied to `vloc`), and in the patched copy `out` stops at tt, ff_hot and fs and runs at 9 to 12 MHz with no pH response at ss_cold and sf. The shrunk follower moves `vloc` with the supply, and in the faults check of the extracted run the supply bench gives 3.97 % (ss_cold), 2.34 % (fs), 1.10 % (tt), 0.90 % (sf) and 0.62 % (ff_hot) against 0.37 to 1.23 % without the fault, so the row catches it at two corners. In the previous run the row was missed without the fault (2.4 to 5.2 %), and the entry stood in signoff/pending as a miss.
 
 ## Results after extraction
 
 | Corner | step_min_pct | r2 | idd_ph7_ua | f_ph4_mhz | f_ph7_mhz | f_ph10_mhz | supply shift_pct | ripple shift_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 32.3 | 0.99905 | 1.60 | 1.51 | 0.446 | 0.115 | 0.62 | 0.04 |
-| ss_cold | 36.1 | 0.99964 | 1.01 | 0.696 | 0.175 | 0.0399 | 0.66 | 0.08 |
-| ff_hot | 29.7 | 0.99995 | 3.11 | 3.55 | 1.21 | 0.404 | 0.38 | 0.02 |
-| sf | 34.9 | 0.99916 | 1.41 | 1.06 | 0.280 | 0.0644 | 0.48 | 0.05 |
-| fs | 27.1 | 0.99806 | 1.89 | 2.37 | 0.809 | 0.235 | 1.27 | 0.05 |
+| tt | 32.3 | 0.99901 | 1.58 | 1.52 | 0.448 | 0.115 | 0.58 | 0.04 |
+| ss_cold | 36.1 | 0.99965 | 1.01 | 0.698 | 0.175 | 0.0401 | 0.66 | 0.07 |
+| ff_hot | 29.6 | 0.99995 | 3.01 | 3.57 | 1.21 | 0.405 | 0.37 | 0.01 |
+| sf | 34.9 | 0.99917 | 1.39 | 1.06 | 0.281 | 0.0647 | 0.47 | 0.05 |
+| fs | 27.2 | 0.99802 | 1.85 | 2.38 | 0.814 | 0.236 | 1.23 | 0.08 |
 
-Extracted run. The rows sensitivity (at least 20 %), linearity (at least 0.995), supply_current (at most 5 uA), supply_shift (at most 2 %) and ripple_shift (at most 1 %) are met at all five corners, and the area is 7499 um2 against 20000 um2 (6376 um2 before the cascodes, the hold and the shields). Our own rows powerup, reset_settling and ripple_detuned are met, and the faults check catches all four planted faults. The stretch rows print their figures: mismatch_sigma 7.6 %, temperature_drift 72 %, hold_drift 3.9 to 566 pH/min and fft_check 0.039 %.
+Extracted run. The rows sensitivity (at least 20 %), linearity (at least 0.995), supply_current (at most 5 uA), supply_shift (at most 2 %) and ripple_shift (at most 1 %) are met at all five corners, and the area is 7529 um2 against 20000 um2 (6376 um2 before the cascodes, the hold and the shields). Our own rows powerup, reset_settling and ripple_detuned are met, and the faults check catches all four planted faults. The stretch rows print their figures: mismatch_sigma 7.6 %, temperature_drift 72 %, hold_drift 3.9 to 566 pH/min and fft_check 0.032 %.
 
 ## Crossings
 
-The specification's corners put the slow devices with cold and high R and C, and the fast devices with hot and low R and C. The crossings of its ranges ran once outside CI on the extracted netlist of 9e6f35e (2026-12-24), each bench deck as committed with the corner's model sections, by hand. The supply bench always spans 1.62 to 1.98 V around 1.8 V, so the crossings at 1.62 V need no run of their own there: the ss_cold and ff_hot runs of the extracted run are those.
+The specification's corners put the slow devices with cold and high R and C, and the fast devices with hot and low R and C. The crossings of its ranges ran once outside CI on the extracted netlist of 13865cc (2026-12-24), each bench deck as committed with the corner's model sections, by hand. The supply bench always spans 1.62 to 1.98 V around 1.8 V, so the crossings at 1.62 V need no run of their own there: the ss_cold and ff_hot runs of the extracted run are those.
 
 | Crossing | Bench | vdd | Figures | Rows |
 |---|---|---|---|---|
-| ss, -20 C, high R and C | ph_sweep | 1.62 V | step 36.1 %, r2 0.99965, 0.99 uA, pH 7 at 0.175 MHz | met |
+| ss, -20 C, high R and C | ph_sweep | 1.62 V | step 36.1 %, r2 0.99966, 0.99 uA, pH 7 at 0.175 MHz | met |
 | ss, -20 C, high R and C | powerup | 1.62 V | 0.175 MHz | met |
-| ff, 85 C, low R and C | ph_sweep | 1.62 V | step 29.6 %, r2 0.99995, 2.69 uA, pH 7 at 1.21 MHz | met |
-| ff, 85 C, low R and C | powerup | 1.62 V | 1.21 MHz | met |
-| ss, -20 C, low R and C | ph_sweep | 1.62 V, 1.8 V | step 33.9 %, r2 0.99958 and 0.99957, 1.37 and 1.39 uA, pH 7 at 0.262 MHz | met |
-| ss, -20 C, low R and C | powerup | 1.62 V, 1.8 V | 0.261 MHz at both | met |
-| ss, -20 C, low R and C | supply | 1.8 V | 0.82 % (reset at each supply 0.32 %) | met |
-| ff, 85 C, high R and C | ph_sweep | 1.62 V, 1.8 V | step 27.0 % and 26.9 %, r2 0.99919 and 0.99916, 2.05 and 2.45 uA, pH 7 at 0.85 MHz | met |
-| ff, 85 C, high R and C | powerup | 1.62 V, 1.8 V | 0.846 and 0.845 MHz | met |
-| ff, 85 C, high R and C | supply | 1.8 V | 0.31 % (reset at each supply 0.21 %) | met |
+| ff, 85 C, low R and C | ph_sweep | 1.62 V | step 29.6 %, r2 0.99995, 2.63 uA, pH 7 at 1.22 MHz | met |
+| ff, 85 C, low R and C | powerup | 1.62 V | 1.22 MHz | met |
+| ss, -20 C, low R and C | ph_sweep | 1.62 V, 1.8 V | step 33.9 %, r2 0.99960, 1.37 and 1.39 uA, pH 7 at 0.263 and 0.262 MHz | met |
+| ss, -20 C, low R and C | powerup | 1.62 V, 1.8 V | 0.262 MHz at both | met |
+| ss, -20 C, low R and C | supply | 1.8 V | 0.83 % (reset at each supply 0.32 %) | met |
+| ff, 85 C, high R and C | ph_sweep | 1.62 V, 1.8 V | step 27.2 % and 27.1 %, r2 0.99927 and 0.99925, 2.00 and 2.36 uA, pH 7 at 0.85 MHz | met |
+| ff, 85 C, high R and C | powerup | 1.62 V, 1.8 V | 0.850 and 0.849 MHz | met |
+| ff, 85 C, high R and C | supply | 1.8 V | 0.31 % (reset at each supply 0.19 %) | met |
 
 Every figure meets its row, so `kabringsizer:corners:crossings` in signoff/pending now names only the SG13G2 crossings. The crossings were not run with the ripple, mismatch, temperature, reset or leakage benches.
