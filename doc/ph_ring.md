@@ -11,7 +11,7 @@ The first cut of `design/sky130/sizes.toml` was sized by the hand calculations b
 - Local rail: two mirror units feed a stack of an nfet_01v8_lvt diode (a replica of the follower) on an nfet_01v8 diode (W/L = 0.42/16), so `vloc` sits near the lower diode's gate voltage. The follower MF (nfet_01v8_lvt, W/L = 10/2) drives `vloc`, three bias units bleed it, and CL (30 x 30 um) and CF (15 x 15 um) decouple `vloc` and `vfol`.
 - Ring: five stages, each a pfet_01v8_lvt pull-up (W/L = 5/1) in the `vloc` well, an nfet_01v8_lvt pull-down (2/0.15), a sense device (nfet_01v8, 10/1) in the foot, and a 2 x 2 um MiM load on the stage output.
 - Output: a two-stage comparator on `vdd` compares the last two ring nodes `r4` and `r5`. A pfet_01v8_lvt pair (1/0.5) with a pfet_01v8 tail on `vbp` (1.5/1) and an nfet mirror load (0.5/0.5) drives a common-source nfet (1/0.5) with a pfet_01v8 load on `vbp` (2/1). Two inverters on `vdd` drive `out`. The comparator is drawn as a cell of its own beside the ring, with the ring hold.
-- Wiring: the layout script gives `fg` tracks of its own at the far side of each routing channel and the outer column, with `vss` tracks and columns on both sides. In the comparator cell `r4` and `r5` run the same way, away from the full-swing nets `c2`, `c3`, `c4` and `out`.
+- Wiring: the layout script gives `fg` tracks of its own at the far side of each routing channel and the outer column, with `vss` tracks and columns on both sides. In the comparator cell `r4`, `r5` and `vbp` run the same way, away from the full-swing nets `c2`, `c3`, `c4` and `out`.
 
 ## Hand calculations
 
@@ -47,7 +47,7 @@ A ring stage swings from `vloc` only down to where its input turns on the pull-u
 ## Headroom at the slow, cold corner
 
 - The pfet mirror that feeds `vfol` sees 1.62 V - 1.35 V = 0.27 V at the low supply, above 4 phi_t + 50 mV = 137 mV at -20 C.
-- The cascodes take headroom from the mirrors only. MPB1 and MPR keep 0.44 V at ss_cold (1.8 V - `vp1`, operating point), which is their own V_SG less that of the lvt cascode and does not follow the supply. MB2 keeps `vq` - `vr` = 127 mV - 36 mV = 91 mV at ss_cold (operating point), 4.2 phi_t at -20 C, which costs 1.5 % of its saturated current in weak inversion. MBC keeps `vbp` - `vq` = 0.41 V at 1.62 V (hand run of the extracted deck with `reset` high, section Reset time).
+- The cascodes take headroom from the mirrors only. MPB1 and MPR keep 0.44 V at ss_cold (1.8 V - `vp1`, operating point), which is their own V_SG less that of the lvt cascode and does not follow the supply. MB2 keeps `vq` - `vr` = 127 mV - 36 mV = 91 mV at ss_cold, 4.2 phi_t at -20 C, which costs 1.5 % of its saturated current in weak inversion. At ff_hot it keeps 158 mV - 51 mV = 107 mV, only 3.5 phi_t at 85 C, which costs 3 % (operating point). Both losses are fixed, because `vcn` does not follow the supply. MBC keeps `vbp` - `vq` = 0.41 V at 1.62 V (hand run of the extracted deck with `reset` high, section Reset time).
 - `vloc` is 0.80 V at 1.8 V, above the 0.72 V floor. At 1.62 V with `reset` low it is 0.797 V at ss_cold and pH 7 (path probe). The powerup and supply benches run the block at 1.62 V at every corner.
 
 ## Reset time
@@ -61,7 +61,7 @@ While `fg` is below `vrst`, the replica diode is off and only I_rep charges C_fg
 | Follower stack at 1.62 V | `vfol` rises from 0.47 V at 5 us to within 2 mV of 1.351 V at 16 us | 16 us |
 | t_rst | the longest, rounded up | 20 us |
 
-The charge and the start-up run at once, so the longest part sets t_rst. In a hand run of the extracted deck of 13865cc at ss_cold and 1.62 V with `reset` held high, the start-up branch lets go between 5 and 8 us, once `vfol` passes about 0.65 V. `vfol` then still slews at about 0.1 V/us and pulls `vbn` up through 2.5 fF of wiring, so at 10 us the bias current is still 1.6 % and `vrst` 0.5 mV above their final values. With t_rst = 10 us the reset bench found 4.9 % at 1.62 V, in a sign-off of 2026-12-24 on the circuit of 54b09ba before its reset time was changed. From 16 us on `vrst` stays within 0.01 mV of 461.15 mV. The first cut used t_rst = 10 us, which the reset bench showed to be too short at 1.62 V (section Reset settling).
+The charge and the start-up run at once, so the longest part sets t_rst. In a hand run of the extracted deck of 13865cc at ss_cold and 1.62 V with `reset` held high, the start-up branch lets go between 5 and 8 us, once `vfol` passes about 0.65 V. `vfol` then still slews at about 0.1 V/us, and at 10 us the bias current is still 1.6 % and `vrst` 0.5 mV above their final values. With t_rst = 10 us the reset bench found 4.9 % at 1.62 V, in a sign-off of 2026-12-24 on the circuit of 54b09ba before its reset time was changed. From 16 us on `vrst` stays within 0.01 mV of 461.15 mV. The first cut used t_rst = 10 us, which the reset bench showed to be too short at 1.62 V (section Reset settling).
 
 ## Power-up
 
@@ -136,7 +136,7 @@ The review of the first layout found four paths, and three of them now have a ch
 
 | Path | Before | After | Change |
 |---|---|---|---|
-| Comparator output `c3` onto ring node `r5` | 1.93 fF of wiring, and deleting it took the shift from -2.73/+2.67 % to -1.03/+1.00 % (review of the first layout) | 0.04 fF, and deleting it takes the shift from -0.45/+0.35 % to -0.41/+0.32 % | `r4` and `r5` between `vss` shields in the comparator cell |
+| Comparator output `c3` onto ring node `r5` | 1.93 fF of wiring, and deleting it took the shift from -2.73/+2.67 % to -1.03/+1.00 % (review of the first layout) | 0.04 fF, and deleting it takes the shift from -0.45/+0.35 % to -0.41/+0.32 % | `r4`, `r5` and `vbp` between `vss` shields in the comparator cell |
 | Wiring onto `fg` | `fg` moves -0.55/+0.50 mV, worth -1.0/+0.9 % of f. 2.44 fF to `vbp` and 0.44 fF to `vdd`, which follow the supply, 14.4 fF to `vloc` | `fg` moves -0.16/+0.11 mV, worth -0.3/+0.2 %. 0.37 fF to `vbp` and 0.44 fF to `vdd`, 0.46 fF to `vloc` | `fg` in tracks and a column of its own between `vss` shields |
 | Bias current | `vr` moves -2.4/+2.3 % and `vrst` -1.03/+0.91 mV, worth about -1.9/+1.7 % of f with a reset at each supply | `vr` moves -0.05/+0.08 % and `vrst` by 0.03 mV at most, under 0.1 % of f | cascodes on the MB2 drains, on MPB1 and on the replica feed |
 | `vloc` | -5.3/+4.8 mV | -2.4/+1.9 mV | none of its own, but the bias current that feeds and bleeds it no longer moves |
