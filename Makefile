@@ -1,15 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SKY130 = build/sky130
 OSDI = build/osdi/isfet_electrode.osdi
 
-.PHONY: all sky130 netlist layout osdi test signoff clean
+.PHONY: all sky130 netlist layout guard-ring osdi test signoff clean
 
 all: sky130
 
-sky130: osdi netlist layout
+sky130: osdi netlist layout guard-ring
 
 osdi: $(OSDI)
 netlist: $(SKY130)/ph_ring.spice
@@ -25,6 +26,9 @@ $(SKY130)/ph_ring.spice $(SKY130)/devices.tcl &: design/sky130/sizes.toml templa
 $(SKY130)/ph_ring.gds: layout/sky130/ph_ring.tcl $(SKY130)/devices.tcl
 	cd $(SKY130) && $(MAGIC) $(CURDIR)/layout/sky130/ph_ring.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	@test -s $@
+
+guard-ring: layout
+	$(KLAYOUT_PYTHON) scripts/check_guard_ring.py $(SKY130)/ph_ring.gds
 
 test: sky130
 	status=0; $(PYTHON) -m pytest -q || status=$$?; \
