@@ -30,8 +30,10 @@ $(SKY130)/ph_ring.gds: layout/sky130/ph_ring.tcl $(SKY130)/devices.tcl
 guard-ring: layout
 	$(KLAYOUT_PYTHON) scripts/check_guard_ring.py $(SKY130)/ph_ring.gds
 
-test: sky130
-	status=0; $(PYTHON) -m pytest -q || status=$$?; \
+# The guard-ring check runs beside the tests and the sign-off, so that its failure hides neither.
+test: osdi netlist layout
+	status=0; $(MAKE) --no-print-directory guard-ring || status=$$?; \
+	$(PYTHON) -m pytest -q || status=$$?; \
 	signoff run signoff/ph_ring_sky130.toml || status=$$?; \
 	exit $$status
 

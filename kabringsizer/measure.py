@@ -509,61 +509,118 @@ def supply_figures(records, vdd=None):
 # RIPPLE
 # The ring may complete fewer than three periods within the 32 ripple periods, so the mean
 # frequency over them is taken from the phase that the ripple adds. A reference run without
-# ripple and the rippled run are the same up to the burst, and after it both run at the same
-# frequency again, so the lead of the rippled run's edges over the reference's, with the count of
-# edges between them, gives the cycles gained during the burst.
+# ripple and the rippled run are the same up to the first burst. After each burst both run at the
+# same frequency again, so the lead of the rippled run's edges over the reference's, counted in
+# cycles, grows by the cycles that the burst added.
 
 RIPPLE_PH = (4, 7, 10)
 RIPPLE_PERIODS_NS = (1000, 950, 1050)
-RIPPLE_SETTLE_EDGES = 2  # edges after the burst before the one compared
+RIPPLE_LOCKED = "locked"
+RIPPLE_BURSTS = {1000: 2, 950: 2, 1050: 2, RIPPLE_LOCKED: 4}  # start phases in each rippled run
+RIPPLE_CYCLES = 32
+RIPPLE_SETTLE_EDGES = 2  # edges after a burst before the one compared
+RIPPLE_PERIOD_TOLERANCE = 1.0  # %, catches a bench fault, not the ring drifting by up to 0.35 % after the pH step
 
 
-def ripple_shift_pct(reference, rippled, level):
-    """Signed change in % of the mean frequency over the burst marked in rippled against reference."""
-    # The burst starts at the same pause in both runs, the rippled run marks where it ends, and the
-    # reference's window must last at least as long, so that its edges after the window follow the burst.
-    start, reference_stop = marked_windows(reference, 1)[1]
-    rippled_start, stop = marked_windows(rippled, 1)[1]
-    if abs(rippled_start - start) > 1e-9:
-        raise MeasureError(f"the rippled burst starts at {rippled_start:g} s and the reference window at {start:g} s")
-    if reference_stop < stop:
-        raise MeasureError(f"the reference window ends at {reference_stop:g} s, before the burst at {stop:g} s")
+def ripple_burst_shifts(reference, rippled, level, count):
+    """Signed change in % of the mean frequency over each of count bursts marked in rippled."""
+    bursts = marked_windows(rippled, count)
+    start = marked_windows(reference, count)[1][0]
+    if abs(bursts[1][0] - start) > 1e-9:
+        raise MeasureError(f"the rippled burst starts at {bursts[1][0]:g} s and the reference window at {start:g} s")
 
     edges = rising_crossings(reference["time"], reference["v(out)"], level)
     edges = edges[edges > start]
     rippled_edges = rising_crossings(rippled["time"], rippled["v(out)"], level)
     rippled_edges = rippled_edges[rippled_edges > start]
 
-    after = np.flatnonzero(edges > stop)
-    rippled_after = np.flatnonzero(rippled_edges > stop)
-    if after.size <= RIPPLE_SETTLE_EDGES or rippled_after.size <= RIPPLE_SETTLE_EDGES:
-        return 100.0
-    compared = after[RIPPLE_SETTLE_EDGES]
-    rippled_compared = rippled_after[RIPPLE_SETTLE_EDGES]
-    period = (edges[compared] - edges[after[0]]) / RIPPLE_SETTLE_EDGES
-    gained = rippled_compared - compared + (edges[compared] - rippled_edges[rippled_compared]) / period
-    return float(100 * gained * period / (stop - start))
+    shifts, lead = [], 0.0
+    for number in range(1, count + 1):
+        if number not in bursts:
+            break
+        begin, stop = bursts[number]
+        after = np.flatnonzero(rippled_edges > stop)
+        if after.size <= RIPPLE_SETTLE_EDGES:
+            break
+        compared = after[RIPPLE_SETTLE_EDGES]
+        moment = rippled_edges[compared]
+        if reference["time"][-1] < moment:
+            raise MeasureError(f"the reference ends at {reference['time'][-1]:g} s, before the rippled edge "
+                               f"compared at {moment:g} s")
+        if edges.size < 2 or edges[-1] < moment:
+            break
+        reached = float(np.interp(moment, edges, np.arange(edges.size)))
+        index = min(int(reached), edges.size - 2)
+        period = edges[index + 1] - edges[index]
+        gained = compared - reached
+        shifts.append(float(100 * (gained - lead) * period / (stop - begin)))
+        lead = gained
+
+    # a ring that stopped, in either run, gives the full shift from there on
+    return shifts + [100.0] * (count - len(shifts))
+
+
+def ripple_period_error_pct(rippled, nominal, intended):
+    """Largest deviation in % of the ripple period in any burst from intended(burst number)."""
+    worst = 0.0
+    for number, (begin, stop) in marked_windows(rippled, max(RIPPLE_BURSTS.values())).items():
+        inside = (rippled["time"] > begin) & (rippled["time"] < stop)
+        crossings = rising_crossings(rippled["time"][inside], rippled["v(vdd)"][inside], nominal)
+        if crossings.size < 3:
+            raise MeasureError(f"burst {number} holds {crossings.size} rising crossings of v(vdd), too few to time")
+        period = (crossings[-1] - crossings[0]) / (crossings.size - 1)
+        worst = max(worst, abs(100 * (period / intended(number) - 1)))
+    return worst
+
+
+def _reference_period(reference, level):
+    start = marked_windows(reference, max(RIPPLE_BURSTS.values()))[1][0]
+    edges = rising_crossings(reference["time"], reference["v(out)"], level)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        return 0.0
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
 
 
 def ripple_figures(records, vdd=None):
-    """Records by (pH, ripple period in ns), with period 0 for each pH's reference run."""
+    """Records by (pH, ripple period in ns or RIPPLE_LOCKED), with period 0 for each pH's reference run."""
     if vdd is None:
         raise MeasureError("the ripple bench needs the nominal vdd (SIGNOFF_VDD)")
     check_nominal(vdd)
-    shifts = {(level, period): ripple_shift_pct(records[level, 0], record, vdd / 2)
-              for (level, period), record in records.items() if period != 0}
-    if not shifts:
+    rippled = {key: record for key, record in records.items() if key[1] != 0}
+    if not rippled:
         raise MeasureError("no rippled run to compare")
 
+    shifts, errors = {}, []
+    for (level, period), record in rippled.items():
+        if period not in RIPPLE_BURSTS:
+            raise MeasureError(f"ripple period {period!r} is not one the bench runs")
+        reference = records[level, 0]
+        shifts[level, period] = ripple_burst_shifts(reference, record, vdd / 2, RIPPLE_BURSTS[period])
+        if period == RIPPLE_LOCKED:
+            ring = _reference_period(reference, vdd / 2)
+            if ring == 0:
+                continue
+            intended = lambda number, ring=ring: ring / 2
+        else:
+            intended = lambda number, period=period: period * 1e-9
+        errors.append(ripple_period_error_pct(record, vdd, intended))
+
+    worst_error = max(errors, default=0.0)
+    if worst_error > RIPPLE_PERIOD_TOLERANCE:
+        raise MeasureError(f"a burst's ripple period is {worst_error:.3g} % off the one intended")
+
     figures = {}
-    nominal = [abs(shift) for (_, period), shift in shifts.items() if period == 1000]
-    detuned = [abs(shift) for (_, period), shift in shifts.items() if period != 1000]
-    if nominal:
-        figures["shift_pct"] = max(nominal)
-    if detuned:
-        figures["detuned_shift_pct"] = max(detuned)
-    for (level, period), shift in shifts.items():
-        figures[f"signed_ph{level}_{period}ns_pct"] = shift
+    groups = {"shift_pct": (1000,), "detuned_shift_pct": (950, 1050), "locked_shift_pct": (RIPPLE_LOCKED,)}
+    for name, periods in groups.items():
+        found = [abs(shift) for (_, period), values in shifts.items() if period in periods for shift in values]
+        if found:
+            figures[name] = max(found)
+    figures["period_error_pct"] = worst_error
+    for (level, period), values in shifts.items():
+        tag = period if period == RIPPLE_LOCKED else f"{period}ns"
+        for number, shift in enumerate(values, 1):
+            figures[f"signed_ph{level}_{tag}_{number}_pct"] = shift
     return figures
 
 

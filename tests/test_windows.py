@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import subprocess
 import sys
@@ -14,8 +15,13 @@ from kabringsizer.measure import (
     marked_windows,
     mismatch_figures,
     read_record,
+    RIPPLE_BURSTS,
+    RIPPLE_CYCLES,
+    RIPPLE_LOCKED,
+    RIPPLE_SETTLE_EDGES,
+    ripple_burst_shifts,
     ripple_figures,
-    ripple_shift_pct,
+    rising_crossings,
     shift_pct,
     supply_figures,
     temperature_figures,
@@ -262,83 +268,190 @@ def test_supply_window_at_the_wrong_supply_fails():
 
 # RIPPLE
 
-START, STOP = 2_000_000, 34_000_000  # ps, a 32 us burst
-END = 60_000_000
+START = 2_000_000  # ps, the first burst
+BURST = 32_000_000  # ps, 32 periods of a 1 us ripple
+GAP = 8_000_000  # ps from a burst's end to the next one's start
+END = 200_000_000
 
 
-def ripple_pair(period, burst_period, stop=STOP):
-    reference = marked_record(phase_edges([(0, period)], END), [(START, STOP, 1)], [(0, 1.8)], END)
-    rippled = marked_record(phase_edges([(0, period), (START, burst_period), (stop, period)], END),
-                            [(START, stop, 1)], [(0, 1.8)], END)
+def burst_spans(count, burst=BURST):
+    return [(START + number * (burst + GAP), START + number * (burst + GAP) + burst) for number in range(count)]
+
+
+def square_supply(spans, ripple, vdd=1.8):
+    """vdd at nominal, with a 50 mV square of the given period in ps over each span."""
+    supply = [(0, vdd)]
+    for begin, stop in spans:
+        at = begin
+        while at < stop:
+            supply += [(at, vdd + 0.025), (min(at + ripple // 2, stop), vdd - 0.025)]
+            at += ripple
+        supply.append((stop, vdd))
+    return supply
+
+
+def ripple_runs(period, burst_periods, ripple=1_000_000, stopped_from=None, burst=BURST):
+    """Reference and rippled records of a ring at period ps whose period is burst_periods[n] during burst n."""
+    spans = burst_spans(len(burst_periods), burst)
+    marks = [(begin, stop, number) for number, (begin, stop) in enumerate(spans, 1)]
+    reference = marked_record(phase_edges([(0, period)], END), marks, [(0, 1.8)], END)
+    changes = [(0, period)]
+    for (begin, stop), during in zip(spans, burst_periods):
+        changes += [(begin, during), (stop, period)]
+    if stopped_from is not None:
+        changes = [change for change in changes if change[0] < stopped_from] + [(stopped_from, 0)]
+    rippled = marked_record(phase_edges(changes, END), marks, square_supply(spans, ripple), END)
     return reference, rippled
 
 
-@pytest.mark.parametrize("burst_period", [990_000, 1_010_000, 7_000_000])
-def test_ripple_shift_matches_the_mean_frequency(burst_period):
-    # The ring runs at 1 MHz, or 0.143 MHz where fewer than three edges fall in the burst.
-    period = 1_000_000 if burst_period < 2_000_000 else 6_964_000
-    reference, rippled = ripple_pair(period, burst_period)
-    hand = 100 * (period / burst_period - 1)
+def hand_shift(period, during):
+    return 100 * (period / during - 1)
+
+
+@pytest.mark.parametrize("during", [(990_000, 1_012_000), (1_012_000, 990_000)])
+def test_each_burst_has_its_own_shift(during):
+    reference, rippled = ripple_runs(1_000_000, during)
+    shifts = ripple_burst_shifts(reference, rippled, 0.9, 2)
     # edges are rounded to the 1 ps grid
-    assert ripple_shift_pct(reference, rippled, 0.9) == pytest.approx(hand, rel=1e-4)
+    assert shifts == [pytest.approx(hand_shift(1_000_000, value), rel=1e-4) for value in during]
 
 
-@pytest.mark.parametrize("burst_period, hand", [(500_000, 100.0), (2_000_000, -50.0)])
-def test_ripple_shift_of_a_doubled_or_halved_frequency(burst_period, hand):
-    reference, rippled = ripple_pair(1_000_000, burst_period)
-    assert ripple_shift_pct(reference, rippled, 0.9) == pytest.approx(hand, rel=1e-6)
+def test_ripple_shift_of_a_slow_ring_matches_the_mean_frequency():
+    # 0.143 MHz, so fewer than three edges fall in the burst
+    reference, rippled = ripple_runs(6_964_000, (7_000_000,))
+    assert ripple_burst_shifts(reference, rippled, 0.9, 1) == [pytest.approx(hand_shift(6_964_000, 7_000_000),
+                                                                             rel=1e-4)]
+
+
+@pytest.mark.parametrize("during, hand", [(500_000, 100.0), (2_000_000, -50.0)])
+def test_ripple_shift_of_a_doubled_or_halved_frequency(during, hand):
+    reference, rippled = ripple_runs(1_000_000, (during,))
+    assert ripple_burst_shifts(reference, rippled, 0.9, 1) == [pytest.approx(hand, rel=1e-6)]
+
+
+def test_four_bursts_against_one_reference():
+    during = (995_000, 1_004_000, 1_000_000, 1_011_000)
+    reference, rippled = ripple_runs(1_000_000, during)
+    shifts = ripple_burst_shifts(reference, rippled, 0.9, 4)
+    assert shifts == [pytest.approx(hand_shift(1_000_000, value), rel=1e-4, abs=1e-6) for value in during]
 
 
 def test_ripple_bursts_starting_apart_fail():
-    reference, rippled = ripple_pair(1_000_000, 990_000)
+    reference, rippled = ripple_runs(1_000_000, (990_000, 990_000))
     rippled["v(win)"] = np.roll(rippled["v(win)"], 3)
     with pytest.raises(MeasureError, match="starts at"):
-        ripple_shift_pct(reference, rippled, 0.9)
+        ripple_burst_shifts(reference, rippled, 0.9, 2)
 
 
-@pytest.mark.parametrize("stop, passes", [(STOP, True), (STOP + 1_000, False)])
-def test_reference_window_must_last_as_long_as_the_burst(stop, passes):
-    reference, rippled = ripple_pair(1_000_000, 1_000_000, stop=stop)
-    if passes:
-        assert ripple_shift_pct(reference, rippled, 0.9) == pytest.approx(0.0, abs=1e-9)
-    else:
-        with pytest.raises(MeasureError, match="before the burst"):
-            ripple_shift_pct(reference, rippled, 0.9)
+def test_reference_must_outlast_the_compared_edge():
+    reference, rippled = ripple_runs(1_000_000, (1_000_000, 1_000_000))
+    compared = rising_crossings(rippled["time"], rippled["v(out)"], 0.9)
+    stop = burst_spans(2)[1][1] * PS
+    moment = compared[compared > stop][RIPPLE_SETTLE_EDGES]
+    for cut, passes in ((moment + 2e-9, True), (moment - 2e-9, False)):
+        kept = reference["time"] <= cut
+        shortened = {name: values[kept] for name, values in reference.items()}
+        if passes:
+            assert ripple_burst_shifts(shortened, rippled, 0.9, 2) == [pytest.approx(0, abs=1e-6)] * 2
+        else:
+            with pytest.raises(MeasureError, match="reference ends"):
+                ripple_burst_shifts(shortened, rippled, 0.9, 2)
 
 
 def test_ripple_with_a_stopped_reference_gives_full_shift():
-    reference = marked_record(phase_edges([(0, 1_000_000), (START, 0)], END), [(START, STOP, 1)], [(0, 1.8)], END)
-    rippled = marked_record(phase_edges([(0, 1_000_000)], END), [(START, STOP, 1)], [(0, 1.8)], END)
-    assert ripple_shift_pct(reference, rippled, 0.9) == 100.0
+    reference, rippled = ripple_runs(1_000_000, (1_000_000, 1_000_000))
+    spans = burst_spans(2)
+    reference = marked_record(phase_edges([(0, 1_000_000), (START, 0)], END),
+                              [(begin, stop, number) for number, (begin, stop) in enumerate(spans, 1)],
+                              [(0, 1.8)], END)
+    assert ripple_burst_shifts(reference, rippled, 0.9, 2) == [100.0, 100.0]
 
 
-def test_ripple_run_stopping_in_the_burst_gives_full_shift():
-    reference, _ = ripple_pair(1_000_000, 1_000_000)
-    rippled = marked_record(phase_edges([(0, 1_000_000), (START + 500_000, 0)], END), [(START, STOP, 1)],
-                            [(0, 1.8)], END)
-    assert ripple_shift_pct(reference, rippled, 0.9) == 100.0
+def test_ripple_run_stopping_in_the_second_burst_gives_full_shift_from_there():
+    second = burst_spans(2)[1][0]
+    reference, rippled = ripple_runs(1_000_000, (1_010_000, 1_000_000), stopped_from=second + 500_000)
+    shifts = ripple_burst_shifts(reference, rippled, 0.9, 2)
+    assert shifts == [pytest.approx(hand_shift(1_000_000, 1_010_000), rel=1e-4), 100.0]
+
+
+def test_ripple_run_marking_fewer_bursts_gives_full_shift_for_the_rest():
+    reference, rippled = ripple_runs(1_000_000, (1_000_000, 1_000_000, 1_000_000, 1_000_000))
+    second = burst_spans(4)[1][0] * PS
+    rippled["v(win)"] = np.where(rippled["time"] >= second, 0.0, rippled["v(win)"])
+    assert ripple_burst_shifts(reference, rippled, 0.9, 4) == [pytest.approx(0, abs=1e-6), 100.0, 100.0, 100.0]
+
+
+def nominal_records(worse=None, shift=1_012_000):
+    records = {}
+    for level in (4, 7, 10):
+        during = (997_000, shift if level == worse else 997_000)
+        records[level, 0], records[level, 1000] = ripple_runs(1_000_000, during)
+    return records
 
 
 @pytest.mark.parametrize("worse", [4, 10])
 def test_ripple_figures_take_the_largest_shift(worse):
-    records = {}
-    for level in (4, 7, 10):
-        burst = 1_012_000 if level == worse else 997_000
-        records[level, 0], records[level, 1000] = ripple_pair(1_000_000, burst)
-    figures = ripple_figures(records, vdd=1.8)
-    assert figures["shift_pct"] == pytest.approx(100 * (1 - 1_000_000 / 1_012_000), rel=1e-6)
-    assert figures[f"signed_ph{worse}_1000ns_pct"] < 0
-    assert "detuned_shift_pct" not in figures
+    figures = ripple_figures(nominal_records(worse), vdd=1.8)
+    assert figures["shift_pct"] == pytest.approx(100 * (1 - 1_000_000 / 1_012_000), rel=1e-4)
+    assert figures[f"signed_ph{worse}_1000ns_2_pct"] < 0
+    assert "detuned_shift_pct" not in figures and "locked_shift_pct" not in figures
 
 
-@pytest.mark.parametrize("period, burst, passes", [(1050, 990_200, True), (950, 1_010_200, False)])
-def test_detuned_shift_just_past_the_limit(period, burst, passes):
+@pytest.mark.parametrize("period, during, passes", [(1050, 990_200, True), (950, 1_010_200, False)])
+def test_detuned_shift_just_past_the_limit(period, during, passes):
     # 1/0.9902 - 1 is 0.9897 % and 1 - 1/1.0102 is 1.0097 %, either side of the 1 % row
+    ripple = period * 1_000
     records = {}
-    records[7, 0], records[7, period] = ripple_pair(1_000_000, burst)
+    records[7, 0], records[7, period] = ripple_runs(1_000_000, (1_000_000, during), ripple=ripple,
+                                                   burst=RIPPLE_CYCLES * ripple)
     figures = ripple_figures(records, vdd=1.8)
     assert (figures["detuned_shift_pct"] <= 1) == passes
     assert "shift_pct" not in figures
+
+
+def locked_records(during, ring=2_000_000, ripple=None):
+    ripple = ring // 2 if ripple is None else ripple
+    records = {}
+    records[10, 0], records[10, RIPPLE_LOCKED] = ripple_runs(ring, during, ripple=ripple,
+                                                            burst=RIPPLE_CYCLES * ripple)
+    return records
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_locked_shift_takes_the_largest_of_four_phases(order):
+    # 1/0.99 - 1 is 1.0101 % and 1 - 1/1.0099 is 0.9803 %; the larger must win in either place
+    worst, other = 1_980_000, 2_019_800
+    during = [2_000_000, 2_000_000, 2_000_000, 2_000_000]
+    during[order[0]], during[order[1]] = worst, other
+    figures = ripple_figures(locked_records(tuple(during)), vdd=1.8)
+    assert figures["locked_shift_pct"] == pytest.approx(hand_shift(2_000_000, worst), rel=1e-4)
+    assert figures["locked_shift_pct"] > 1
+    assert figures[f"signed_ph10_locked_{order[1] + 1}_pct"] < 0
+
+
+@pytest.mark.parametrize("ripple, passes", [(1_009_000, True), (1_011_000, False), (991_000, True), (989_000, False)])
+def test_locked_ripple_period_against_half_the_ring_period(ripple, passes):
+    # 0.9 % and 1.1 % off half the reference ring's 2 us period, either side of the 1 % tolerance
+    records = locked_records((2_000_000,) * 4, ripple=ripple)
+    if passes:
+        assert ripple_figures(records, vdd=1.8)["period_error_pct"] == pytest.approx(0.9, rel=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="ripple period"):
+            ripple_figures(records, vdd=1.8)
+
+
+def test_plain_ripple_period_against_one_microsecond():
+    records = {}
+    records[7, 0], records[7, 1000] = ripple_runs(1_000_000, (1_000_000, 1_000_000), ripple=1_012_000)
+    with pytest.raises(MeasureError, match="ripple period"):
+        ripple_figures(records, vdd=1.8)
+
+
+def test_unknown_ripple_period_fails():
+    records = nominal_records()
+    records[7, 1200] = records.pop((7, 1000))
+    with pytest.raises(MeasureError, match="not one the bench runs"):
+        ripple_figures(records, vdd=1.8)
 
 
 # PH 7 AFTER RESET
@@ -387,16 +500,37 @@ def test_supply_post_with_a_missing_record_fails(tmp_path):
 
 
 def test_ripple_post_reads_the_detuned_runs(tmp_path):
-    for period, burst in ((0, None), (950, 995_000), (1050, 1_000_000)):
-        reference, rippled = ripple_pair(1_000_000, burst or 1_000_000)
+    for period, during in ((0, None), (950, 995_000), (1050, 1_000_000)):
+        ripple = (period or 1050) * 1_000
+        reference, rippled = ripple_runs(1_000_000, (1_000_000, during or 1_000_000), ripple=ripple,
+                                         burst=RIPPLE_CYCLES * ripple)
         write(tmp_path / f"ripple_ph7_{period}.dat", reference if period == 0 else rippled)
     result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "7", "SIGNOFF_DETUNED": "1"})
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["detuned_shift_pct"]) == pytest.approx(100 * (1_000_000 / 995_000 - 1), rel=1e-6)
+    assert float(printed["detuned_shift_pct"]) == pytest.approx(100 * (1_000_000 / 995_000 - 1), rel=1e-4)
 
 
-@pytest.mark.parametrize("variables", [{"SIGNOFF_PH_LEVEL": "5"}, {"SIGNOFF_DETUNED": "yes"}])
+def test_ripple_post_reads_the_locked_run(tmp_path):
+    records = locked_records((2_000_000, 1_990_000, 2_000_000, 2_000_000))
+    write(tmp_path / "ripple_ph4_0.dat", records[10, 0])
+    write(tmp_path / "ripple_ph4_locked.dat", records[10, RIPPLE_LOCKED])
+    result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "4", "SIGNOFF_LOCKED": "1"})
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["locked_shift_pct"]) == pytest.approx(hand_shift(2_000_000, 1_990_000), rel=1e-4)
+
+
+def test_ripple_post_with_a_missing_locked_record_fails(tmp_path):
+    records = locked_records((2_000_000,) * 4)
+    write(tmp_path / "ripple_ph4_0.dat", records[10, 0])
+    result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "4", "SIGNOFF_LOCKED": "1"})
+    assert result.returncode != 0
+    assert "ripple_ph4_locked.dat" in result.stderr
+
+
+@pytest.mark.parametrize("variables", [{"SIGNOFF_PH_LEVEL": "5"}, {"SIGNOFF_DETUNED": "yes"},
+                                       {"SIGNOFF_LOCKED": "2"}, {"SIGNOFF_DETUNED": "1", "SIGNOFF_LOCKED": "1"}])
 def test_ripple_post_refuses_parameters_the_deck_does_not_run(tmp_path, variables):
     result = run_post("ripple_post.py", tmp_path, variables)
     assert result.returncode != 0
@@ -415,3 +549,14 @@ def test_written_record_reads_back(tmp_path):
     record = windows_of([(0, 400_000)], [(1_000_000, 5_000_000, 1)])
     back = read_record(write(tmp_path / "mismatch.dat", record), MARKED_COLUMNS)
     assert marked_frequencies(back, [1.8]) == [pytest.approx(2.5e6, rel=1e-9)]
+
+
+def test_ripple_deck_runs_the_bursts_the_module_measures():
+    deck = (ROOT / "benches" / "ripple.sp").read_text()
+    counts = [int(value) for value in re.findall(r"^\s*set bursts = (\d+)$", deck, re.MULTILINE)]
+    spacings = [float(value) for value in re.findall(r"^\s*set spacing = (\S+)$", deck, re.MULTILINE)]
+    assert counts == [RIPPLE_BURSTS[1000], RIPPLE_BURSTS[RIPPLE_LOCKED]]
+    assert RIPPLE_BURSTS[950] == RIPPLE_BURSTS[1050] == RIPPLE_BURSTS[1000]
+    # two plain starts half a ring period apart, four locked ones spanning one ripple period
+    assert spacings == [0.5, 0.125]
+    assert re.search(rf"^let count = {RIPPLE_CYCLES}$", deck, re.MULTILINE)
