@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, and rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, and rows 24 to 27 those of the review of 7537312. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The ring locks to a ripple near a multiple of its period, so a ripple a little off 1 MHz can break the ripple row.
      - high
      - Our own row ripple_detuned runs the ripple bench at 0.95 us and 1.05 us periods at pH 4, 7 and 10.
-     - 0.28 % at most (fs, pH 10, 1.05 us) against 1 %, and 1.15 % at ff_hot, pH 10 before. Met. The ring still locks to a ripple at twice its frequency, 1.08 % in a hand run at ff_hot, pH 10 and 1.235 us, a period that no row covers (doc/ph_ring.md, Ripple).
+     - 0.32 % at most (tt, pH 10) from two start phases half a ring period apart, against 1 %, and 1.15 % at ff_hot, pH 10 before. Met (sign-off at 98d22ef). The lock at twice the ring frequency is row 24.
    * - 21
      - The LEF view had dropped off the list of what is not built, because signoff judges no LEF until one is handed over.
      - low
@@ -125,7 +125,27 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 23
      - Row 7 judged the reset switch by its channel, but on SKY130 the junction of MR's diffusion on ``fg`` leaks about 1000 times more, so a reading holds 0.1 pH for only 1.2 s at 37 C and 11 ms at 85 C. Found by the leakage bench.
      - high
-     - Measured and stated. No requirement of the specification binds the hold time, so it stands as the stretch row hold_drift; a switch whose junction sees no voltage across it, or a larger C_fg, would lengthen it.
+     - Measured and stated, and gated at 37 C since row 25; a switch whose junction sees no voltage across it would lengthen the hold.
      - Leakage bench at every corner, 37 C and 85 C, compared at one point with a hand calculation from the operating-point currents (doc/ph_ring.md, Hold drift).
+   * - 24
+     - A ripple at twice the ring frequency pulls the ring past 1 %, by -1.08 to +1.03 % at ff_hot, pH 10 depending on the phase at which it starts, and no row ran that period.
+     - high
+     - Our own row ripple_locked runs the ripple at half the ring's period, measured in the same run, from four start phases an eighth of a ring period apart (a quarter ring period would repeat the ripple's phase), at pH 4, 7 and 10 at every corner, as four bursts in one transient against one reference. Four design attempts on the path through ``vbp`` and the ``vfol`` feed met the row after extraction at 0.70 to 0.79 % but broke reset_settling or supply_shift, or kept those and missed the row (doc/ph_ring.md, Ripple at twice the ring frequency). The block is kept as at 13865cc.
+     - Open: 1.078 % at ff_hot, pH 10 against 1 % (sign-off at 98d22ef), in signoff/pending with the attempts. The bench's measurement has unit tests with unequal phases in both orders, and at one point its phase method agrees with the zero-crossing frequency inside each burst within 0.02 points.
+   * - 25
+     - The hold drift at body temperature gated nothing, so a change of the switch's diffusion or of C_fg that made it ten times worse would pass.
+     - medium
+     - Our own row hold_drift holds the drift at 37 C to 6 pH/min, 0.1 pH within 1 s, and the 85 C figure is the stretch row hold_drift_hot. The design note says what limits the hold and what a longer one would take.
+     - Leakage bench at every corner: 3.89 to 4.95 pH/min at 37 C. Met (sign-off at 98d22ef).
+   * - 26
+     - No script checked the guard ring, so a layout change that opened it would pass.
+     - medium
+     - ``scripts/check_guard_ring.py`` reads the GDS and fails unless a closed annulus of substrate taps on ``vss`` encloses every device of ``ph_ring_osc``. ``make sky130`` runs it on every build.
+     - ``tests/test_guard_ring.py`` (clean, gap, no ring, floating, device outside, wider ring, missing and garbled files, the built layout); the fault guard_ring_gap, caught by the check as its command.
+   * - 27
+     - The supply bench's moved-supply figure of 1.23 % (fs, pH 4, 1.98 V) holds the recovery of ``vloc`` after the 5 us ramp, not only the static shift.
+     - low
+     - The bench stays as strict. The design note gives the settled figure beside it and the recovery time of ``vloc`` after a 10 % step.
+     - Hand copies of the supply deck: 0.71 % at most over every corner with ten settling edges and 0.68 % with 5 us and five edges; at fs, pH 4, 1.98 V 2.62, 1.23, 0.76 and 0.60 % with 0, 3, 6 and 10 settling edges. After a 10 % step ``vloc`` comes within 1 mV in 3.0 us and 0.2 mV in 4.7 us (doc/ph_ring.md, Supply rejection).
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

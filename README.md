@@ -16,7 +16,7 @@ The block is built on SKY130 at 1.8 V. The SG13G2 version at 1.2 V is not drawn 
 
 The project needs the machine's `signoff` command, which judges the block: DRC, LVS, extraction, and the benches at every corner on the extracted netlist. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-It also needs ngspice, OpenVAF, Magic and netgen with the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, and Python 3.11.
+It also needs ngspice, OpenVAF, Magic and netgen with the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, Python 3.11, and a Python with KLayout's module (`$PYTHON_EXE`, or `KLAYOUT_PYTHON=...` for make) for the guard-ring check, which every build runs on the layout.
 
 ## Use
 
@@ -44,6 +44,7 @@ The tests build everything from source, run the unit tests and then the whole si
 | templates/ | the schematic netlist template and the characterisation deck |
 | design/sky130/ | sizes.toml |
 | layout/sky130/ | the Magic layout script |
+| scripts/ | the guard-ring check of the layout |
 | benches/ | sign-off benches and their post scripts |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | design note, characterisation, design review and run times |

@@ -1,6 +1,6 @@
 # ph_ring on SKY130: design note
 
-The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. The supply-rejection work then added the cascoded bias, the ring hold and the shields (section Supply rejection). Figures marked "operating point" come from an ngspice `.op` of the schematic at 1.8 V with `reset` high (so `fg` = `vrst` and the ring held), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-24 at 13865cc, with the simulator tolerances of the section below; CI prints the same table on every run. "Previous run" marks the sign-off of 2026-12-24 at b9328ea, before the supply-rejection change. "Earlier run" marks the sign-off of 2026-12-23 at the commit that added the comparator, at ngspice's default tolerances, and "probed" marks reruns of that run's decks by hand with inner nodes recorded. "Path probe" marks hand runs of the held part of the supply deck, with `fg`, `vloc`, `vr`, `vrst` and `vbp` recorded, on the extracted netlists of c3ea73d (before the change) and 13865cc (after), 2026-12-24.
+The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. The supply-rejection work then added the cascoded bias, the ring hold and the shields (section Supply rejection). Figures marked "operating point" come from an ngspice `.op` of the schematic at 1.8 V with `reset` high (so `fg` = `vrst` and the ring held), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-24 at 13865cc, with the simulator tolerances of the section below; CI prints the same table on every run. The circuit and layout are unchanged since then, and "run at 98d22ef" marks the sign-off of 2026-12-24 at that commit, which added the ripple runs from several start phases, the locked ripple and the gating hold-drift row. Its figures for the earlier rows equal those of 13865cc. "Attempt run" marks hand runs of the ripple deck at 98d22ef's parent, e0f19f1, on the extractions of the four attempts of section Ripple at twice the ring frequency. "Previous run" marks the sign-off of 2026-12-24 at b9328ea, before the supply-rejection change. "Earlier run" marks the sign-off of 2026-12-23 at the commit that added the comparator, at ngspice's default tolerances, and "probed" marks reruns of that run's decks by hand with inner nodes recorded. "Path probe" marks hand runs of the held part of the supply deck, with `fg`, `vloc`, `vr`, `vrst` and `vbp` recorded, on the extracted netlists of c3ea73d (before the change) and 13865cc (after), 2026-12-24.
 
 ## Circuit
 
@@ -101,11 +101,11 @@ A window lasts a set number of rising edges of `out`, not a set time. Each deck 
 | ph_sweep | pH 4 to 10 in unit steps of nine edges each | step_min_pct, r2, idd_ph7_ua, f_ph7_mhz, fft_error_pct |
 | powerup | 100 us supply ramp at 1.62 V and 1.8 V, pH 7 | f_ph7_mhz |
 | supply | pH 4, 7 and 10 at 0.9, 1.0 and 1.1 times nominal, two ways | shift_pct |
-| ripple | 32 periods of a 50 mV square on `vdd`, pH 4, 7 and 10 | shift_pct, detuned_shift_pct |
+| ripple | bursts of 32 periods of a 50 mV square on `vdd` from set start phases, pH 4, 7 and 10 | shift_pct, detuned_shift_pct, locked_shift_pct |
 | mismatch | pH 7, one sample a run | f_mhz |
 | temperature | pH 7 at -20, 27 and 85 C | drift_pct |
 | reset | pH 7 after the reset from trapped charge | f_error_pct |
-| leakage | operating points with reset low, pH 4 and 10 | drift_ph_per_min |
+| leakage | operating points with reset low, pH 4 and 10, at 37 C and 85 C | drift_ph_per_min |
 
 The supply and ripple benches hold the electrode's reference at half the nominal supply while `vdd` moves, because the patch's reference electrode is not biased from the chip's supply. The run times are in doc/performance.md.
 
@@ -130,6 +130,10 @@ The supply bench moves `vdd` in two ways and reports the larger shift against no
 
 Largest shift over pH 4, 7 and 10, before in the previous run and after in the extracted run. The row asks for at most 2 % and is met at every corner. The worst case is now fs, pH 4, at 1.98 V with `reset` low. As a second measurement at one point, the path probe at fs counts its own edges on the same stimulus and gives +1.23 % there, against the bench's 1.228 %. Before the change a hand deck gave 2.14 % at tt against the bench's 2.14 %, and a review of the earlier layout 2.73 % at fs, pH 10, 1.62 V against our 2.76 %.
 
+The moved-supply figure includes the recovery of `vloc` after each ramp, because each supply is held for only three settling edges. The bench stays that strict. With longer settling in hand copies of the deck, where only the held part changed, on the extraction made at 7537312 with the circuit and layout of 13865cc, the largest moved-supply shift over every corner is 0.71 % (ss_cold, ten settling edges) and 0.68 % (ss_cold, 5 us and five edges). At fs, pH 4 and 1.98 V, where the bench gives 1.23 %, the figure is 2.62, 1.23, 0.76, 0.60 and 0.59 % with 0, 3, 6 and 10 settling edges and with 5 us and five edges. The bench reaches 1.98 V from 1.62 V, a 20 % step, and `vloc` rises by 13.8 mV at the end of that ramp (fs, pH 4).
+
+After a 10 % step from 1.8 to 1.98 V at fs and pH 4, `vloc` is 9.0 mV high at the end of the 5 us ramp. Its mean over each ring period comes within 1 mV of the settled value 3.0 us after the ramp and within 0.2 mV after 4.7 us, and the ring's period stays within 0.1 % of its settled value from 3.4 us on. The step down from 1.98 to 1.8 V takes 3.1 us and 4.3 us to the same bands. A reading is therefore good about 5 us after a supply change (hand run with 80 us holds at each supply on the same extraction). `vloc` carries 8 mV peak to peak of the ring's own ripple, so the bands apply to its mean over a ring period.
+
 ### Paths
 
 The review of the first layout found four paths, and three of them now have a change at their cause. Each share below is measured at fs and pH 10, where the moved method was worst before, for a step of 10 % of `vdd` down and up (path probe unless said otherwise).
@@ -151,14 +155,35 @@ With a reset at each supply, the ring used to run while `reset` was high and rip
 
 ## Ripple
 
-The ring runs at 0.04 to 0.41 MHz at pH 10, so a 32 us burst can hold fewer than three of its periods and the zero-crossing frequency cannot be taken within it. The ripple bench therefore runs each pH twice from the same start, once with the burst and once without. Both runs pause on the same edge, three edges after the pH step, and the burst starts there. After the burst both rings run at the same frequency again, so the lead of the rippled run's third edge after the burst over the reference's, counted with the whole cycles between them, is the number of cycles the burst added. The shift of the mean frequency is that number over the cycles of the reference in the burst. The square is built from two pulse sources set during the pause, so `vdd` is centred on nominal during the burst and nominal outside it.
+The ring runs at 0.04 to 0.41 MHz at pH 10, so a 32 us burst can hold fewer than three of its periods and the zero-crossing frequency cannot be taken within it. The ripple bench therefore runs each pH twice from the same start, once with ripple and once without, and the two runs are alike up to the first burst. A run holds several bursts. Each starts a set share of the ring's period after a rising edge of `out`, and the period is measured in the same run over four periods after six settling edges. After each burst both rings run at the same frequency again, so the lead of the rippled run's edges over the reference's, counted in cycles three edges after the burst, grows by the cycles that the burst added. The shift of the mean frequency is that number over the reference's cycles in the burst. The square is built from two pulse sources set during the pauses, so `vdd` is centred on nominal during a burst and nominal outside it.
 
-- As a second method at one point, at tt and pH 4 the burst holds 58 cycles, and the zero-crossing frequencies of the two runs over the burst differ by 0.029 %, against 0.025 % from the phase (previous run).
-- At 1 us the largest shift is 0.08 % (fs, pH 10), against 0.33 % in the previous run, and the row is met at every corner (extracted run).
-- At 0.95 us and 1.05 us, our own row ripple_detuned finds at most 0.28 % (fs, pH 10, 1.05 us), and 0.04 % at ff_hot and pH 10 (extracted run). The previous run found 1.15 % at ff_hot, pH 10 and 0.95 us, where the ring locked to every other ripple period, and a review of the earlier layout 1.20 % at the same point. The lock is still there, only away from these periods. The ring now runs at 0.405 MHz at ff_hot and pH 10 instead of 0.52 MHz. Hand runs of the ripple deck there on the extraction of 13865cc gave +0.05 %, -0.82 %, -0.99 %, -1.08 %, -0.67 % and +0.06 % at ripple periods of 1.17, 1.228, 1.232, 1.235, 1.241 and 1.295 us. So a ripple at twice the ring's frequency (1.235 us) still pulls it by more than the 1 % that the ripple row allows at 1 MHz. No row of the specification covers that period, and the bench runs only its three periods.
-- The reference run's window lasts 32 x 1.06 us, longer than the longest burst. Both runs stop on the first time step past their window, so a reference exactly as long as the 1.05 us burst could end before it. That happened once at fs, by 0.3 ns, in the sign-off of the circuit of 54b09ba with t_rst = 10 us, and the post script refused the record.
-- The detuned runs take one pH a run (`at = {ph_level = [4, 7, 10], detuned = 1}`), to keep each run short.
-- The burst always starts just after a rising edge of `out`, so each pH sees one starting phase of ripple against ring. A lock whose sign depends on that phase could be missed.
+| Run | Ripple period | Bursts a run | Start phases after a rising edge | Row |
+|---|---|---|---|---|
+| plain, pH 4, 7 and 10 in one run | 1 us | 2 | 0 and half a ring period | ripple_shift |
+| detuned, one pH a run | 0.95 us and 1.05 us | 2 | 0 and half a ring period | ripple_detuned |
+| locked, one pH a run | half the ring's period | 4 | 0, 1/8, 1/4 and 3/8 of a ring period | ripple_locked |
+
+A locked ripple repeats every half ring period, so starts a quarter of a ring period apart would give only two phases of the ripple against the ring. The four starts an eighth of a ring period apart cover one ripple period in quarters. The post script also times each burst's ripple from the crossings of `v(vdd)` and refuses a run whose period is more than 1 % off the one intended (1 us, 0.95 us, 1.05 us, or half the reference ring's mean period). The ring's own drift after the pH step leaves the locked period up to 0.35 % off at pH 10 at the slow corners (run at 98d22ef).
+
+- At 1 us the largest shift is 0.094 % (sf), and at 0.95 us and 1.05 us 0.32 % (tt, pH 10) (run at 98d22ef). Both rows are met at every corner.
+- As a second method at one point, the zero-crossing frequency of `out` inside each burst against the reference over the same span gives -0.067, +0.689, +0.026 and -0.639 % for the four locked bursts at ff_hot and pH 10 on attempt 3's extraction, where the phase method gives -0.077, +0.703, +0.024 and -0.655 % (attempt run).
+
+### Ripple at twice the ring frequency
+
+A ripple at twice the ring's frequency pulls the ring, and the sign of the pull follows the phase at which the ripple starts. ripple_locked finds 1.078 % at ff_hot and pH 10 against the row's 1 %, with the four phases at -1.08, +0.91, +0.23 and -0.47 %. fs at pH 10 gives 0.999 % and every other corner and pH 0.61 % or less (run at 98d22ef and attempt runs). The row stands in signoff/pending.
+
+The ripple reaches the ring through `vbp`. The extraction of 13865cc gives `vbp` 30 fF of wiring to `vss`, mostly its shields in the comparator cell, against 15 fF to `vdd`, so `vbp` follows only 46 of the 50 mV. The pfet feed of `vfol` then sees about 4 mV of V_SG ripple, and CF integrates the feed's current ripple to a triangle of 8.3 mV peak to peak on `vfol`, which puts 3.8 mV on `vloc` (ff_hot, pH 10, rippled run less reference folded over the ripple period, hand run on the extraction made at 7537312). A bench-only 100 pF on `vloc` took the shift from 1.08 to 0.65 %, so `vloc` carries only part of it. With an ideal 3 pF from `vbp` to `vdd` the shift fell to 0.72 % (ff_hot) and 0.67 % (fs). On top of that, the comparator pair's bulk on a quiet supply took it to 0.53 %, which puts about 0.2 % on the gate-to-well capacitance of MC1 and MC2 in their `vdd` well.
+
+Four attempts were drawn, extracted and run:
+
+| Attempt | Change | ripple_locked | Other rows | Kept |
+|---|---|---|---|---|
+| 1 | two 30 x 30 um MiMs (3.6 pF) from `vbp` to `vdd` | 0.70 % (ff_hot, pH 10) | the beta multiplier's loop settles `vbp` 4.6 mV short of its final value when `reset` falls, so `vrst` is 2.7 mV high at fs and the ring drifts by 0.9 % after the pH step (hand run) | no |
+| 2 | the feeds of `vfol` and the replica and the comparator's tail and load on a node `vbpf`, fed from `vbp` through 664 kOhm of res_xhigh_po and decoupled to `vdd` by 3.6 pF | 0.76 % where it could be measured | `vbpf` discharges into `vbp` after the supply ramp and holds the bias back for tens of microseconds, and the ring drifts by up to 2 % after the pH step | no |
+| 3 | `vbpf` as a pfet diode of its own, fed from `vbn` through a cascode on `vcn`, with three bias units, 3.6 pF to `vdd` and a start-up device MSU4 that drains it | 0.79 % (fs, pH 10) | sign-off: supply_shift 3.21 % (ss_cold, reset at 1.62 V, the feeds turn on late) and 2.20 % (fs, moved), reset_settling 3.14 % at 1.62 V | no |
+| 4 | attempt 3 with 1.8 pF and a wider MSU4 (2/0.5) | 1.47 % (ff_hot, pH 10) | supply_shift 1.85 %, reset_settling 0.57 % | no |
+
+The decoupling of the quiet node trades the locked ripple against the moved supply: the fs figure with `reset` low goes from 1.23 % with none to 1.85 % with 1.8 pF and 2.20 % with 3.6 pF. The quiet diode also sits 6 to 7 mV above `vbp`, because MBF works at the cascode's drain voltage and MB1 at its own gate voltage, so the quiet mirrors carry about 17 % less current. The block is therefore kept as at 13865cc. Two paths remain to be tried: shields of `vbp` tied to `vdd` instead of `vss`, which would raise its tracking without adding capacitance to the loop, and the comparator pair in a well of its own on `ct`.
 
 ## Reset settling
 
@@ -182,7 +207,9 @@ As a second method, the powerup bench, which ramps the supply over 100 us before
 
 While `reset` is low, `fg` drifts by I_L / C_fg, and a pH step moves it by k S, so the reading drifts by I_L / (C_S,eff S) pH per second, where C_S,eff S is the charge per pH that `sense` couples onto `fg`. The leakage bench holds `fg` through 1 GOhm from a bench-only source at the voltage that a reset at pH 7 and a step to pH 4 or pH 10 would leave on it. It reads I_L as the current through that source, C_S,eff from the AC current into the hold at 10 kHz, and S from the electrode at pH 4 and pH 10. gmin is set to 1e-24 S in this bench, because the default 1e-12 S across MR's junction alone would draw 0.4 pA from `fg`.
 
-I_L is -2.15 to -2.16 fA at 37 C and -285 fA at 85 C at every corner (extracted run, stretch row hold_drift). It is the reverse current of MR's diffusion on `fg`, while MR's channel, held off by V_GS = -`vrst`, carries about 2 aA. The reading therefore drifts towards higher pH, by 3.9 pH/min (ss_cold) to 4.9 pH/min (ff_hot) at 37 C and 445 to 566 pH/min at 85 C. C_S,eff is 425 fF at ff_hot and 540 fF at ss_cold, including 21 fF of wiring between `fg` and `sense` (extraction of 13865cc). A reading therefore holds within 0.1 pH for 1.2 s at 37 C and for 11 ms at 85 C at ff_hot.
+I_L is -2.15 to -2.16 fA at 37 C and -285 fA at 85 C at every corner (extracted run). It is the reverse current of MR's diffusion on `fg`, while MR's channel, held off by V_GS = -`vrst`, carries about 2 aA. The reading therefore drifts towards higher pH, by 3.9 pH/min (ss_cold) to 4.9 pH/min (ff_hot) at 37 C and 445 to 566 pH/min at 85 C. C_S,eff is 425 fF at ff_hot and 540 fF at ss_cold, including 21 fF of wiring between `fg` and `sense` (extraction of 13865cc). A reading therefore holds within 0.1 pH for 1.2 s at 37 C and for 11 ms at 85 C at ff_hot.
+
+Our own row hold_drift gates the figure at 37 C with a maximum of 6 pH/min, which holds a reading within 0.1 pH for 1 s, and finds 3.89 to 4.95 pH/min (ff_hot) (run at 98d22ef). The 85 C figure is the stretch row hold_drift_hot. The hold is limited by the reverse current of MR's diffusion on `fg`, and the drift scales as I_L / C_S,eff. A ten times longer hold needs ten times less junction current, for example from a switch whose well or body is driven to the potential of `fg` by a buffer while it is off, so that its junction sees no voltage. A larger C_S lengthens the hold in proportion but raises k with it, and a larger C_G does not help, because it lowers k and with it the charge per pH.
 
 As a hand check at tt, 37 C and pH 10, MR's currents in a hand operating point of the extracted deck sum to -2.152 fA. With C_S = 2.00 fF/um2 x 225 um2 + 0.19 fF/um x 60 um = 461.4 fF and S = 2.302 kT/q = 61.5 mV, this gives +4.55 pH/min, against the bench's +4.37 pH/min; the 4 % is the wiring capacitance. The kit's junction parameters give 2.22 fA at 37 C and 293 fA at 85 C, within 3 % of the bench. On the schematic the bench gives 21 pH/min, because the template gives MR no junction area or perimeter and the model then uses a fixed 1e-14 A. The schematic is not used for sign-off.
 
@@ -196,6 +223,10 @@ The temperature bench runs pH 7 at -20, 27 and 85 C at tt. f is 0.269, 0.448 and
 
 The post script of ph_sweep also takes the frequency of each pH step from an FFT of the same record: the window is resampled onto a uniform grid, windowed (Hann), zero-padded and the largest peak above DC is interpolated. The largest disagreement with the zero-crossing frequency is 0.032 % (ss_cold), against a goal of at most 1 % on the stretch row fft_check (extracted run). Windows of a stopped ring are left out, and a window the FFT refuses counts as 100 %.
 
+## Guard ring
+
+The ring cell `ph_ring_osc` is enclosed by a ring of substrate taps, 0.41 um wide, tied to `vss` by an mcon at its bottom side. `scripts/check_guard_ring.py` reads the GDS with KLayout's Python module and merges the substrate taps (tap under psdm) of the top cell. It then looks for a tap polygon with a hole that holds every device shape of the ring cell (diff, tap, poly, n-well and both MiM layers) and no device of another cell. It traces the ring's net through licon, li and the metals with `klayout.db.LayoutToNetlist`, keeping MiM top plates apart as the PDK's LVS deck does, and requires the top cell's `vss` label on it. An open ring is reported with the place of each gap. `make sky130` runs it on every build, and on the layout of this note it finds one hole enclosing 40 of 40 device shapes, on `vss`. Its tests run it on small layouts made by `tests/cases/guard_ring/make_layouts.py` (clean, with a gap, without a ring, closed but floating, with a device outside, inside a wider ring) and on missing, garbled and truncated files, which must fail. It checks neither the spacing of the contacts nor the resistance of the ring, and one contact anywhere puts the whole ring on `vss`.
+
 ## Planted faults
 
 | Fault | Patch | Row | Result (faults check of the extracted run) |
@@ -204,20 +235,21 @@ The post script of ph_sweep also takes the frequency of each pH step from an FFT
 | floating_gate_short | a met2 strap from `fg` to `vloc` | sensitivity | caught, 0 % to 0.25 % |
 | feedback_open | the feedback wire from the last stage cut | sensitivity | caught, 0 % at every corner |
 | follower_shrunk | M_F at 0.42/0.15 um | supply_shift | caught, 3.97 % (ss_cold) and 2.34 % (fs) |
+| guard_ring_gap | a 1 um gap through the tap, contacts and li of one side of the guard ring | the guard-ring check, as the fault's command | caught, "guard ring: open, gap in the tap" (run at 98d22ef) |
 
 With the strap, the ring runs near 23 MHz inside at tt while `out` stops (probed on the earlier run's deck with `fg` tied to `vloc`), and in the patched copy `out` stops at tt, ff_hot and fs and runs at 9 to 12 MHz with no pH response at ss_cold and sf. The shrunk follower moves `vloc` with the supply, and in the faults check of the extracted run the supply bench gives 3.97 % (ss_cold), 2.34 % (fs), 1.10 % (tt), 0.90 % (sf) and 0.62 % (ff_hot) against 0.37 to 1.23 % without the fault, so the row catches it at two corners. In the previous run the row was missed without the fault (2.4 to 5.2 %), and the entry stood in signoff/pending as a miss.
 
 ## Results after extraction
 
-| Corner | step_min_pct | r2 | idd_ph7_ua | f_ph4_mhz | f_ph7_mhz | f_ph10_mhz | supply shift_pct | ripple shift_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt | 32.3 | 0.99901 | 1.58 | 1.52 | 0.448 | 0.115 | 0.58 | 0.04 |
-| ss_cold | 36.1 | 0.99965 | 1.01 | 0.698 | 0.175 | 0.0401 | 0.66 | 0.07 |
-| ff_hot | 29.6 | 0.99995 | 3.01 | 3.57 | 1.21 | 0.405 | 0.37 | 0.01 |
-| sf | 34.9 | 0.99917 | 1.39 | 1.06 | 0.281 | 0.0647 | 0.47 | 0.05 |
-| fs | 27.2 | 0.99802 | 1.85 | 2.38 | 0.814 | 0.236 | 1.23 | 0.08 |
+| Corner | step_min_pct | r2 | idd_ph7_ua | f_ph4_mhz | f_ph7_mhz | f_ph10_mhz | supply shift_pct | ripple shift_pct | ripple detuned_shift_pct | ripple locked_shift_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.3 | 0.99901 | 1.58 | 1.52 | 0.448 | 0.115 | 0.58 | 0.045 | 0.32 | 0.605 |
+| ss_cold | 36.1 | 0.99965 | 1.01 | 0.698 | 0.175 | 0.0401 | 0.66 | 0.075 | 0.13 | 0.201 |
+| ff_hot | 29.6 | 0.99995 | 3.01 | 3.57 | 1.21 | 0.405 | 0.37 | 0.038 | 0.058 | 1.078 |
+| sf | 34.9 | 0.99917 | 1.39 | 1.06 | 0.281 | 0.0647 | 0.47 | 0.094 | 0.087 | 0.202 |
+| fs | 27.2 | 0.99802 | 1.85 | 2.38 | 0.814 | 0.236 | 1.23 | 0.081 | 0.28 | 0.999 |
 
-Extracted run. The rows sensitivity (at least 20 %), linearity (at least 0.995), supply_current (at most 5 uA), supply_shift (at most 2 %) and ripple_shift (at most 1 %) are met at all five corners, and the area is 7529 um2 against 20000 um2 (6376 um2 before the cascodes, the hold and the shields). Our own rows powerup, reset_settling and ripple_detuned are met, and the faults check catches all four planted faults. The stretch rows print their figures: mismatch_sigma 7.6 %, temperature_drift 72 %, hold_drift 3.9 to 566 pH/min and fft_check 0.032 %.
+Extracted run, and for the three ripple columns the ripple deck of e0f19f1 by hand on the extraction made at 7537312, whose largest values the run at 98d22ef repeats. The rows sensitivity (at least 20 %), linearity (at least 0.995), supply_current (at most 5 uA), supply_shift (at most 2 %) and ripple_shift (at most 1 %) are met at all five corners, and the area is 7529 um2 against 20000 um2 (6376 um2 before the cascodes, the hold and the shields). Our own rows powerup, reset_settling, ripple_detuned and hold_drift (4.95 pH/min at most at 37 C) are met, and ripple_locked is missed at ff_hot and pH 10 (1.078 % against 1 %, section Ripple at twice the ring frequency), so the run at 98d22ef ends SIGNOFF OPEN with that row in signoff/pending. The faults check catches all five planted faults. The stretch rows print their figures: mismatch_sigma 7.6 %, temperature_drift 72 %, hold_drift_hot 445 to 566 pH/min at 85 C and fft_check 0.032 %.
 
 ## Crossings
 
