@@ -22,6 +22,20 @@ The unit tests take about 20 s and the build about 2 s on top of this. So the SK
 
 The reset now lasts 20 us, the ring runs about a fifth slower, and the faults check runs the whole supply bench for the shrunk follower. `.ci/run` in a fresh clone of main at 8171070, with an empty HOME and held to two cores by taskset, took 20 min 54 s, of which the benches took 693 s and the faults 487 s of the sign-off, against 599 s and 299 s above. The single runs of the table below were not timed again.
 
+## After the ripple runs from several start phases
+
+The ripple bench now runs two bursts a run at 1 us and at the detuned periods, and our own row ripple_locked adds 15 runs of four bursts each at half the ring's period. `.ci/run` in a fresh clone of main at 98d22ef, with an empty HOME and held to two cores by taskset, took 2177 s (36 min 17 s) of wall time and 3929 s of user time. The sign-off's benches took 1596 s and its faults 502 s, against 693 s and 487 s before. The faults check now runs five faults, the guard-ring gap among them, which rebuilds the layout and runs the check in about 3 s.
+
+One-thread times of the ripple runs in hand runs of the same deck on the same extraction, seven at a time on eight cores:
+
+| Runs | Count | Sum | Slowest |
+|---|---|---|---|
+| locked, one pH a run | 15 | 729 s | 89 s (ss_cold, pH 10) |
+| 1 us, two start phases | 5 | 527 s | 136 s (ff_hot) |
+| detuned, two start phases, one pH a run | 15 | 808 s | 125 s (ff_hot, pH 4) |
+
+Against the runs of the first table below, this is about 1,140 core-seconds more: 729 s for the locked runs, about 280 s for the second start of the 1 us ripple and about 130 s for the detuned ones. The total stays under the hour, so ripple_shift and ripple_detuned keep both start phases.
+
 ## Benches
 
 Each window of a bench lasts a set number of cycles of `out`, not a set time. The deck pauses on every edge of `out` and changes its sources during the pauses, so a fast corner costs no more simulated cycles than a slow one. A ring that stops is caught by a time cap at a floor of 0.1 MHz at pH 7, which is the powerup row's own floor. The fault that shorts the floating gate to the local rail runs the ring near 20 MHz inside while `out` stops, and this cap keeps its run short as well.

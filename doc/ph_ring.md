@@ -1,6 +1,6 @@
 # ph_ring on SKY130: design note
 
-The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. The supply-rejection work then added the cascoded bias, the ring hold and the shields (section Supply rejection). Figures marked "operating point" come from an ngspice `.op` of the schematic at 1.8 V with `reset` high (so `fg` = `vrst` and the ring held), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-24 at 13865cc, with the simulator tolerances of the section below; CI prints the same table on every run. The circuit and layout are unchanged since then, and "run at 98d22ef" marks the sign-off of 2026-12-24 at that commit, which added the ripple runs from several start phases, the locked ripple and the gating hold-drift row. Its figures for the earlier rows equal those of 13865cc. "Attempt run" marks hand runs of the ripple deck at 98d22ef's parent, e0f19f1, on the extractions of the four attempts of section Ripple at twice the ring frequency. "Previous run" marks the sign-off of 2026-12-24 at b9328ea, before the supply-rejection change. "Earlier run" marks the sign-off of 2026-12-23 at the commit that added the comparator, at ngspice's default tolerances, and "probed" marks reruns of that run's decks by hand with inner nodes recorded. "Path probe" marks hand runs of the held part of the supply deck, with `fg`, `vloc`, `vr`, `vrst` and `vbp` recorded, on the extracted netlists of c3ea73d (before the change) and 13865cc (after), 2026-12-24.
+The first cut of `design/sky130/sizes.toml` was sized by the hand calculations below and then adjusted with short transient runs, first on the schematic and then on the extracted layout. The supply-rejection work then added the cascoded bias, the ring hold and the shields (section Supply rejection). Figures marked "operating point" come from an ngspice `.op` of the schematic at 1.8 V with `reset` high (so `fg` = `vrst` and the ring held), on the sizes as committed. Figures marked "extracted run" come from `signoff run signoff/ph_ring_sky130.toml` on 2026-12-24 at 13865cc, with the simulator tolerances of the section below; CI prints the same table on every run. The circuit and layout are unchanged since then, and "run at 98d22ef" marks the sign-off that `.ci/run` made in a clean clone of that commit on 2026-12-24, held to two cores, which added the ripple runs from several start phases, the locked ripple and the gating hold-drift row. Its figures for the earlier rows equal those of 13865cc. "Attempt run" marks hand runs of the ripple deck at 98d22ef's parent, e0f19f1, on the extractions of the four attempts of section Ripple at twice the ring frequency. "Previous run" marks the sign-off of 2026-12-24 at b9328ea, before the supply-rejection change. "Earlier run" marks the sign-off of 2026-12-23 at the commit that added the comparator, at ngspice's default tolerances, and "probed" marks reruns of that run's decks by hand with inner nodes recorded. "Path probe" marks hand runs of the held part of the supply deck, with `fg`, `vloc`, `vr`, `vrst` and `vbp` recorded, on the extracted netlists of c3ea73d (before the change) and 13865cc (after), 2026-12-24.
 
 ## Circuit
 
@@ -170,7 +170,7 @@ A locked ripple repeats every half ring period, so starts a quarter of a ring pe
 
 ### Ripple at twice the ring frequency
 
-A ripple at twice the ring's frequency pulls the ring, and the sign of the pull follows the phase at which the ripple starts. ripple_locked finds 1.078 % at ff_hot and pH 10 against the row's 1 %, with the four phases at -1.08, +0.91, +0.23 and -0.47 %. fs at pH 10 gives 0.999 % and every other corner and pH 0.61 % or less (run at 98d22ef and attempt runs). The row stands in signoff/pending.
+A ripple at twice the ring's frequency pulls the ring, and the sign of the pull follows the phase at which the ripple starts. ripple_locked finds 1.078 % at ff_hot and pH 10 against the row's 1 %, with the four phases at -1.08, +0.91, +0.23 and -0.47 %. fs at pH 10 gives 0.999 % and every other corner and pH 0.61 % or less (run at 98d22ef). The row stands in signoff/pending.
 
 The ripple reaches the ring through `vbp`. The extraction of 13865cc gives `vbp` 30 fF of wiring to `vss`, mostly its shields in the comparator cell, against 15 fF to `vdd`, so `vbp` follows only 46 of the 50 mV. The pfet feed of `vfol` then sees about 4 mV of V_SG ripple, and CF integrates the feed's current ripple to a triangle of 8.3 mV peak to peak on `vfol`, which puts 3.8 mV on `vloc` (ff_hot, pH 10, rippled run less reference folded over the ripple period, hand run on the extraction made at 7537312). A bench-only 100 pF on `vloc` took the shift from 1.08 to 0.65 %, so `vloc` carries only part of it. With an ideal 3 pF from `vbp` to `vdd` the shift fell to 0.72 % (ff_hot) and 0.67 % (fs). On top of that, the comparator pair's bulk on a quiet supply took it to 0.53 %, which puts about 0.2 % on the gate-to-well capacitance of MC1 and MC2 in their `vdd` well.
 
@@ -249,7 +249,7 @@ With the strap, the ring runs near 23 MHz inside at tt while `out` stops (probed
 | sf | 34.9 | 0.99917 | 1.39 | 1.06 | 0.281 | 0.0647 | 0.47 | 0.094 | 0.087 | 0.202 |
 | fs | 27.2 | 0.99802 | 1.85 | 2.38 | 0.814 | 0.236 | 1.23 | 0.081 | 0.28 | 0.999 |
 
-Extracted run, and for the three ripple columns the ripple deck of e0f19f1 by hand on the extraction made at 7537312, whose largest values the run at 98d22ef repeats. The rows sensitivity (at least 20 %), linearity (at least 0.995), supply_current (at most 5 uA), supply_shift (at most 2 %) and ripple_shift (at most 1 %) are met at all five corners, and the area is 7529 um2 against 20000 um2 (6376 um2 before the cascodes, the hold and the shields). Our own rows powerup, reset_settling, ripple_detuned and hold_drift (4.95 pH/min at most at 37 C) are met, and ripple_locked is missed at ff_hot and pH 10 (1.078 % against 1 %, section Ripple at twice the ring frequency), so the run at 98d22ef ends SIGNOFF OPEN with that row in signoff/pending. The faults check catches all five planted faults. The stretch rows print their figures: mismatch_sigma 7.6 %, temperature_drift 72 %, hold_drift_hot 445 to 566 pH/min at 85 C and fft_check 0.032 %.
+Extracted run, and for the three ripple columns the run at 98d22ef. The rows sensitivity (at least 20 %), linearity (at least 0.995), supply_current (at most 5 uA), supply_shift (at most 2 %) and ripple_shift (at most 1 %) are met at all five corners, and the area is 7529 um2 against 20000 um2 (6376 um2 before the cascodes, the hold and the shields). Our own rows powerup, reset_settling, ripple_detuned and hold_drift (4.95 pH/min at most at 37 C) are met, and ripple_locked is missed at ff_hot and pH 10 (1.078 % against 1 %, section Ripple at twice the ring frequency), so the run at 98d22ef ends SIGNOFF OPEN with that row in signoff/pending. The faults check catches all five planted faults. The stretch rows print their figures: mismatch_sigma 7.6 %, temperature_drift 72 %, hold_drift_hot 445 to 566 pH/min at 85 C and fft_check 0.032 %.
 
 ## Crossings
 
