@@ -130,7 +130,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 24
      - A ripple at twice the ring frequency pulls the ring past 1 %, by -1.08 to +1.03 % at ff_hot, pH 10 depending on the phase at which it starts, and no row ran that period.
      - high
-     - Our own row ripple_locked runs the ripple at half the ring's period, measured in the same run, from four start phases an eighth of a ring period apart (a quarter ring period would repeat the ripple's phase), at pH 4, 7 and 10 at every corner, as four bursts in one transient against one reference. Four design attempts on the path through ``vbp`` and the ``vfol`` feed met the row after extraction at 0.70 to 0.79 % but broke reset_settling or supply_shift, or kept those and missed the row (doc/ph_ring.md, Ripple at twice the ring frequency). The block is kept as at 13865cc.
+     - Our own row ripple_locked runs the ripple at half the ring's period, measured in the same run, from four start phases an eighth of a ring period apart (a quarter ring period would repeat the ripple's phase), at pH 4, 7 and 10 at every corner, as four bursts in one transient against one reference. Of four design attempts on the path through ``vbp`` and the ``vfol`` feed, three met the row after extraction at 0.70 to 0.79 % but left the bias settling past the reset (attempts 1 and 2, hand runs) or failed reset_settling and supply_shift (attempt 3, sign-off), and the fourth kept those rows and gave 1.47 % (doc/ph_ring.md, Ripple at twice the ring frequency). The block is kept as at 13865cc.
      - Open: 1.078 % at ff_hot, pH 10 against 1 % (sign-off at 98d22ef), in signoff/pending with the attempts. The bench's measurement has unit tests with unequal phases in both orders, and at one point its phase method agrees with the zero-crossing frequency inside each burst within 0.02 points.
    * - 25
      - The hold drift at body temperature gated nothing, so a change of the switch's diffusion or of C_fg that made it ten times worse would pass.

@@ -132,7 +132,7 @@ Largest shift over pH 4, 7 and 10, before in the previous run and after in the e
 
 The moved-supply figure includes the recovery of `vloc` after each ramp, because each supply is held for only three settling edges. The bench stays that strict. With longer settling in hand copies of the deck, where only the held part changed, on the extraction made at 7537312 with the circuit and layout of 13865cc, the largest moved-supply shift over every corner is 0.71 % (ss_cold, ten settling edges) and 0.68 % (ss_cold, 5 us and five edges). At fs, pH 4 and 1.98 V, where the bench gives 1.23 %, the figure is 2.62, 1.23, 0.76, 0.60 and 0.59 % with 0, 3, 6 and 10 settling edges and with 5 us and five edges. The bench reaches 1.98 V from 1.62 V, a 20 % step, and `vloc` rises by 13.8 mV at the end of that ramp (fs, pH 4).
 
-After a 10 % step from 1.8 to 1.98 V at fs and pH 4, `vloc` is 9.0 mV high at the end of the 5 us ramp. Its mean over each ring period comes within 1 mV of the settled value 3.0 us after the ramp and within 0.2 mV after 4.7 us, and the ring's period stays within 0.1 % of its settled value from 3.4 us on. The step down from 1.98 to 1.8 V takes 3.1 us and 4.3 us to the same bands. A reading is therefore good about 5 us after a supply change (hand run with 80 us holds at each supply on the same extraction). `vloc` carries 8 mV peak to peak of the ring's own ripple, so the bands apply to its mean over a ring period.
+After a 10 % step from 1.8 to 1.98 V at fs and pH 4, `vloc` is 9.0 mV high at the end of the 5 us ramp. Its mean over each ring period comes within 1 mV of the settled value 3.0 us after the ramp and within 0.2 mV after 4.7 us, and the ring's period stays within 0.1 % of a line fitted to its slow drift from 3.4 us on. Against the hold's final value it takes 11.3 us, because the ring drifts by about 0.017 % of f per 10 us through the hold. That drift follows `fg` and was not traced. The step down from 1.98 to 1.8 V takes 3.1 us and 4.3 us to the same bands. A reading is therefore good about 5 us after a supply change (hand run with 80 us holds at each supply on the same extraction). `vloc` carries 8 mV peak to peak of the ring's own ripple, so the bands apply to its mean over a ring period.
 
 ### Paths
 
