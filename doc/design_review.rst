@@ -36,12 +36,12 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
      - high
      - nfet_01v8_lvt follower with L = 2 um. ``vfol`` is 1.25 to 1.35 V over ff, tt and ss in the design note's operating-point runs, so the feed keeps 1.62 V - 1.35 V = 0.27 V at the low supply at ss_cold (hand calculation). The powerup bench runs the block at 1.62 V at every corner.
-     - doc/ph_ring.md, headroom section; ph_sweep at ss_cold. The seed's check is open (issue 4 and later).
+     - doc/ph_ring.md, headroom section; ph_sweep at ss_cold. The seed's headroom checks at ss_cold and 1.62 V (feed over 4 phi_t + 50 mV, ``vloc`` at pH 4 over 0.72 V, 4 phi_t across each sense device), tested just inside and just past each limit in ``tests/test_seed.py``; the SKY130 seed keeps 127.9, 44.8 and 40.3 mV (doc/sizing.md).
    * - 6
      - The SG13G2 ring at ss_cold on a 0.45 to 0.5 V rail is barely starved.
      - high
      - ``vloc`` of 0.6 V or more on SG13G2.
-     - Open: the SG13G2 block is not drawn.
+     - The SG13G2 seed's headroom checks at ss_cold and 1.08 V, with a pMOS-referenced ``vfol`` stack: ``vloc`` at pH 4 is 0.617 V, and the feed keeps 35.9 mV over its limit with a follower of nine fingers (doc/sizing.md). The SG13G2 block itself is open.
    * - 7
      - The SG13G2 reset switch leaks through a small negative V_GS.
      - high
@@ -56,7 +56,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The plain weak-inversion current formula is 11 times low on SKY130.
      - medium
      - The ACM relations in the characterisation and the inverse UICM in the seed.
-     - Characterisation: ``tests/test_acm.py`` recovers VT0, I_S and n from a synthetic UICM sweep within 1 %, and ``tests/test_characterise.py`` holds the UICM to an ngspice operating point at VT0 in saturation within 20 % for every device type (3.6 to 17.3 %). 0.1 V under VT0 the two SKY130 pMOS types miss by 26 and 37 % (listed misses, doc/characterisation.md), so the seed must use n at the operating point. The seed is open.
+     - Characterisation: ``tests/test_acm.py`` recovers VT0, I_S and n from a synthetic UICM sweep within 1 %, and ``tests/test_characterise.py`` holds the UICM to an ngspice operating point at VT0 in saturation within 20 % for every device type (3.6 to 17.3 %). 0.1 V under VT0 the two SKY130 pMOS types miss by 26 and 37 % (listed misses, doc/characterisation.md), so the seed uses n at the operating point and takes pMOS currents from the saturation tables. The seed: ``tests/test_seed.py`` holds the inverse UICM to the UICM within 1e-6 and the seed's current to one ngspice DC point per device type at its operating point within 20 %.
    * - 10
      - With a shared virtual ground a minimum follower moved f by only 0.2 %, so the follower-shrunk fault would not be caught.
      - high

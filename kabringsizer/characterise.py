@@ -120,13 +120,13 @@ def figures(point, pair, kit, corner):
     }
 
 
-def run_name():
+def run_name(excludes=("characterisation",)):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        # The characterisation's own output does not count as a change to what made it.
+        # The step's own output does not count as a change to what made it.
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":(exclude)characterisation"], cwd=ROOT, capture_output=True, text=True,
+                                *(f":(exclude){path}" for path in excludes)], cwd=ROOT, capture_output=True, text=True,
                                check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""

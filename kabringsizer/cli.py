@@ -6,7 +6,6 @@ from . import ROOT, kit as kits, netlist, spice
 
 STEPS = ("characterise", "seed", "refine", "build", "all")
 NOT_BUILT = {
-    "seed": "step 2, the seed, is not built yet",
     "refine": "step 3, the refinement, is not built yet",
 }
 DRAWN = ("sky130",)
@@ -32,6 +31,21 @@ def characterise(arguments):
     return 0
 
 
+def seed(arguments):
+    from . import seed as step
+    output = arguments.output or ROOT / "design" / arguments.kit
+    result, rows, calibration = step.run_seed(arguments.kit, arguments.workers, output,
+                                              calibrate_runs=not arguments.no_calibration)
+    missed = [row for row in rows if not row[5]]
+    print(f"seed: {result.stages} stages, k = {result.coupling:.3f}, written to {output}/seed.toml and seed_report.md")
+    if calibration:
+        ratios = ", ".join(f"{corner} {figures['ratio']:.2f}" for corner, figures in calibration.items())
+        print(f"seed: calibration at pH 7, simulated over estimated frequency: {ratios}")
+    for what, corner, value, limit, margin, met in missed:
+        print(f"seed: missed {what} at {corner}: {value:.4g} against {limit}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kabringsizer", description="Size, draw and sign off ph_ring.")
     parser.add_argument("kit")
@@ -40,8 +54,11 @@ def main(argv=None):
                         help="ngspice processes at a time (default: the cores this process may use)")
     parser.add_argument("--corner", action="append", help="characterise: only this corner (repeatable)")
     parser.add_argument("--device", action="append", help="characterise: only this device type (repeatable)")
+    parser.add_argument("--no-calibration", action="store_true",
+                        help="seed: skip the calibration transients")
     parser.add_argument("--output", help="characterise: folder for devices.json and the plots (default: "
-                        "characterisation/KIT, or build/characterise/KIT for a run cut by --corner or --device)")
+                        "characterisation/KIT, or build/characterise/KIT for a run cut by --corner or --device); "
+                        "seed: folder for seed.toml and its report (default: design/KIT)")
     arguments = parser.parse_args(argv)
     try:
         kits.load(arguments.kit)
@@ -54,6 +71,12 @@ def main(argv=None):
         try:
             return characterise(arguments)
         except (CharacterisationError, kits.KitError, spice.SpiceError) as error:
+            parser.exit(1, f"kabringsizer: {error}\n")
+    if arguments.step == "seed":
+        from .seed import SeedError
+        try:
+            return seed(arguments)
+        except (SeedError, kits.KitError, spice.SpiceError) as error:
             parser.exit(1, f"kabringsizer: {error}\n")
     if arguments.kit not in DRAWN:
         parser.exit(2, f"kabringsizer: the {arguments.kit} block is not drawn yet\n")

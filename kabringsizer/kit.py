@@ -52,6 +52,10 @@ def check_corners(kit, locked):
                            f"({mine['process']} at {mine['temp']} C against {corner['process']} at {corner['temp']} C)")
         if not math.isclose(kit["vdd"], corner["vdd"]):
             raise KitError(f"{kit['kit']}: supply {kit['vdd']} V differs from {corner['vdd']} V of corner {name}")
+        for key in ("res", "cap"):
+            if mine.get(key) != corner.get(key):
+                raise KitError(f"{kit['kit']}: corner {name} has {key} {mine.get(key)!r} against "
+                               f"{corner.get(key)!r} in the specification")
     extra = sorted(set(described) - {corner["name"] for corner in locked})
     if extra:
         raise KitError(f"{kit['kit']}: corners {', '.join(extra)} are not in the specification")
@@ -116,15 +120,31 @@ def load(name, folder=KITS, root=ROOT):
     return kit
 
 
+def corner_header(kit, corner):
+    """Model lines of one corner: the kit's corner lines with process, res and cap filled in, or a .lib line per
+    library. A res or cap the specification leaves open is the kit's nominal one."""
+    models = kit["models"]
+    lines = models.get("corner_lines")
+    if not lines:
+        return [f".lib {library} {models['section'].format(process=corner['process'])}" for library in models["library"]]
+    nominal = models.get("nominal", {})
+    names = models.get("file_names", {})
+    res = corner.get("res", nominal.get("res", "nom"))
+    cap = corner.get("cap", nominal.get("cap", "nom"))
+    fields = {"process": corner["process"], "res": res, "cap": cap,
+              "res_file": names.get(res, res), "cap_file": names.get(cap, cap)}
+    return [expand(line.format(**fields)) for line in lines]
+
+
 def fingers(kit, width):
     """Fingers a device of this total width is split into on this kit."""
     limit = kit["models"].get("finger_width")
     return 1 if limit is None else max(1, math.ceil(width / limit - 1e-9))
 
 
-def instance(kit, model, width, length):
+def instance(kit, model, width, length, count=None):
     """The instance line's model and sizes. A length given as a name becomes a parameter."""
-    count = fingers(kit, width)
+    count = count or fingers(kit, width)
     limit = kit["models"].get("finger_width")
     if limit is not None and width / count > limit + 1e-9:
         raise KitError(f"{model}: a finger of {width / count:g} um is wider than {limit:g} um")

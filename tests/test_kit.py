@@ -40,7 +40,10 @@ def test_unknown_kit_fails():
     ("sky130", "# DEVICES", '[[corner]]\nname = "hot"\nprocess = "tt"\ntemp = 125\n\n# DEVICES',
      "hot are not in the specification"),
     ("sky130", "vdd = 1.8", "vdd = 1.62", "supply 1.62 V"),
-], ids=["corner_missing", "other_temperature", "corner_not_specified", "other_supply"])
+    ("sky130", 'temp = -20\nres = "high"', 'temp = -20\nres = "low"', "ss_cold has res 'low' against 'high'"),
+    ("sg13g2", 'temp = 85\nres = "bcs"\ncap = "bcs"\n', "temp = 85\n", "ff_hot has res None against 'bcs'"),
+], ids=["corner_missing", "other_temperature", "corner_not_specified", "other_supply", "other_resistor_corner",
+        "resistor_corner_missing"])
 def test_corners_other_than_the_specification_fail(tmp_path, name, old, new, message):
     folder = copy_kits(tmp_path, name, old, new)
     with pytest.raises(kits.KitError, match=message):
@@ -59,6 +62,32 @@ def test_bad_kit_file_fails(tmp_path, old, new, message):
     folder = copy_kits(tmp_path, "sky130", old, new)
     with pytest.raises(kits.KitError, match=message):
         kits.load("sky130", folder)
+
+
+# CORNER MODELS
+def test_sky130_corner_takes_the_resistor_and_capacitor_corner_of_the_specification():
+    kit = kits.load("sky130")
+    corners = {corner["name"]: corner for corner in kit["corner"]}
+    slow = "\n".join(kits.corner_header(kit, corners["ss_cold"]))
+    assert "continuous/parameters_fet_ss.spice" in slow
+    assert "continuous/parameters_res_high.spice" in slow and "rescap/res_high__cap_high.spice" in slow
+    typical = "\n".join(kits.corner_header(kit, corners["tt"]))
+    assert "continuous/parameters_res_nom.spice" in typical and "rescap/res_typical__cap_typical.spice" in typical
+    assert "$PDK_ROOT" not in slow
+
+
+def test_sg13g2_corner_takes_the_resistor_and_capacitor_corner_of_the_specification():
+    kit = kits.load("sg13g2")
+    corners = {corner["name"]: corner for corner in kit["corner"]}
+    assert kits.corner_header(kit, corners["ff_hot"]) == [
+        ".lib cornerMOSlv.lib mos_ff", ".lib cornerMOShv.lib mos_ff", ".lib cornerRES.lib res_bcs",
+        ".lib cornerCAP.lib cap_bcs"]
+    assert kits.corner_header(kit, corners["sf"])[2:] == [".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
+
+
+def test_kit_without_corner_lines_takes_a_lib_line_a_library():
+    kit = {"models": {"library": ["one.lib", "two.lib"], "section": "mos_{process}"}}
+    assert kits.corner_header(kit, {"process": "ss"}) == [".lib one.lib mos_ss", ".lib two.lib mos_ss"]
 
 
 def test_sg13g2_devices_are_split_into_fingers_of_ten_um_or_less():

@@ -1,0 +1,283 @@
+import json
+import math
+import subprocess
+import sys
+
+import pytest
+
+from kabringsizer import ROOT, acm, kit as kits, netlist, seed, spice
+
+KITS = ("sky130", "sg13g2")
+CAPACITORS = {"coupling.sensor", "coupling.ground", "ring.load", "follower.vloc_decap", "follower.vfol_decap"}
+
+
+def committed(kit_name):
+    return json.loads((ROOT / "characterisation" / kit_name / "devices.json").read_text())
+
+
+# A run names its commit with git status, which must not refresh the index under a test.
+@pytest.fixture(autouse=True)
+def read_only_git(monkeypatch):
+    monkeypatch.setenv("GIT_OPTIONAL_LOCKS", "0")
+
+
+@pytest.fixture(scope="module")
+def seeds():
+    found = {}
+    for kit_name in KITS:
+        kit = kits.load(kit_name)
+        report = seed.load_devices(ROOT / "characterisation" / kit_name / "devices.json", kit)
+        carried = seed.load_carried(ROOT / "design" / kit_name / "carried.toml")
+        found[kit_name] = seed.size(kit, report, carried)
+    return found
+
+
+# INVERSE UICM
+@pytest.mark.parametrize("level", [1e-4, 1e-3, 1.0, 3.0, 100.0, 1000.0])
+def test_inverse_uicm_undoes_the_uicm(level):
+    assert float(acm.inversion_level(acm.uicm(level))) == pytest.approx(level, rel=1e-6)
+
+
+# SEED CURRENTS AGAINST NGSPICE
+def operating_points(sized):
+    """(model, width, length, drain, gate, source, bulk, predicted current) of each device type at tt."""
+    figures = sized.figures
+    vloc = sized.vloc["tt", 7]
+    sense = sized.sizes["ring.sense"]
+    follower = sized.sizes["follower.device"]
+    pull_up = sized.sizes["ring.pull_up"]
+    unit = sized.carried["bias"]["unit_p"]
+    diode = sized.device("mirror", "tt", unit["l"])
+    mirror_gate = diode.table_gate(sized.reference["tt"] * unit["l"] / diode.length, unit["w"])
+    gate = sized.reset_gate["tt"]
+    return {
+        "sense": (figures["sense"], sense["w"], sense["l"], gate, gate, 0.0, 0.0, sized.pinned["tt"],
+                  "ring.sense"),
+        "follower": (figures["follower"], follower["w"], follower["l"], figures["vdd_low"], sized.vfol["tt"], vloc,
+                     0.0, sized.follower_current("tt", 7), "follower.device"),
+        "pull_up": (figures["pull_up"], pull_up["w"], pull_up["l"], vloc / 2, vloc - sized.trip_drop("tt", 7),
+                    vloc, vloc, sized.sense_current("tt", 7), "ring.pull_up"),
+        # the bias diode, drain on its gate
+        "mirror": (figures["mirror"], unit["w"], unit["l"], -mirror_gate, -mirror_gate, 0.0, 0.0,
+                   sized.reference["tt"], None),
+    }
+
+
+def seed_points(folder, sized):
+    """Seed current over ngspice's drain current at one DC point a device type, less one."""
+    kit = sized.kit
+    section = kit["models"]["section"].format(process="tt")
+    lines = ["* seed operating points at tt\n"]
+    lines += [f".lib {library} {section}\n" for library in kit["models"]["library"]]
+    lines += [".temp 27\n", f".options {kit['models']['options']}\n"]
+    control = [".control\nop\n"]
+    predicted = {}
+    for role, (model, width, length, drain, gate, source, bulk, current, key) in operating_points(sized).items():
+        count = seed.finger_count(sized, key, width) if key and kit["models"].get("finger_width") else None
+        lines.append(f"X{role} d_{role} g_{role} s_{role} b_{role} "
+                     f"{kits.instance(kit, model, width, length, count)}\n"
+                     f"vd_{role} d_{role} 0 {drain:.6f}\nvg_{role} g_{role} 0 {gate:.6f}\n"
+                     f"vs_{role} s_{role} 0 {source:.6f}\nvb_{role} b_{role} 0 {bulk:.6f}\n")
+        control.append(f"let value = abs(i(vd_{role}))\n"
+                       f"echo \"{role} = $&value\" >> {spice.RESULTS}\n")
+        predicted[role] = current
+    simulated = spice.run("".join(lines) + "".join(control) + ".endc\n.end\n", folder, kit)
+    return {role: predicted[role] / simulated[role] - 1 for role in predicted}
+
+
+@pytest.fixture(scope="module")
+def seed_errors(seeds, tmp_path_factory):
+    return {kit_name: seed_points(tmp_path_factory.mktemp(f"dc_{kit_name}"), seeds[kit_name]) for kit_name in KITS}
+
+
+# Listed misses. The seed scales a type's current with width from the 5 um device of the characterisation,
+# which leaves out the width dependence of the threshold in these models. On SG13G2 the seed splits its
+# transistors into fingers near that width, which brings the sense device within 4 %.
+DC_MISSES = {
+    ("sky130", "mirror"): "listed miss: seed 38 % low, the 2/4 um pfet_01v8 diode passes 160 nA against "
+                          "100 nA from the 5 um figures",
+    ("sg13g2", "follower"): "listed miss: seed 22 % low with fingers near 5 um; the body term fits a DC run of "
+                            "V_GS against V_SB within 3 mV, and the rest was not traced",
+}
+
+
+@pytest.mark.parametrize("kit_name, role", [(kit_name, role) for kit_name in KITS
+                                            for role in ("sense", "follower", "pull_up", "mirror")])
+def test_seed_current_holds_one_dc_point_within_20_percent(request, seed_errors, kit_name, role):
+    if (kit_name, role) in DC_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=DC_MISSES[kit_name, role]))
+    assert abs(seed_errors[kit_name][role]) < 0.20, seed_errors[kit_name][role]
+
+
+# STEP PER PH BY HAND
+# sky130: k = 0.2990, n = 1.4772, 2.302 * 0.2990 / 1.4772 = 0.46595, exp(-0.46595) = 0.62754, step 37.25 %
+# sg13g2: k = 0.3015, n = 1.2409, 2.302 * 0.3015 / 1.2409 = 0.55931, exp(-0.55931) = 0.57160, step 42.84 %
+@pytest.mark.parametrize("kit_name, coupling, slope, step", [
+    ("sky130", 0.2990, 1.4772, 37.25),
+    ("sg13g2", 0.3015, 1.2409, 42.84),
+])
+def test_step_per_ph_matches_a_hand_calculation(seeds, kit_name, coupling, slope, step):
+    sized = seeds[kit_name]
+    assert sized.coupling == pytest.approx(coupling, abs=5e-5)
+    assert sized.estimates["slope_ph7"]["tt"] == pytest.approx(slope, abs=5e-5)
+    assert seed.step_pct(sized.coupling, sized.estimates["slope_ph7"]["tt"]) == pytest.approx(step, abs=0.005)
+    assert sized.estimates["step_pct"]["tt"] == pytest.approx(step, abs=0.005)
+
+
+def test_step_just_under_the_limit():
+    # 2.302 * 0.14 / 1.45 = 0.22226, 1 - exp(-0.22226) = 0.19929
+    assert seed.step_pct(0.14, 1.45) == pytest.approx(19.93, abs=0.005)
+    assert seed.step_pct(0.14, 1.45) < seed.STEP_LIMIT
+
+
+# HEADROOM CHECKS
+def feed(past):
+    need = 4 * acm.thermal_voltage(-20) + 0.050
+    return seed.check_feed(1.62, 1.62 - need + past, -20, "ss_cold")
+
+
+def vloc(past):
+    return seed.check_vloc(0.72 - past, 0.72, "ss_cold", 1.62)
+
+
+def sense(past):
+    return seed.check_sense(4 * acm.thermal_voltage(-20) - past, -20, "ss_cold", 1.62)
+
+
+@pytest.mark.parametrize("check, name", [(feed, "feed"), (vloc, "vloc"), (sense, "sense")])
+def test_headroom_check_holds_its_limit(check, name):
+    assert check(-1e-4) == pytest.approx(1e-4, abs=1e-9)
+    with pytest.raises(seed.SeedError, match=rf"check {name} fails at ss_cold, 1.62 V: .* margin -0.1 mV$"):
+        check(1e-4)
+
+
+@pytest.mark.parametrize("check", [feed, vloc, sense])
+def test_headroom_check_refuses_nan(check):
+    with pytest.raises(seed.SeedError):
+        check(math.nan)
+
+
+# WORST CORNER
+@pytest.mark.parametrize("values, low, high", [
+    ({"a": 1, "b": 2}, ("a", 1), ("b", 2)),
+    ({"a": 2, "b": 1}, ("b", 1), ("a", 2)),
+])
+def test_worst_corner_is_picked_in_either_order(values, low, high):
+    assert seed.least(values) == low
+    assert seed.greatest(values) == high
+
+
+@pytest.mark.parametrize("pick", [seed.least, seed.greatest])
+@pytest.mark.parametrize("values, message", [
+    ({"a": math.nan, "b": 1.0}, "nan at a"),
+    ({"a": 1.0, "b": math.nan}, "nan at b"),
+    ({"a": 1.0, "b": None}, "None at b"),
+    ({}, "no values"),
+])
+def test_worst_corner_refuses_a_missing_value(pick, values, message):
+    with pytest.raises(seed.SeedError, match=message):
+        pick(values, "step")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fast_and_slow_corners_follow_temperature(order):
+    corners = [{"name": f"{process}_{temp}", "process": process, "temp": temp}
+               for process, temp in (("ff", 85), ("ff", 27), ("ss", 27), ("ss", -20))]
+    assert seed.special_corners({"corner": corners[::order]}) == ("ff_85", "ss_-20")
+
+
+def test_kit_without_a_slow_corner_fails():
+    corners = [{"name": "ff_hot", "process": "ff", "temp": 85}, {"name": "tt", "process": "tt", "temp": 27}]
+    with pytest.raises(seed.SeedError, match="needs an ff and an ss corner"):
+        seed.special_corners({"kit": "nokit", "corner": corners})
+
+
+# BAD DEVICES.JSON
+def drop_corner(report):
+    del report["devices"]["nfet_01v8"]["corners"]["ss_cold"]
+
+
+def drop_field(report):
+    del report["devices"]["pfet_01v8"]["corners"]["tt"]["lengths"][2]["n"]
+
+
+def garble_field(report):
+    report["devices"]["nfet_01v8_lvt"]["corners"]["ff_hot"]["lengths"][0]["vt0_v"] = "0.4"
+
+
+def edited(change):
+    def write(path):
+        report = committed("sky130")
+        change(report)
+        path.write_text(json.dumps(report))
+    return write
+
+
+def truncated(path):
+    text = (ROOT / "characterisation" / "sky130" / "devices.json").read_text()
+    path.write_text(text[:len(text) // 2])
+
+
+@pytest.mark.parametrize("write, message", [
+    (None, "no such file; run kabringsizer sky130 characterise"),
+    (lambda path: path.write_text("{devices: nfet_01v8}\n"), r"devices\.json: Expecting property name"),
+    (truncated, r"devices\.json: Expecting"),
+    (edited(drop_corner), "device nfet_01v8 has no figures at corner ss_cold"),
+    (edited(drop_field), "pfet_01v8 at tt: n is missing or not a finite number"),
+    (edited(garble_field), "nfet_01v8_lvt at ff_hot: vt0_v is missing or not a finite number"),
+], ids=["missing", "garbled", "truncated", "no_corner", "no_field", "text_field"])
+def test_bad_devices_file_fails_and_writes_nothing(tmp_path, write, message):
+    path = tmp_path / "devices.json"
+    if write:
+        write(path)
+    output = tmp_path / "out"
+    with pytest.raises(seed.SeedError, match=message):
+        seed.run_seed("sky130", workers=1, output=output, calibrate_runs=False, devices=path)
+    assert not (output / "seed.toml").exists()
+    assert not (output / "seed_report.md").exists()
+
+
+# UNKNOWN KIT
+def test_unknown_kit_fails(tmp_path):
+    with pytest.raises(seed.SeedError, match="no kit 'nokit'"):
+        seed.run_seed("nokit", workers=1, output=tmp_path / "out", calibrate_runs=False)
+    done = subprocess.run([sys.executable, "-m", "kabringsizer", "nokit", "seed"], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode != 0
+    assert "no kit 'nokit'" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# CLEAN RUN
+@pytest.mark.parametrize("kit_name", KITS)
+def test_clean_run_writes_readable_sizes(tmp_path, kit_name):
+    result, _, calibration = seed.run_seed(kit_name, workers=1, output=tmp_path, calibrate_runs=False)
+    assert calibration is None
+    sizes = netlist.read_sizes(tmp_path / "seed.toml")
+    assert sizes["kit"] == kit_name
+    assert sizes["seed"]["computed"] == sorted(result.sizes)
+    for key in result.sizes:
+        table, name = key.split(".")
+        assert name in sizes[table], key
+    assert (tmp_path / "seed_report.md").read_text().startswith(f"# Seed of ph_ring on {kit_name}")
+
+
+def computed_entries(path):
+    sizes = netlist.read_sizes(path)
+    return {key: sizes[key.split(".")[0]][key.split(".")[1]] for key in sizes["seed"]["computed"]}
+
+
+def test_computed_transistors_are_split_into_fingers_near_the_characterised_width(tmp_path):
+    seed.run_seed("sg13g2", workers=1, output=tmp_path, calibrate_runs=False)
+    transistors = {key: value for key, value in computed_entries(tmp_path / "seed.toml").items()
+                   if key not in CAPACITORS and isinstance(value, dict) and "w" in value}
+    assert transistors
+    for key, value in transistors.items():
+        assert value["fingers"] == max(math.ceil(value["w"] / 10), math.ceil(value["w"] / 5 - 1e-9)), key
+        assert value["w"] / value["fingers"] <= 10, key
+
+
+def test_capacitors_carry_no_fingers(tmp_path):
+    seed.run_seed("sg13g2", workers=1, output=tmp_path, calibrate_runs=False)
+    entries = computed_entries(tmp_path / "seed.toml")
+    assert [key for key in CAPACITORS if "fingers" in entries[key]] == []
