@@ -36,6 +36,10 @@ One-thread times of the ripple runs in hand runs of the same deck on the same ex
 
 Against the runs of the first table below, this is about 1,140 core-seconds more: 729 s for the locked runs, about 280 s for the second start of the 1 us ripple and about 130 s for the detuned ones. The total stays under the hour, so ripple_shift and ripple_detuned keep both start phases.
 
+## The seed
+
+`make test` also makes both kits' seeds again and compares them with the committed ones. Held to two cores by taskset at 38fbd05, `make seed` took 8.9 s of wall time and 13.9 s of user and system time, most of it the five SKY130 calibration transients, and the seed's unit tests add about 11 s. That is about 25 core-seconds on top of the CI run above, which was not timed again.
+
 ## Benches
 
 Each window of a bench lasts a set number of cycles of `out`, not a set time. The deck pauses on every edge of `out` and changes its sources during the pauses, so a fast corner costs no more simulated cycles than a slow one. A ring that stops is caught by a time cap at a floor of 0.1 MHz at pH 7, which is the powerup row's own floor. The fault that shorts the floating gate to the local rail runs the ring near 20 MHz inside while `out` stops, and this cap keeps its run short as well.

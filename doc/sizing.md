@@ -1,0 +1,137 @@
+# Sizing: the seed
+
+The seed is the sizing tool's second step. It takes the device figures of the characterisation (`characterisation/KIT/devices.json`), the kit file's targets and figures (`kits/KIT.toml`, table [seed]) and the locked limits, and computes the core of the block from written relations, with no optimiser. The devices that no relation sizes (comparator, start-up, cascodes, hold, pull-down, reset switch) are carried from `design/KIT/carried.toml`. The output, `design/KIT/seed.toml`, has the form of sizes.toml, so the netlist template, the layout and the benches read it as they are. Each entry says whether it is computed, with its relation, or carried. The short report `design/KIT/seed_report.md` gives every estimate at every corner, the headroom checks, the targets and rows with their margins, and the calibration.
+
+    kabringsizer sky130 seed
+    kabringsizer sg13g2 seed
+
+Both files are generated and committed with the command and run named inside. `--output` writes them elsewhere, and `make seed` makes both kits' seeds again in `build/seed/` and fails unless they equal the committed ones but for the run. A headroom check that fails, a missing or garbled devices.json, a corner missing from it, or a calibration run that fails stops the step before anything is written.
+
+## Relations
+
+Currents are taken from the inverse of the UICM, i_f = 2e exp((V_P - V_S)/phi_t) in weak inversion and the full inverse elsewhere, with n read at the operating point from the gm/ID table of the characterisation, never from the peak. A source above the bulk (the follower and its replica) takes the body effect as a threshold shift gamma (sqrt(2 phi_F + V_SB) - sqrt(2 phi_F)), because the ACM's n V_S overstates it by about 60 mV at `vloc`. pMOS currents come from the saturation tables, because the ACM figures of the SKY130 pMOS types are only indicative (doc/characterisation.md). The tt corner sets the sizes, and every corner is estimated with them.
+
+| Entry | Relation |
+|---|---|
+| bias.resistor | I_ref = 0.5 uA / (3 + replica feed units) from the budget for the bias and the replica. MB1 and the K units of MB2 share V_P, so V_R = phi_t (uicm(i_1) - uicm(i_1 / K)), and R = V_R / I_ref at tt, split into segments of at most 25 um. I_ref at each corner solves V_R(I) = I R with that corner's sheet resistance. |
+| reset.feed_units | the fewest mirror units whose current charges C_fg from -0.3 V of trapped charge to `vrst`, plus five time constants n C_fg phi_t / I_rep, within half of t_rst = 20 us at the slow, cold corner |
+| reset.replica_units | the sense current of all stages at pH 7 and tt near 0.25 uA, N I_rep / units |
+| ring.sense | W/L for an inversion level of 0.07 at pH 4 at the fast, hot corner (limit 0.1), where `fg` sits 3 k 2.302 kT/q above `vrst` |
+| coupling.sensor, coupling.ground | k = C_S / (C_S + C_G + C_par) of 0.3, or more if the step 1 - exp(-2.302 k / n) falls under 1.25 times 20 % at any corner. C_par is the sense gates at their weak-inversion capacitance plus the wiring of `fg`. C_S is raised, if needed, to hold the drift at 37 C to 6 pH/min over 1.25, I_L 60 s / (C_S 2.302 kT/q), and C_S + C_G is kept within 0.5 to 1.5 pF. |
+| follower.device | W for `vfol` at the slow, cold corner of at most min(top of the `vfol` range, 1.62 V - 4 phi_t - 50 mV - a margin) with `vloc` at its target, and an inversion level of at most 1 at pH 4, fast and hot |
+| follower.replica | the follower's current density at pH 7 and tt, so that `vloc` sits near `vx` |
+| follower.level | the lower device of the stack, whose V_GS at the stack current puts `vx` at the floor of `vloc` plus a margin at the slow, cold corner (an nfet_01v8 diode on SKY130, a pMOS diode on SG13G2, so that `vloc` tracks the pull-ups) |
+| follower.feed_units | the stack current charges the `vfol` decap to `vfol` within a quarter of t_rst at the slow corner |
+| follower.bleed_units | 0.3 uA of the budget |
+| follower.vfol_decap | 50 times the gate-drain overlap from `vdd` of the follower and the feed, so that 50 mV of ripple puts about 1 mV on `vfol` |
+| follower.vloc_decap | the ring's charge per edge, C_node `vloc`, gives 20 mV on `vloc`, up to one MiM of 30 um a side |
+| ring.pull_up | full drive from `vloc` at pH 4 gives five times the sense current at every corner |
+| ring.load | the least MiM that keeps the charge a node shares with its foot to half the trip drop at pH 7 at every corner, and the fastest ring under the comparator's limit |
+| ring.stages | the fewest stages (3, 5, 7 and up) whose fastest ring, pH 4 at the fast, hot corner, stays under the comparator's limit with no more load than the charge sharing asks |
+| fingers (SG13G2) | as many fingers as bring each near the characterised width of 5 um, and none wider than 10 um, because the seed scales the 5 um figures and the models' threshold depends on the finger's width |
+
+The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The small-signal estimate f0 = tan(pi/N) gds / (2 pi C_L) was not coded, because the starved ring runs far from it. The report prints the estimate with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
+
+The calibration run also checks the seed's other estimates at every corner. At tt it gives `vrst` 0.392 V against 0.395 V, `vfol` 1.354 V against 1.328 V, `vloc` 0.850 V against 0.818 V, I_ref 113.9 nA against 99.9 nA and a supply current of 2.491 uA against 2.495 uA (design/sky130/seed_report.md). The beta multiplier's resistor carries 14 % more current than the relation gives at every corner, as in the hand-sized block (64 nA on 664 kOhm, where the same relation gives 56 nA). This was not traced. The follower's bleed and ring currents come from I_ref, which puts part of the 32 mV on `vloc`.
+
+The first cut of the frequency left the foot out, and the calibration found the seed's ring 13 times faster than estimated at tt: a 29 um sense device put about 15 fF on each foot, which the pull-down filled from its node at once, so the fall was hardly starved. The foot's charge sharing, and the load it asks for, came from that run.
+
+### Headroom checks
+
+At the slow, cold corner and the low supply (1.62 V on SKY130, 1.08 V on SG13G2), each a clear error that names the check, the corner and the margin:
+
+- the source that feeds `vfol` keeps at least 4 phi_t + 50 mV
+- `vloc` at pH 4, with the follower's droop from pH 10 to pH 4, stays at or above 0.72 V (SKY130) or 0.6 V (SG13G2)
+- each sense device keeps at least 4 phi_t across it at the trip point at pH 4, where the foot sits at the lower of the output's trip level and `vloc` less the pull-down's V_GS
+
+### Kit figures
+
+The [seed] table of each kit file holds the device types of each role, the lengths chosen, the targets, and figures read once by ngspice AC and DC runs at each corner on 2026-12-24 with short decks that are not kept: the resistor's sheet resistance per um at each corner (res_xhigh_po_0p35 on SKY130, rhigh on SG13G2), the MiM's capacitance per area and per perimeter, gate capacitances per area at the operating points, junction capacitance per um of width, and the follower type's body coefficient. The wiring allowances and the layout factor (the layout area of 13865cc, 7529 um2, over its summed device and capacitor areas, 3.84) come from the SKY130 layout, and SG13G2 borrows them until its own block is drawn. The hold drift's leakage is MR's junction on SKY130 (2.15 fA at 37 C, leakage bench of 13865cc) and the sense gates' tunnelling on SG13G2 (116 fA/um2 near pH 4 at tt and 37 C, design review, finding 15).
+
+## The seed on both kits
+
+Figures of design/KIT/seed_report.md, run of 2026-12-24 at 38fbd05.
+
+| Quantity | SKY130 | SG13G2 |
+|---|---|---|
+| stages | 3 | 3 |
+| sense device | 43.23/1, nfet_01v8 | 33.41/0.5, sg13_lv_nmos, 7 fingers |
+| pull-up | 2.79/1, pfet_01v8_lvt | 0.9/1, sg13_lv_pmos |
+| follower | 29.22/2, nfet_01v8_lvt | 83.43/2, sg13_lv_nmos, 17 fingers |
+| load MiM | 9.5 x 9.5 um | 9.4 x 9.4 um |
+| C_S, C_G | 14.6 and 13.6 um a side | 18.7 and 25.4 um a side |
+| k, C_fg | 0.299, 1.455 pF | 0.302, 1.750 pF |
+| I_ref at tt, ss_cold, ff_hot | 99.9, 72.6, 142.4 nA | 100.0, 59.5, 189.6 nA |
+| `vloc` at pH 4, ss_cold, 1.62 V or 1.08 V | 0.765 V | 0.617 V |
+| headroom margins: feed, `vloc`, sense | 128.0, 44.7, 40.3 mV | 35.9, 17.2, 42.1 mV |
+| supply current at pH 7, worst corner | 3.56 uA (ff_hot) | 4.28 uA (ff_hot) |
+| area estimate | 8716 um2 | 13934 um2 |
+
+The seed gives three stages on both kits, where the hand-sized SKY130 block has five. Its sense current is larger (0.25 uA against 0.16 uA at tt), so its sense devices are wider and their feet share more charge, and the load MiM that holds the sharing also slows the ring enough for the comparator with three stages.
+
+On SG13G2 the seed misses two of its targets, and its calibration is not run, because the SG13G2 template is drawn in the next step:
+
+- The sense current of all stages at pH 7 is 0.178 uA at ss_cold, under the 0.2 uA target. rhigh's sheet resistance rises by 39 % at the worst case, so I_ref falls to 59.5 nA there.
+- The hold drift estimate is about 10,700 pH/min against 6 pH/min. The three sense gates of 16.7 um2 each draw 5.8 pA of tunnelling current together, and C_S would have to be about 1.2 nF. This is finding 15 of the design review, and the row stands in signoff/pending for the SG13G2 block.
+- `vrst` is 0 V at ff_hot, so at pH 10 `fg` sits below ground and the reset switch's off state sees little negative V_GS there. The SG13G2 schematic has to weigh this with the hv switch.
+
+## SKY130 seed on the schematic
+
+`make seed-compare` runs ph_sweep and supply with `signoff sim ... --schematic` on the hand-sized block (`design=sky130`) and on the seed (`design=sky130_seed`). The figures below come from that run on 2026-12-24 at 38fbd05 with the seed of that commit's run. The schematic has no wiring, so both blocks run faster than after extraction.
+
+| Row | Corner | Hand-sized | Seed |
+|---|---|---|---|
+| sensitivity (%, at least 20) | tt | 34.80 | 30.26 |
+| | ss_cold | 37.97 | 33.49 |
+| | ff_hot | 30.37 | 27.09 |
+| | sf | 36.88 | 31.84 |
+| | fs | 30.60 | 28.31 |
+| linearity (at least 0.995) | tt | 0.99871 | 0.99853 |
+| | ss_cold | 0.99947 | 0.99901 |
+| | ff_hot | 0.99977 | 0.99947 |
+| | sf | 0.99901 | 0.99883 |
+| | fs | 0.99908 | 0.99907 |
+| supply_current (uA, at most 5) | tt | 1.441 | 2.492 |
+| | ss_cold | 0.973 | 1.741 |
+| | ff_hot | 2.361 | 3.954 |
+| | sf | 1.306 | 2.322 |
+| | fs | 1.602 | 2.705 |
+| supply_shift (%, at most 2) | tt | 0.289 | 0.278 |
+| | ss_cold | 0.327 | 0.236 |
+| | ff_hot | 0.312 | 0.205 |
+| | sf | 0.370 | 0.265 |
+| | fs | 0.418 | 0.328 |
+
+The seed meets every row of the two benches at every corner on the schematic. Its supply current is 1.7 times the hand-sized block's, because the seed spends the whole budget of the architecture (0.25 uA of sense current, 100 nA of reference current), and its smallest step is 3 to 5 points lower. The ripple, powerup, reset and leakage benches and the extraction were not run on the seed.
+
+Frequency of the seed at pH 4, 7 and 10 (MHz), predicted (each corner's pH 7 ratio times the estimate without wiring, design/sky130/seed_report.md) against simulated (ph_sweep above):
+
+| Corner | Ratio at pH 7 | pH 4 predicted | simulated | pH 7 predicted | simulated | pH 10 predicted | simulated |
+|---|---|---|---|---|---|---|---|
+| tt | 1.659 | 1.481 | 1.372 | 0.440 | 0.441 | 0.144 | 0.120 |
+| ss_cold | 1.520 | 0.716 | 0.656 | 0.182 | 0.183 | 0.051 | 0.044 |
+| ff_hot | 1.098 | 2.471 | 3.261 | 1.233 | 1.233 | 8.558 | 0.430 |
+| sf | 1.781 | 1.151 | 1.032 | 0.310 | 0.310 | 0.089 | 0.080 |
+| fs | 1.179 | 1.718 | 1.980 | 0.686 | 0.687 | 0.442 | 0.212 |
+
+The pH 7 figures agree within 0.3 %, as the calibration was made there on a deck of its own, which is also the second simulation of the calibration's frequency at one point. Elsewhere the misses have two causes:
+
+- The estimate's step per pH is 37 % at every corner, from the sense current alone, where the schematic gives 27 to 33 %. Part of each stage delay is not starved (design note, Hand calculations), so the predictions run 8 to 20 % high at pH 4 and 10 at tt, ss_cold and sf.
+- At ff_hot and fs, and most at ff_hot and pH 10, the estimate takes the foot as drained to ground before each fall. There the trip drop is small (the pull-up passes 20 nA with under 0.1 V of V_SG at ff_hot), the shared drop nearly equals it, and the estimate runs off (8.6 MHz against 0.43 MHz). The foot is not drained to ground when the swing is small, so this is a fault of the relation, not of the block.
+
+## Tests
+
+`tests/test_seed.py` holds the inverse UICM to the UICM within 1e-6 in weak, moderate and strong inversion, the seed's current to one ngspice DC point per device type at its operating point within 20 %, the step per pH at tt to a hand calculation, each headroom check just inside and just past its limit and with a NaN, every pick of a worst corner with unequal values in both orders, and a missing, garbled or truncated devices.json, a corner missing from it, a missing or garbled figure and the kit nokit, which fail and write nothing. `tests/test_calibration.py` holds the calibration's measurement to a square wave of known period and refuses a record with a column missing.
+
+The DC points at tt, seed against ngspice:
+
+| Kit | Sense | Follower | Pull-up | Mirror diode |
+|---|---|---|---|---|
+| SKY130 | -19 % | -15 % | -5 % | -38 %, listed miss |
+| SG13G2 | -4 % | -22 %, listed miss | -14 % | -10 % |
+
+The seed scales each type's current with width from the 5 um device of the characterisation, and the models' threshold depends on width. The carried 2/4 um pfet_01v8 unit passes 160 nA where the 5 um figures give 100 nA. Only the comparator's current is taken from that unit's absolute V_SG, because every mirror ratio is between equal units. On SG13G2 the finger relation above took the sense device from -33 % to -4 %. The SG13G2 follower stays 22 % low with fingers near 5 um, and its body term fits a DC run of V_GS against V_SB from 0 to 0.8 V within 3 mV, so the rest lies in the current at zero V_SB. It was not traced.
+
+## Run time
+
+The SKY130 seed runs its five calibration transients at once, about 4 s each on one core, and the SG13G2 seed runs none. `make seed`, both kits with the comparison against the committed files, took 8.9 s of wall time and 13.9 s of user and system time held to two cores by taskset, at 38fbd05. `tests/test_seed.py` and `tests/test_calibration.py` add about 11 s on one core. The seed thus adds about 25 core-seconds to `.ci/run`. `make seed-compare` ran outside CI in about 6 minutes on eight cores.
