@@ -501,7 +501,8 @@ class Seed:
         self.sizes["follower.bleed_units"] = self.bleed
         target = figures["vloc_floor"] + figures["vloc_margin"]
         ceiling = min(figures["vfol_range"][1],
-                      figures["vdd_low"] - 4 * acm.thermal_voltage(slow["temp"]) - FEED_HEADROOM - figures["feed_margin"])
+                      figures["vdd_low"] - 4 * acm.thermal_voltage(slow["temp"]) - FEED_HEADROOM
+                      - figures["feed_margin"])
 
         # follower width from the feed's headroom at the slow corner and its level at the fast one
         device = self.device("follower", self.slow, length)
@@ -609,6 +610,15 @@ class Seed:
         capacitance = self.node_capacitance(load_side, wiring) + self.foot_capacitance()
         return self.sense_current(corner, ph) / (2 * self.stages * capacitance * starved)
 
+    def small_signal(self, corner, ph):
+        """f0 = tan(pi / N) gds / (2 pi C_L), with gds of the pull-up in saturation at the sense current from its
+        DIBL coefficient, gm sigma, and C_L the node on the schematic."""
+        device = self.device("pull_up", corner, self.figures["pull_up_length"])
+        current = self.sense_current(corner, ph)
+        output = current * abs(device.sigma) / (device.slope(device.levels[0]) * device.thermal)
+        load = self.node_capacitance(self.sizes["ring.load"]["w"], wiring=False)
+        return math.tan(math.pi / self.stages) * output / (2 * math.pi * load)
+
     def mirrored(self, corner, size):
         """Current of a pMOS on vbp at the bias diode's V_SG."""
         unit = self.carried["bias"]["unit_p"]
@@ -666,6 +676,7 @@ class Seed:
             self.estimates[f"f_ph{ph}_mhz"] = {corner: 1e-6 * self.frequency(corner, ph) for corner in self.corners}
             self.estimates[f"f_schematic_ph{ph}_mhz"] = {corner: 1e-6 * self.frequency(corner, ph, wiring=False)
                                                          for corner in self.corners}
+        self.estimates["f0_ph7_mhz"] = {corner: 1e-6 * self.small_signal(corner, 7) for corner in self.corners}
         self.estimates["level_ph4"] = {corner: self.sense_level(corner, 4) for corner in self.corners}
         self.estimates["vrst_v"] = self.reset_gate
 
@@ -925,7 +936,9 @@ ESTIMATES = (
     ("foot_ph4_mv", "across M_S at the trip point, pH 4 (mV)", 0),
     ("speed_ratio", "pull-up over sense current, pH 4", 1), ("comparator_limit_mhz", "comparator's limit (MHz)", 2),
     ("f_schematic_ph4_mhz", "f, pH 4, schematic (MHz)", 3), ("f_schematic_ph7_mhz", "f, pH 7, schematic (MHz)", 3),
-    ("f_schematic_ph10_mhz", "f, pH 10, schematic (MHz)", 3), ("f_ph4_mhz", "f, pH 4, with wiring (MHz)", 3),
+    ("f_schematic_ph10_mhz", "f, pH 10, schematic (MHz)", 3),
+    ("f0_ph7_mhz", "small-signal f0, pH 7, schematic (MHz)", 4),
+    ("f_ph4_mhz", "f, pH 4, with wiring (MHz)", 3),
     ("f_ph7_mhz", "f, pH 7, with wiring (MHz)", 3), ("f_ph10_mhz", "f, pH 10, with wiring (MHz)", 3),
     ("supply_ua", "supply current, pH 7 (uA)", 2),
 )

@@ -30,7 +30,7 @@ Currents are taken from the inverse of the UICM, i_f = 2e exp((V_P - V_S)/phi_t)
 | ring.stages | the fewest stages (3, 5, 7 and up) whose fastest ring, pH 4 at the fast, hot corner, stays under the comparator's limit with no more load than the charge sharing asks |
 | fingers (SG13G2) | as many fingers as bring each near the characterised width of 5 um, and none wider than 10 um, because the seed scales the 5 um figures and the models' threshold depends on the finger's width |
 
-The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The small-signal estimate f0 = tan(pi/N) gds / (2 pi C_L) was not coded, because the starved ring runs far from it. The report prints the estimate with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
+The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The report also prints the small-signal estimate f0 = tan(pi/N) gds / (2 pi C_L) at pH 7, with gds of the pull-up in saturation at the sense current taken from its DIBL coefficient (gm sigma) and C_L the node on the schematic. It lies far under the ring's frequency, 0.13 MHz against 0.44 MHz simulated at tt on SKY130 and 0.009 MHz against a large-signal estimate of 0.43 MHz on SG13G2, whose pMOS has little DIBL, so it sizes nothing. The large-signal estimate is printed with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
 
 The calibration run also checks the seed's other estimates at every corner. At tt it gives `vrst` 0.392 V against 0.395 V, `vfol` 1.354 V against 1.328 V, `vloc` 0.850 V against 0.818 V, I_ref 113.9 nA against 99.9 nA and a supply current of 2.491 uA against 2.495 uA (design/sky130/seed_report.md). The beta multiplier's resistor carries 14 % more current than the relation gives at every corner, as in the hand-sized block (64 nA on 664 kOhm, where the same relation gives 56 nA). This was not traced. The follower's bleed and ring currents come from I_ref, which puts part of the 32 mV on `vloc`.
 
