@@ -1069,7 +1069,8 @@ def run_seed(kit_name, workers=1, output=None, runs=None, calibrate_runs=True, d
         note = "not run (--no-calibration)"
     else:
         note = f"not run: the {kit_name} template is drawn in a later step"
-    run = run_name((f"design/{kit_name}/seed.toml", f"design/{kit_name}/seed_report.md"))
+    # Either kit's seed output does not count as a change to what made this one.
+    run = run_name(("design/*/seed.toml", "design/*/seed_report.md"))
     output = Path(output) if output else ROOT / "design" / kit_name
     output.mkdir(parents=True, exist_ok=True)
     (output / "seed.toml").write_text(seed_toml(seed, run, note, sources))
