@@ -50,7 +50,7 @@ The [seed] table of each kit file holds the device types of each role, the lengt
 
 ## The seed on both kits
 
-Figures of design/KIT/seed_report.md, run of 2026-12-24 at ee67ad8. Its sizes equal those of the run at 38fbd05, on which the schematic runs below were made.
+Figures of design/KIT/seed_report.md, run of 2026-12-24 at a4912bf. Its sizes equal those of the run at 38fbd05, on which the schematic runs below were made.
 
 | Quantity | SKY130 | SG13G2 |
 |---|---|---|
