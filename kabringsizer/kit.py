@@ -28,7 +28,8 @@ def _read(path):
         raise KitError(f"{path}: {error}") from None
 
 
-def _need(table, key, kind, where):
+def need(table, key, kind, where):
+    """table[key] if it is of the kind asked for; an integer passes for a float."""
     if key not in table:
         raise KitError(f"{where}: no {key}")
     value = table[key]
@@ -68,52 +69,52 @@ def load(name, folder=KITS, root=ROOT):
         raise KitError(f"no kit {name!r} is described; kits: {known}")
     kit = _read(path)
     where = str(path)
-    if _need(kit, "kit", str, where) != name:
+    if need(kit, "kit", str, where) != name:
         raise KitError(f"{where}: names kit {kit['kit']!r}")
-    _need(kit, "vdd", float, where)
+    need(kit, "vdd", float, where)
     kit["vdd"] = float(kit["vdd"])
 
     # MODELS
-    models = _need(kit, "models", dict, where)
+    models = need(kit, "models", dict, where)
     library = models.get("library")
     libraries = [library] if isinstance(library, str) else library
     if not libraries or not all(isinstance(item, str) for item in libraries):
         raise KitError(f"{where}: models.library must be a path or a list of paths")
     models["library"] = [expand(item) for item in libraries]
-    _need(models, "section", str, where + " models")
-    _need(models, "instance", str, where + " models")
-    _need(models, "options", str, where + " models")
+    need(models, "section", str, where + " models")
+    need(models, "instance", str, where + " models")
+    need(models, "options", str, where + " models")
     if "spiceinit" in models:
-        models["spiceinit"] = expand(_need(models, "spiceinit", str, where + " models"))
-    models["unit"] = _need(models, "unit", float, where + " models") if "unit" in models else 1.0
+        models["spiceinit"] = expand(need(models, "spiceinit", str, where + " models"))
+    models["unit"] = need(models, "unit", float, where + " models") if "unit" in models else 1.0
     if "finger_width" in models:
-        models["finger_width"] = _need(models, "finger_width", float, where + " models")
+        models["finger_width"] = need(models, "finger_width", float, where + " models")
 
     # CORNERS
-    corners = _need(kit, "corner", list, where)
+    corners = need(kit, "corner", list, where)
     for corner in corners:
         label = f"{where} corner {corner.get('name', '?')}"
-        _need(corner, "name", str, label)
-        _need(corner, "process", str, label)
-        corner["temp"] = _need(corner, "temp", float, label)
-    limits = _read(root / _need(kit, "limits", str, where))
+        need(corner, "name", str, label)
+        need(corner, "process", str, label)
+        corner["temp"] = need(corner, "temp", float, label)
+    limits = _read(root / need(kit, "limits", str, where))
     locked = limits.get("corner")
     if not locked:
         raise KitError(f"{kit['limits']}: no corners")
     check_corners(kit, [dict(corner, temp=float(corner["temp"])) for corner in locked])
 
     # DEVICES
-    devices = _need(kit, "device", list, where)
+    devices = need(kit, "device", list, where)
     seen = set()
     for device in devices:
         label = f"{where} device {device.get('name', '?')}"
-        if _need(device, "name", str, label) in seen:
+        if need(device, "name", str, label) in seen:
             raise KitError(f"{label}: described twice")
         seen.add(device["name"])
-        if _need(device, "polarity", str, label) not in POLARITIES:
+        if need(device, "polarity", str, label) not in POLARITIES:
             raise KitError(f"{label}: polarity must be n or p")
-        device["width"] = _need(device, "width", float, label)
-        lengths = _need(device, "lengths", list, label)
+        device["width"] = need(device, "width", float, label)
+        lengths = need(device, "lengths", list, label)
         if not lengths or not all(isinstance(item, (int, float)) and item > 0 for item in lengths):
             raise KitError(f"{label}: lengths must be positive numbers")
         device["lengths"] = [float(item) for item in lengths]

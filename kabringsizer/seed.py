@@ -309,22 +309,16 @@ FOLLOWER_LEVEL = 1.0                   # follower inversion level at pH 4, fast 
 
 
 def targets(kit):
-    table = kit.get("seed")
-    if not isinstance(table, dict):
-        raise SeedError(f"kits/{kit['kit']}.toml: no [seed] table")
-    found = {}
-    for key, kind in SEED_KEYS.items():
-        if key not in table:
-            raise SeedError(f"kits/{kit['kit']}.toml: [seed] has no {key}")
-        value = table[key]
-        if kind is float and isinstance(value, int) and not isinstance(value, bool):
-            value = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise SeedError(f"kits/{kit['kit']}.toml: [seed] {key} is not a {kind.__name__}")
-        found[key] = value
+    """The kit file's [seed] table, every key present and of its kind."""
+    where = f"kits/{kit['kit']}.toml [seed]"
+    try:
+        table = kits.need(kit, "seed", dict, f"kits/{kit['kit']}.toml")
+        found = {key: kits.need(table, key, kind, where) for key, kind in SEED_KEYS.items()}
+    except kits.KitError as error:
+        raise SeedError(str(error)) from None
     corners = {corner["name"] for corner in kit["corner"]}
     if set(found["resistor_ohm_per_um"]) != corners:
-        raise SeedError(f"kits/{kit['kit']}.toml: [seed] resistor_ohm_per_um must name every corner")
+        raise SeedError(f"{where}: resistor_ohm_per_um must name every corner")
     return found
 
 
@@ -435,10 +429,9 @@ class Seed:
         self.replica = replica
         self.reset_gate = {corner: device[corner].gate_for(pinned[corner], width, length) for corner in self.corners}
 
-    def sense_current(self, corner, ph, coupling=None):
-        coupling = self.coupling if coupling is None else coupling
+    def sense_current(self, corner, ph):
         size = self.sizes["ring.sense"]
-        gate = self.reset_gate[corner] + coupling * per_ph(self.corners[corner]["temp"]) * (7 - ph)
+        gate = self.reset_gate[corner] + self.coupling * per_ph(self.corners[corner]["temp"]) * (7 - ph)
         return self.sense_device[corner].current(size["w"], size["l"], gate, drain=self.reset_gate[corner])
 
     def sense_level(self, corner, ph):

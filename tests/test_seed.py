@@ -281,3 +281,16 @@ def test_capacitors_carry_no_fingers(tmp_path):
     seed.run_seed("sg13g2", workers=1, output=tmp_path, calibrate_runs=False)
     entries = computed_entries(tmp_path / "seed.toml")
     assert [key for key in CAPACITORS if "fingers" in entries[key]] == []
+
+
+# KIT TARGETS
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("mim"), r"\[seed\]: no mim"),
+    (lambda table: table.update(mim_ff_per_um2="2.0"), "mim_ff_per_um2 is not a float"),
+    (lambda table: table["resistor_ohm_per_um"].pop("fs"), "resistor_ohm_per_um must name every corner"),
+], ids=["missing", "text", "corner_missing"])
+def test_bad_seed_table_fails(change, message):
+    kit = kits.load("sky130")
+    change(kit["seed"])
+    with pytest.raises(seed.SeedError, match=message):
+        seed.targets(kit)
