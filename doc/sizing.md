@@ -30,11 +30,11 @@ Currents are taken from the inverse of the UICM, i_f = 2e exp((V_P - V_S)/phi_t)
 | ring.stages | the fewest stages (3, 5, 7 and up) whose fastest ring, pH 4 at the fast, hot corner, stays under the comparator's limit with no more load than the charge sharing asks |
 | fingers (SG13G2) | as many fingers as bring each near the characterised width of 5 um, and none wider than 10 um, because the seed scales the 5 um figures and the models' threshold depends on the finger's width |
 
-The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The report also prints the small-signal estimate f0 = tan(pi/N) gds / (2 pi C_L) at pH 7, with gds of the pull-up in saturation at the sense current taken from its DIBL coefficient (gm sigma) and C_L the node on the schematic. It lies far under the ring's frequency, 0.13 MHz against 0.44 MHz simulated at tt on SKY130 and 0.009 MHz against a large-signal estimate of 0.43 MHz on SG13G2, whose pMOS has little DIBL, so it sizes nothing. The large-signal estimate is printed with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
+The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The report also prints the small-signal estimate f0 = tan(pi/N) gds / (2 pi C_L) at pH 7, with gds of the pull-up in saturation at the sense current taken from its DIBL coefficient (gm sigma) and C_L the node on the schematic. It lies far under the ring's frequency, 0.13 MHz against 0.44 MHz simulated at tt on SKY130 and 0.009 MHz against a large-signal estimate of 0.43 MHz on SG13G2 (seed runs at a4912bf), whose pMOS has little DIBL, so it sizes nothing. The large-signal estimate is printed with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
 
-The calibration run also checks the seed's other estimates at every corner. At tt it gives `vrst` 0.392 V against 0.395 V, `vfol` 1.354 V against 1.328 V, `vloc` 0.850 V against 0.818 V, I_ref 113.9 nA against 99.9 nA and a supply current of 2.491 uA against 2.495 uA (design/sky130/seed_report.md). The beta multiplier's resistor carries 14 % more current than the relation gives at every corner, as in the hand-sized block (64 nA on 664 kOhm, where the same relation gives 56 nA). This was not traced. The follower's bleed and ring currents come from I_ref, which puts part of the 32 mV on `vloc`.
+The calibration run also checks the seed's other estimates at every corner. At tt it gives `vrst` 0.392 V against 0.395 V, `vfol` 1.354 V against 1.328 V, `vloc` 0.850 V against 0.818 V, I_ref 113.9 nA against 99.9 nA and a supply current of 2.491 uA against 2.495 uA (design/sky130/seed_report.md, run at a4912bf). The beta multiplier's resistor carries 14 % more current than the relation gives at every corner, as in the hand-sized block (64 nA on 664 kOhm at tt in the design note's operating point, where the same relation, worked by hand, gives 56 nA). This was not traced. The follower's bleed and ring currents come from I_ref, which puts part of the 32 mV on `vloc`.
 
-The first cut of the frequency left the foot out, and the calibration found the seed's ring 13 times faster than estimated at tt: a 29 um sense device put about 15 fF on each foot, which the pull-down filled from its node at once, so the fall was hardly starved. The foot's charge sharing, and the load it asks for, came from that run.
+The first cut of the frequency left the foot out, and its calibration run found the seed's ring 13 times faster than estimated at tt (2026-12-24, on the first cut, which was not committed): a 29 um sense device put about 15 fF on each foot, which the pull-down filled from its node at once, so the fall was hardly starved. The foot's charge sharing, and the load it asks for, came from that run.
 
 ### Headroom checks
 
@@ -67,7 +67,7 @@ Figures of design/KIT/seed_report.md, run of 2026-12-24 at a4912bf. Its sizes eq
 | supply current at pH 7, worst corner | 3.56 uA (ff_hot) | 4.28 uA (ff_hot) |
 | area estimate | 8716 um2 | 13934 um2 |
 
-The seed gives three stages on both kits, where the hand-sized SKY130 block has five. Its sense current is larger (0.25 uA against 0.16 uA at tt), so its sense devices are wider and their feet share more charge, and the load MiM that holds the sharing also slows the ring enough for the comparator with three stages.
+The seed gives three stages on both kits, where the hand-sized SKY130 block has five. Its sense current is larger (0.25 uA against 0.16 uA at tt, design note, Hand calculations), so its sense devices are wider and their feet share more charge, and the load MiM that holds the sharing also slows the ring enough for the comparator with three stages.
 
 On SG13G2 the seed misses two of its targets, and its calibration is not run, because the SG13G2 template is drawn in the next step:
 
@@ -123,14 +123,14 @@ The pH 7 figures agree within 0.3 %, as the calibration was made there on a deck
 
 `tests/test_seed.py` holds the inverse UICM to the UICM within 1e-6 in weak, moderate and strong inversion, the seed's current to one ngspice DC point per device type at its operating point within 20 %, the step per pH at tt to a hand calculation, each headroom check just inside and just past its limit and with a NaN, every pick of a worst corner with unequal values in both orders, and a missing, garbled or truncated devices.json, a corner missing from it, a missing or garbled figure and the kit nokit, which fail and write nothing. `tests/test_calibration.py` holds the calibration's measurement to a square wave of known period and refuses a record with a column missing.
 
-The DC points at tt, seed against ngspice:
+The DC points at tt, seed against ngspice (tests/test_seed.py on the code of 38fbd05):
 
 | Kit | Sense | Follower | Pull-up | Mirror diode |
 |---|---|---|---|---|
 | SKY130 | -19 % | -15 % | -5 % | -38 %, listed miss |
 | SG13G2 | -4 % | -22 %, listed miss | -14 % | -10 % |
 
-The seed scales each type's current with width from the 5 um device of the characterisation, and the models' threshold depends on width. The carried 2/4 um pfet_01v8 unit passes 160 nA where the 5 um figures give 100 nA. Only the comparator's current is taken from that unit's absolute V_SG, because every mirror ratio is between equal units. On SG13G2 the finger relation above took the sense device from -33 % to -4 %. The SG13G2 follower stays 22 % low with fingers near 5 um, and its body term fits a DC run of V_GS against V_SB from 0 to 0.8 V within 3 mV, so the rest lies in the current at zero V_SB. It was not traced.
+The seed scales each type's current with width from the 5 um device of the characterisation, and the models' threshold depends on width. The carried 2/4 um pfet_01v8 unit passes 160 nA where the 5 um figures give 100 nA (hand DC runs of 2026-12-24 at the seed's bias, not kept). Only the comparator's current is taken from that unit's absolute V_SG, because every mirror ratio is between equal units. On SG13G2 the finger relation above took the sense device from -33 % (the same test before 38fbd05, with fingers of at most 10 um) to -4 %. The SG13G2 follower stays 22 % low with fingers near 5 um, and its body term fits a DC run of V_GS against V_SB from 0 to 0.8 V at 300 nA and tt within 3 mV (2026-12-24, deck not kept), so the rest lies in the current at zero V_SB. It was not traced.
 
 ## Run time
 
