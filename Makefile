@@ -5,11 +5,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SKY130 = build/sky130
+SG13G2 = build/sg13g2
+SG13G2_HV = build/sg13g2_hv_sense
 OSDI = build/osdi/isfet_electrode.osdi
 
 SEED_KITS = sky130 sg13g2
 
-.PHONY: all sky130 netlist layout guard-ring osdi seed seed-netlist seed-compare test signoff clean
+.PHONY: all sky130 sg13g2 netlist sg13g2-netlist sg13g2-hv-netlist layout guard-ring osdi seed seed-netlist seed-compare \
+	sg13g2-hv sg13g2-crossings test signoff clean
 
 all: sky130
 
@@ -19,12 +22,22 @@ osdi: $(OSDI)
 netlist: $(SKY130)/ph_ring.spice
 layout: $(SKY130)/ph_ring.gds
 
+sg13g2: osdi sg13g2-netlist
+sg13g2-netlist: $(SG13G2)/ph_ring.spice
+sg13g2-hv-netlist: $(SG13G2_HV)/ph_ring.spice
+
 $(OSDI): veriloga/isfet_electrode.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
 $(SKY130)/ph_ring.spice $(SKY130)/devices.tcl &: design/sky130/sizes.toml templates/ph_ring_sky130.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
 	$(PYTHON) -m kabringsizer.netlist design/sky130/sizes.toml $(SKY130)
+
+$(SG13G2)/ph_ring.spice: design/sg13g2/sizes.toml templates/ph_ring_sg13g2.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
+	$(PYTHON) -m kabringsizer.netlist design/sg13g2/sizes.toml $(SG13G2)
+
+$(SG13G2_HV)/ph_ring.spice: design/sg13g2_hv_sense/sizes.toml templates/ph_ring_sg13g2.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
+	$(PYTHON) -m kabringsizer.netlist design/sg13g2_hv_sense/sizes.toml $(SG13G2_HV)
 
 $(SKY130)/ph_ring.gds: layout/sky130/ph_ring.tcl $(SKY130)/devices.tcl
 	cd $(SKY130) && $(MAGIC) $(CURDIR)/layout/sky130/ph_ring.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
@@ -35,11 +48,14 @@ guard-ring: layout
 
 # The seed is made again in build/seed and must equal the committed one but for its run line.
 seed:
-	status=0; for kit in $(SEED_KITS); do \
-	    $(PYTHON) -m kabringsizer $$kit seed --output build/seed/$$kit || { status=1; continue; }; \
+	status=0; for seed in $(SEED_KITS) sg13g2:hv_sense; do \
+	    kit=$${seed%%:*}; variant=$${seed#$$kit}; variant=$${variant#:}; \
+	    folder=$$kit$${variant:+_$$variant}; \
+	    $(PYTHON) -m kabringsizer $$kit seed $${variant:+--variant $$variant} --output build/seed/$$folder \
+	        || { status=1; continue; }; \
 	    for file in seed.toml seed_report.md; do \
-	        diff <(grep -v ', run [0-9]' design/$$kit/$$file) <(grep -v ', run [0-9]' build/seed/$$kit/$$file) \
-	            || { echo "design/$$kit/$$file differs from the seed made again"; status=1; }; \
+	        diff <(grep -v ', run [0-9]' design/$$folder/$$file) <(grep -v ', run [0-9]' build/seed/$$folder/$$file) \
+	            || { echo "design/$$folder/$$file differs from the seed made again"; status=1; }; \
 	    done; \
 	done; exit $$status
 
@@ -57,16 +73,35 @@ seed-compare: osdi netlist seed-netlist
 	        || exit 1; \
 	done; done
 
-# The guard-ring check and the seed run beside the tests and the sign-off, so that a failure hides none.
-test: osdi netlist layout
-	status=0; $(MAKE) --no-print-directory guard-ring || status=$$?; \
+# The rival sense device's sign-off on the schematic, outside CI (doc/ph_ring_sg13g2.md)
+sg13g2-hv: osdi sg13g2-hv-netlist
+	signoff run signoff/ph_ring_sg13g2_hv_sense.toml
+
+# The SG13G2 crossings on the schematic, outside CI (doc/ph_ring_sg13g2.md, Crossings)
+CROSSINGS = ss_cold_low ff_hot_low ss_cold_low_rc ff_hot_high_rc
+sg13g2-crossings: osdi sg13g2-netlist
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in ph_sweep powerup supply; do \
+	    signoff sim signoff/ph_ring_sg13g2_crossings.toml $$bench --schematic --corner $$corner \
+	        > build/crossings/$$corner.$$bench.log || exit 1; \
+	done; done
+
+# The guard-ring check and the seed run beside the tests and the sign-offs, so that a failure hides none.
+# The SG13G2 sign-off runs alongside the rest, which leaves a core idle for part of its time, and its
+# report follows the SKY130 one.
+test: osdi netlist layout sg13g2-netlist
+	status=0; signoff run signoff/ph_ring_sg13g2.toml > build/signoff_sg13g2.log 2>&1 & sg13g2=$$!; \
+	$(MAKE) --no-print-directory guard-ring || status=$$?; \
 	$(MAKE) --no-print-directory seed || status=$$?; \
 	$(PYTHON) -m pytest -q || status=$$?; \
 	signoff run signoff/ph_ring_sky130.toml || status=$$?; \
+	wait $$sg13g2 || status=$$?; \
+	cat build/signoff_sg13g2.log; \
 	exit $$status
 
-signoff: sky130
+signoff: sky130 sg13g2
 	signoff run signoff/ph_ring_sky130.toml
+	signoff run signoff/ph_ring_sg13g2.toml
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,7 @@
 import argparse
 import subprocess
 import sys
+from pathlib import Path
 
 from . import ROOT, kit as kits, netlist, spice
 
@@ -33,9 +34,11 @@ def characterise(arguments):
 
 def seed(arguments):
     from . import seed as step
-    output = arguments.output or ROOT / "design" / arguments.kit
+    folder = f"{arguments.kit}_{arguments.variant}" if arguments.variant else arguments.kit
+    output = Path(arguments.output or ROOT / "design" / folder).resolve()
     result, rows, calibration = step.run_seed(arguments.kit, arguments.workers, output,
-                                              calibrate_runs=not arguments.no_calibration)
+                                              calibrate_runs=not arguments.no_calibration,
+                                              variant=arguments.variant)
     missed = [row for row in rows if not row[5]]
     print(f"seed: {result.stages} stages, k = {result.coupling:.3f}, written to {output}/seed.toml and seed_report.md")
     if calibration:
@@ -56,6 +59,7 @@ def main(argv=None):
     parser.add_argument("--device", action="append", help="characterise: only this device type (repeatable)")
     parser.add_argument("--no-calibration", action="store_true",
                         help="seed: skip the calibration transients")
+    parser.add_argument("--variant", help="seed: a variant of the kit file's [seed.variant] tables")
     parser.add_argument("--output", help="characterise: folder for devices.json and the plots (default: "
                         "characterisation/KIT, or build/characterise/KIT for a run cut by --corner or --device); "
                         "seed: folder for seed.toml and its report (default: design/KIT)")

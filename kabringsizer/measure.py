@@ -20,7 +20,8 @@ class MeasureError(Exception):
 
 # RECORD
 
-def read_record(path, columns=PH_SWEEP_COLUMNS):
+def read_record(path, columns=PH_SWEEP_COLUMNS, scale="time"):
+    """The columns of a wrdata record by name; scale names the first column, time or a DC sweep's."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -38,7 +39,7 @@ def read_record(path, columns=PH_SWEEP_COLUMNS):
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise MeasureError(f"{path}: repeated columns {', '.join(repeated)}")
-    missing = [name for name in dict.fromkeys(("time", *columns)) if name not in names]
+    missing = [name for name in dict.fromkeys((scale, *columns)) if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
 
@@ -63,15 +64,15 @@ def read_record(path, columns=PH_SWEEP_COLUMNS):
     if bad.size:
         row, column = bad[0]
         raise MeasureError(f"{path}:{lines[row + 1][0]}: {names[column]} overflows to {table[row, column]}")
-    time = table[:, names.index("time")]
+    time = table[:, names.index(scale)]
     step = np.flatnonzero(np.diff(time) < 0)
     if step.size:
-        raise MeasureError(f"{path}:{lines[step[0] + 2][0]}: time goes back")
+        raise MeasureError(f"{path}:{lines[step[0] + 2][0]}: {scale} goes back")
 
     # ngspice can print several points at a breakpoint with times equal to the printed digits; the last one stands.
     kept = np.append(np.diff(time) > 0, True)
     if kept.sum() < 2:
-        raise MeasureError(f"{path}: fewer than 2 distinct time points")
+        raise MeasureError(f"{path}: fewer than 2 distinct {scale} points")
     return {name: table[kept, index].copy() for index, name in enumerate(names)}
 
 

@@ -5,6 +5,10 @@ from pathlib import Path
 from . import spice
 
 TERMINALS = {"fet": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0", "r1", "sub")}
+# Kits with a template, and the widest finger each kit's models hold (None: no limit).
+KITS = {"sky130": None, "sg13g2": 10.0}
+PREFIX = "sky130_fd_pr__"
+SIZE = re.compile(r"([0-9.]+(?:[eE][+-]?\d+)?)(u?)")
 
 
 class NetlistError(Exception):
@@ -23,22 +27,37 @@ def read_sizes(path):
 
 
 def render(sizes, source):
+    if sizes["kit"] not in KITS:
+        raise NetlistError(f"{source}: kit {sizes['kit']!r} is not described; kits: {', '.join(KITS)}")
     try:
         return spice.render(f"ph_ring_{sizes['kit']}.spice.j2", source=source, **sizes)
     except spice.SpiceError as error:
         raise NetlistError(f"{source}: {error}") from None
 
 
+def kind_of(model):
+    if model.startswith("cap_"):
+        return "cap"
+    if model.startswith("res_") or model in ("rhigh", "rppd", "rsil"):
+        return "res"
+    return "fet"
+
+
 def devices(text):
-    """Every kit device of the subcircuit: name, model, nets by terminal and parameters."""
+    """Every kit device of the subcircuit: name, model, nets by terminal and parameters.
+
+    The model is the last word before the first parameter, with the SKY130 library prefix dropped.
+    """
     found = []
     for line in text.split("\n"):
         if not line.startswith("X"):
             continue
         words = line.split()
-        position = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-        model = words[position].removeprefix("sky130_fd_pr__")
-        kind = "cap" if model.startswith("cap_") else "res" if model.startswith("res_") else "fet"
+        position = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        if position < 1:
+            raise NetlistError(f"{words[0]}: no model")
+        model = words[position].removeprefix(PREFIX)
+        kind = kind_of(model)
         nets = words[1:position]
         if len(nets) != len(TERMINALS[kind]):
             raise NetlistError(f"{words[0]}: {len(nets)} nets for a {kind}")
@@ -46,6 +65,31 @@ def devices(text):
         found.append({"name": words[0][1:], "model": model, "kind": kind,
                       "nets": dict(zip(TERMINALS[kind], nets)), "parameters": parameters})
     return found
+
+
+def size_um(text, name):
+    """A width or length as the templates write it, in um: '2.5u' on SG13G2, '2.5' on SKY130."""
+    match = SIZE.fullmatch(text)
+    if match is None:
+        raise NetlistError(f"{name}: size {text!r} is not a number of um")
+    return float(match.group(1))
+
+
+def check_fingers(found, limit):
+    """Every transistor's finger, w / ng, must be limit um or less."""
+    for device in found:
+        if device["kind"] != "fet":
+            continue
+        parameters = device["parameters"]
+        if "w" not in parameters:
+            raise NetlistError(f"{device['name']}: no width")
+        width = size_um(parameters["w"], device["name"])
+        count = parameters.get("ng", parameters.get("nf", "1"))
+        if not count.isdigit() or int(count) < 1:
+            raise NetlistError(f"{device['name']}: finger count {count!r} is not a positive whole number")
+        finger = width / int(count)
+        if finger > limit + 1e-9:
+            raise NetlistError(f"{device['name']}: a finger of {finger:g} um is wider than {limit:g} um")
 
 
 def tcl_list(found):
@@ -64,10 +108,13 @@ def build(sizes_path, folder):
     text = render(sizes, str(sizes_path))
     if re.search(r"(?im)^x\S*\s.*\bm\s*=", text):
         raise NetlistError("a subcircuit instance carries m=")
+    found = devices(text)
+    if KITS[sizes["kit"]] is not None:
+        check_fingers(found, KITS[sizes["kit"]])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ph_ring.spice").write_text(text)
-    (folder / "devices.tcl").write_text(tcl_list(devices(text)))
+    (folder / "devices.tcl").write_text(tcl_list(found))
     return folder / "ph_ring.spice"
 
 

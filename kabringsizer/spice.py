@@ -20,9 +20,15 @@ class SpiceError(Exception):
     pass
 
 
+def _fail(message):
+    """Called by a template that is asked for something it does not describe."""
+    raise SpiceError(message)
+
+
 def render(template, **context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment.globals["fail"] = _fail
     try:
         return environment.get_template(template).render(**context)
     except jinja2.TemplateNotFound:

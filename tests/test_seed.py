@@ -270,7 +270,7 @@ def computed_entries(path):
 def test_computed_transistors_are_split_into_fingers_near_the_characterised_width(tmp_path):
     seed.run_seed("sg13g2", workers=1, output=tmp_path, calibrate_runs=False)
     transistors = {key: value for key, value in computed_entries(tmp_path / "seed.toml").items()
-                   if key not in CAPACITORS and isinstance(value, dict) and "w" in value}
+                   if key not in CAPACITORS and key != "bias.resistor" and isinstance(value, dict) and "w" in value}
     assert transistors
     for key, value in transistors.items():
         assert value["fingers"] == max(math.ceil(value["w"] / 10), math.ceil(value["w"] / 5 - 1e-9)), key
@@ -294,3 +294,19 @@ def test_bad_seed_table_fails(change, message):
     change(kit["seed"])
     with pytest.raises(seed.SeedError, match=message):
         seed.targets(kit)
+
+
+# VARIANTS
+
+def test_variant_not_described_fails(tmp_path):
+    with pytest.raises(seed.SeedError, match="variant 'nosuch' is not described; variants: hv_sense"):
+        seed.run_seed("sg13g2", workers=1, output=tmp_path, calibrate_runs=False, variant="nosuch")
+    assert not (tmp_path / "seed.toml").exists()
+
+
+def test_hv_variant_takes_its_sense_device_and_switch(tmp_path):
+    seed.run_seed("sg13g2", workers=1, output=tmp_path, calibrate_runs=False, variant="hv_sense")
+    text = (tmp_path / "seed.toml").read_text()
+    assert 'sense_model = "sg13_hv_nmos"' in text
+    assert 'switch_model = "sg13_lv_nmos"' in text
+    assert "seed --variant hv_sense" in text
