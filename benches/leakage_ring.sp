@@ -55,8 +55,8 @@ rfoot7 foot xdut.f7 1e15
 * gmin is set far below its default of 1e-12 S because ngspice places it across every junction,
 * and on fg alone it would draw 0.4 pA. The current through vhold is a solution of the run and
 * holds only to abstol, so the operating points take 1e-18 A. The transients take 1e-15 A, as 1e-18 A
-* stalls them; at tt, 37 C and pH 4 their average ran from -286 to -360 fA over abstol of 1e-12 to
-* 1e-17 A and reltol of 1e-5 (design note, Hold drift).
+* stalls them; at tt, 37 C and pH 4, with the seed's sense devices, their average ran from -286 to
+* -360 fA over abstol of 1e-12 to 1e-17 A and reltol of 1e-5 (SG13G2 design note, Hold drift).
 option gmin=1e-24
 option abstol=1e-18
 
@@ -199,7 +199,7 @@ foreach number 1 2 3
   alter vhold dc = fg_set_ph{$level}
   let cap = (settle + cycles + 2) / (slowest * steepest ^ (7 - $level))
   stop when time > 21u
-  tran 2n $&cap 0 20n
+  tran 2n $&cap 0 50n
   let vmid = v(vdd)[length(time) - 1] / 2
   let edges = 0
   while edges < settle + cycles

@@ -24,7 +24,9 @@ vreset reset 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release + edge} 0)
 cload out 0 50f
 xdut vdd 0 sense reset out ph_ring
 
-.tran 2n {t_stop} 0 4n uic
+* The largest step is 20 ns: against 4 ns it moved f by 0.2 % at most at ff_hot on both kits'
+* schematics and took half the time or less.
+.tran 2n {t_stop} 0 20n uic
 
 .control
 run

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, and rows 24 to 27 those of the review of 7537312. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, and rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -41,17 +41,17 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - The SG13G2 ring at ss_cold on a 0.45 to 0.5 V rail is barely starved.
      - high
      - ``vloc`` of 0.6 V or more on SG13G2.
-     - The SG13G2 seed's headroom checks at ss_cold and 1.08 V, with a pMOS-referenced ``vfol`` stack: ``vloc`` at pH 4 is 0.617 V, and the feed keeps 35.9 mV over its limit with a follower of nine fingers (doc/sizing.md). The SG13G2 block itself is open.
+     - The SG13G2 seed's headroom checks at ss_cold and 1.08 V, with a pMOS-referenced ``vfol`` stack (doc/sizing.md). On the SG13G2 schematic the level diode was lengthened from 8.1 to 12 um, and ``vloc`` at ss_cold and 1.08 V is 0.664 V with the ring held and 0.650 V on average, 0.630 V at least, with the ring running at pH 4 (hand run); ph_sweep at ss_cold gives R-squared 0.99967 (SG13G2 CI run).
    * - 7
      - The SG13G2 reset switch leaks through a small negative V_GS.
      - high
      - sg13_hv_nmos reset switch, or 0.25 V of negative V_GS. On SKY130 the off switch sees V_GS = -``vrst``, 0.33 to 0.46 V (design note, operating point).
-     - SKY130: the leakage bench and stretch row hold_drift at every corner at 37 C and 85 C. MR's channel carries about 2 aA, but its junction on ``fg`` draws 2.2 fA at 37 C and 285 fA at 85 C, so the reading drifts by up to 4.9 pH/min at 37 C and 566 pH/min at 85 C (row 23). SG13G2: open, the block is not drawn.
+     - SKY130: the leakage bench and stretch row hold_drift at every corner at 37 C and 85 C. MR's channel carries about 2 aA, but its junction on ``fg`` draws 2.2 fA at 37 C and 285 fA at 85 C, so the reading drifts by up to 4.9 pH/min at 37 C and 566 pH/min at 85 C (row 23). SG13G2: MR is sg13_hv_nmos, with the reason in the template; the running-ring leakage bench reads every current into ``fg`` (row 29).
    * - 8
      - SG13G2 sense-gate tunnelling drifts ``fg`` by 3 to 5 mV per ms.
      - high
      - Measured and stated; a variant with sg13_hv_nmos sense devices as a stretch study.
-     - Open: the SG13G2 block. See row 13.
+     - The SG13G2 leakage bench with the ring running (row 29) and the hold_drift row, out of reach (row 28); the rival variant with sg13_hv_nmos sense devices in its own configuration (row 30). The sense devices were cut to 5.6/0.5 um, because the gates' current moved the ring within the supply bench at ff_hot (doc/ph_ring_sg13g2.md, Changes from the seed).
    * - 9
      - The plain weak-inversion current formula is 11 times low on SKY130.
      - medium
@@ -66,7 +66,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - SG13G2 low-voltage MOS models are wrong for fingers wider than 10 um.
      - high
      - Every SG13G2 device split into fingers of 10 um or less, and the netlist generator refuses a wider finger.
-     - Open: the SG13G2 netlist.
+     - ``kabringsizer.netlist.check_fingers`` refuses a finger over 10 um in every SG13G2 build; ``tests/test_netlist_sg13g2.py`` holds the committed netlist to it, with 10.01 um failing and 10.0 um passing for one finger and for 17.
    * - 12
      - 66 runs per kit at 60 s each do not fit CI on 2 cores.
      - medium
@@ -75,8 +75,8 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 13
      - The SG13G2 block loses its reading within milliseconds of reset through sense-gate tunnelling, while every bench measures within microseconds.
      - high
-     - Not built yet. The SG13G2 block will carry a hold-drift figure in an own gating row, and sg13_hv_nmos sense devices are to be weighed for the signed-off block.
-     - Open: the SG13G2 block; listed under ``ph_ring_sg13g2:*``.
+     - The SG13G2 block carries the gating row hold_drift at 37 C, and the rival with sg13_hv_nmos sense devices is sized and run beside it (rows 28 to 30).
+     - The SG13G2 hold_drift row on the schematic, in signoff/pending as out of reach with three attempts (row 28).
    * - 14
      - The supply bench resets at each supply, so a shift of the replica current can cancel a shift of ``vloc``, while in use the block is reset at nominal supply and the supply moves later.
      - high
@@ -147,5 +147,21 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - low
      - The bench stays as strict. The design note gives the settled figure beside it and the recovery time of ``vloc`` after a 10 % step.
      - Hand copies of the supply deck: 0.71 % at most over every corner with ten settling edges and 0.68 % with 5 us and five edges; at fs, pH 4, 1.98 V 2.62, 1.23, 0.76 and 0.60 % with 0, 3, 6 and 10 settling edges. After a 10 % step ``vloc`` comes within 1 mV in 3.0 us and 0.2 mV in 4.7 us (doc/ph_ring.md, Supply rejection).
+
+   * - 28
+     - The SG13G2 hold-drift row allows about 3 fA into ``fg``, and the specified sg13_lv_nmos sense gates draw tens of fA to pA, so the row is out of reach, and inside a smallest-margin objective it would always win (design review, finding 15).
+     - high
+     - The row stays gating and measured, with the bound in the design note as the analysis, three attempts in the row's out_of_reach list and its best figure in signoff/pending.
+     - The leakage bench at every corner at 37 C: 171 pH/min at ss_cold to 2013 pH/min at ff_hot, 498 pH/min at tt (SG13G2 CI run). Attempts: 1957 pH/min at tt with the seed's gates, 498 pH/min at tt with a sixth of the gate area and the rppd bias, 322 pH/min at tt with C_S and C_G grown 1.6 times (doc/ph_ring_sg13g2.md, Hold drift).
+   * - 29
+     - The SG13G2 sense gates' current depends on the drain voltage and changes sign, so an operating point, which freezes the ring, gives a drift wrong in size and sign (design review, finding 16).
+     - high
+     - ``benches/leakage_ring.sp`` holds ``fg`` on its set point while the ring runs and averages the current into ``fg`` over at least 20 whole periods at pH 4 and pH 10, each gate's share read at its drain's voltage from a table swept with every foot held together; ngspice's current through the hold and the slope of a floating ``fg`` at pH 4 are printed beside it.
+     - ``tests/test_leakage_ring.py``: hand cases against the table, the figure between those at every drain at 0 V (-348 fA) and at ``vloc`` (+773 fA) at tt, 37 C and pH 4, and each limit just inside and just past. At tt and pH 4 the three methods give -274, -200 and -261 fA (hand run, doc/ph_ring_sg13g2.md, Hold drift).
+   * - 30
+     - CI time: the SG13G2 benches, the rival variant and the calibration runs could take CI past its hour on two cores (design review, finding 17).
+     - high
+     - The rival variant has its own configuration, run outside CI. The SG13G2 configuration keeps ngspice's default trtol after a convergence run, and the SG13G2 sign-off runs alongside the rest of ``make test``.
+     - Open. doc/performance.md: the whole ``.ci/run`` on two cores took 67 min 41 s at 893c699, over the hour. Three cuts after it (a 20 ns largest step in the powerup bench, hold_drift_hot dropped from the SG13G2 configuration, a 50 ns step in the running-ring leakage bench) save an estimated 4 minutes and were not timed on two cores.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

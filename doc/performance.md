@@ -40,6 +40,25 @@ Against the runs of the first table below, this is about 1,140 core-seconds more
 
 `make test` also makes both kits' seeds again and compares them with the committed ones. Held to two cores by taskset at 38fbd05, `make seed` took 8.9 s of wall time and 13.9 s of user and system time, most of it the five SKY130 calibration transients, and the seed's unit tests add about 11 s. That is about 25 core-seconds on top of the CI run above, which was not timed again.
 
+## The SG13G2 schematic
+
+`make test` now also runs the SG13G2 sign-off on the schematic, alongside the rest, and makes the SG13G2 seed's calibration and the hv variant's seed as well. `.ci/run` in a fresh clone of main at 893c699, with an empty HOME and held to two cores by taskset, took 67 min 41 s (4061 s) of wall time and 7715 s of user time, against 2177 s and 3929 s at 98d22ef. That is over the hour. Its SG13G2 benches, run side by side with the SKY130 ones, spent about 3370 core-seconds, two thirds of it in the ripple bench:
+
+| Bench | Runs | Core-seconds, about |
+|---|---|---|
+| ripple | 35 | 2270 |
+| leakage | 10 | 350 |
+| powerup | 10 | 290 |
+| supply | 5 | 220 |
+| mismatch | 30 | 90 |
+| ph_sweep | 5 | 80 |
+| reset | 2 | 70 |
+| temperature | 1 | 10 |
+
+The core-seconds are half of each run's wall time, as two sign-offs shared the two cores. The SG13G2 configuration keeps ngspice's default trtol, which saved about 30 % against trtol = 1 (doc/ph_ring_sg13g2.md, Simulator tolerance). A ripple run's cost lies in the ring's edges at the fast corner, not in the deck's largest step: at ff_hot a largest step of 200 ns instead of 50 ns saved 2 % of the time and moved the figures by up to 0.17 points, so it was not taken.
+
+After 893c699 three cuts followed, each without a row: the powerup bench takes a largest step of 20 ns instead of 4 ns, which moved f by 0.2 % at most at ff_hot on both kits and halved the run (about 170 core-seconds on SG13G2 and 90 on SKY130); the SG13G2 configuration drops the stretch row hold_drift_hot (about 175 core-seconds); and the running-ring leakage bench takes a largest step of 50 ns instead of 20 ns. Together they save an estimated 450 core-seconds, about 4 minutes on two cores, which leaves the two-core CI near 64 minutes, still over the hour. It was not timed again. `.ci/run` on all eight cores at CIHEAD took CIALL.
+
 ## Benches
 
 Each window of a bench lasts a set number of cycles of `out`, not a set time. The deck pauses on every edge of `out` and changes its sources during the pauses, so a fast corner costs no more simulated cycles than a slow one. A ring that stops is caught by a time cap at a floor of 0.1 MHz at pH 7, which is the powerup row's own floor. The fault that shorts the floating gate to the local rail runs the ring near 20 MHz inside while `out` stops, and this cap keeps its run short as well.

@@ -268,4 +268,4 @@ The specification's corners put the slow devices with cold and high R and C, and
 | ff, 85 C, high R and C | powerup | 1.62 V, 1.8 V | 0.850 and 0.849 MHz | met |
 | ff, 85 C, high R and C | supply | 1.8 V | 0.31 % (reset at each supply 0.19 %) | met |
 
-Every figure meets its row, so `kabringsizer:corners:crossings` in signoff/pending now names only the SG13G2 crossings. The crossings were not run with the ripple, mismatch, temperature, reset or leakage benches.
+Every figure meets its row, so `kabringsizer:corners:crossings` in signoff/pending names only the SG13G2 miss (SG13G2 design note, Crossings). The crossings were not run with the ripple, mismatch, temperature, reset or leakage benches.

@@ -69,11 +69,17 @@ Figures of design/KIT/seed_report.md, run of 2026-12-24 at a4912bf. Its sizes eq
 
 The seed gives three stages on both kits, where the hand-sized SKY130 block has five. Its sense current is larger (0.25 uA against 0.16 uA at tt, design note, Hand calculations), so its sense devices are wider and their feet share more charge, and the load MiM that holds the sharing also slows the ring enough for the comparator with three stages.
 
-On SG13G2 the seed misses two of its targets, and its calibration is not run, because the SG13G2 template is drawn in the next step:
+On SG13G2 the seed misses two of its targets:
 
 - The sense current of all stages at pH 7 is 0.178 uA at ss_cold, under the 0.2 uA target. rhigh's sheet resistance rises by 39 % at the worst case, so I_ref falls to 59.5 nA there.
 - The hold drift estimate is about 10,700 pH/min against 6 pH/min. The three sense gates of 16.7 um2 each draw 5.8 pA of tunnelling current together, and C_S would have to be about 1.2 nF. This is finding 15 of the design review, and the row stands in signoff/pending for the SG13G2 block.
-- `vrst` is 0 V at ff_hot, so at pH 10 `fg` sits below ground and the reset switch's off state sees little negative V_GS there. The SG13G2 schematic has to weigh this with the hv switch.
+- `vrst` is 0 V at ff_hot, so at pH 10 `fg` sits below ground and the reset switch's off state sees little negative V_GS there. The SG13G2 schematic cut the sense devices to 5.6 um and moved the bias to rppd, which put `vrst` at 53 mV at ff_hot (doc/ph_ring_sg13g2.md).
+
+Since the SG13G2 template exists, the SG13G2 seed calibrates as the SKY130 one does (design/sg13g2/seed_report.md). The seed also writes the sense device's and the reset switch's types and the resistor's width, which the SG13G2 template reads.
+
+## Variants
+
+A kit file may hold variants of its [seed] table, `[seed.variant.NAME]`, whose keys replace the table's, and `kabringsizer KIT seed --variant NAME` writes `design/KIT_NAME/`. An undescribed variant is a clear error that lists the described ones. SG13G2 has one, `hv_sense`, the rival of the specified block with sg13_hv_nmos sense devices (design review, finding 17): the hv device at L = 0.45 um, its gate capacitance of 1.95 fF/um2 at V_G = 0.35 V (one AC run of a 2/1 device at tt), no gate current, an lv reset switch, and a hold leakage of 3.5 fA, the largest current into `fg` of the variant's first schematic run at 37 C. `make seed` makes it again beside the two kits' seeds.
 
 ## SKY130 seed on the schematic
 
@@ -134,4 +140,4 @@ The seed scales each type's current with width from the 5 um device of the chara
 
 ## Run time
 
-The SKY130 seed runs its five calibration transients at once, about 4 s each on one core, and the SG13G2 seed runs none. `make seed`, both kits with the comparison against the committed files, took 8.9 s of wall time and 13.9 s of user and system time held to two cores by taskset, at 38fbd05. `tests/test_seed.py` and `tests/test_calibration.py` add about 11 s on one core. The seed thus adds about 25 core-seconds to `.ci/run`. `make seed-compare` ran outside CI in about 6 minutes on eight cores.
+Each seed runs its five calibration transients at once, about 4 s each on one core on SKY130. `make seed`, both kits with the comparison against the committed files, took 8.9 s of wall time and 13.9 s of user and system time held to two cores by taskset, at 38fbd05, when the SG13G2 seed ran no calibration. With the SG13G2 calibration and the hv variant it took 27.8 s of wall time and 70.9 s of user and system time on eight cores, on the changes that became caf3f4e. `tests/test_seed.py` and `tests/test_calibration.py` add about 11 s on one core. The seeds thus add about 85 core-seconds to `.ci/run`. `make seed-compare` ran outside CI in about 6 minutes on eight cores.
