@@ -162,6 +162,6 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - CI time: the SG13G2 benches, the rival variant and the calibration runs could take CI past its hour on two cores (design review, finding 17).
      - high
      - The rival variant has its own configuration, run outside CI. The SG13G2 configuration keeps ngspice's default trtol after a convergence run, and the SG13G2 sign-off runs alongside the rest of ``make test``.
-     - Open. doc/performance.md: the whole ``.ci/run`` on two cores took 67 min 41 s at 893c699, over the hour. Three cuts after it (a 20 ns largest step in the powerup bench, hold_drift_hot dropped from the SG13G2 configuration, a 50 ns step in the running-ring leakage bench) save an estimated 4 minutes and were not timed on two cores.
+     - Open. doc/performance.md: the whole ``.ci/run`` on two cores took 67 min 41 s at 893c699, over the hour. Three cuts after it (a 20 ns largest step in the powerup bench, hold_drift_hot dropped from the SG13G2 configuration, a 50 ns step in the running-ring leakage bench) were estimated to save 4 minutes, but ``.ci/run`` on eight cores at f8750f7 took 7655 s of user time against 7715 s, so two cores still need at least 64 minutes.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

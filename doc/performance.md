@@ -57,7 +57,7 @@ Against the runs of the first table below, this is about 1,140 core-seconds more
 
 The core-seconds are half of each run's wall time, as two sign-offs shared the two cores. The SG13G2 configuration keeps ngspice's default trtol, which saved about 30 % against trtol = 1 (doc/ph_ring_sg13g2.md, Simulator tolerance). A ripple run's cost lies in the ring's edges at the fast corner, not in the deck's largest step: at ff_hot a largest step of 200 ns instead of 50 ns saved 2 % of the time and moved the figures by up to 0.17 points, so it was not taken.
 
-After 893c699 three cuts followed, each without a row: the powerup bench takes a largest step of 20 ns instead of 4 ns, which moved f by 0.2 % at most at ff_hot on both kits and halved the run (about 170 core-seconds on SG13G2 and 90 on SKY130); the SG13G2 configuration drops the stretch row hold_drift_hot (about 175 core-seconds); and the running-ring leakage bench takes a largest step of 50 ns instead of 20 ns. Together they save an estimated 450 core-seconds, about 4 minutes on two cores, which leaves the two-core CI near 64 minutes, still over the hour. It was not timed again. `.ci/run` on all eight cores at CIHEAD took CIALL.
+After 893c699 three cuts followed, each without a row: the powerup bench takes a largest step of 20 ns instead of 4 ns, which moved f by 0.2 % at most at ff_hot on both kits and halved the run (about 170 core-seconds on SG13G2 and 90 on SKY130); the SG13G2 configuration drops the stretch row hold_drift_hot (about 175 core-seconds); and the running-ring leakage bench takes a largest step of 50 ns instead of 20 ns. Together they were estimated to save 450 core-seconds. `.ci/run` in a fresh clone of main at f8750f7, with an empty HOME, on all eight cores, took 20 min 53 s of wall time and 7655 s of user time, against 7715 s of user time on two cores at 893c699, so the cuts saved less than the estimate and two cores need at least 64 minutes. The two-core CI is over the hour, and it was not timed again.
 
 ## Benches
 

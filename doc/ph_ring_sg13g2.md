@@ -37,7 +37,7 @@ The seed now writes the sense device, the reset switch's device and the resistor
 | Step per pH | 1 - exp(-k 61.5 mV / (n phi_t)), n = 1.24 | 48 % | 37.5 %, least step at tt (CI run) |
 | vloc | vfol - V_GS(MF) | | 0.681 V (`vfol` 0.843 V) |
 
-The replica current is 24 % short of two bias units, because MPR and MPB1 work at about 50 mV of V_SD under their wide cascodes while the diode MPB2 has 0.37 V, and the beta multiplier balances with MPB1, not MPB2. The architecture's target of 0.2 to 0.6 uA of sense current is therefore met at no corner but ff_hot (0.28 uA); at tt it is 0.18 uA and at ss_cold 0.12 uA. No row binds it, and the powerup row at ss_cold and 1.08 V, which it sets, is met. As on SKY130, the step per pH is smaller than the weak-inversion estimate because part of each stage delay is not starved.
+The replica current is 24 % short of two bias units, because each MPR works at about 50 mV of V_SD under its wide cascode, where the diode MPB2 that sets `vbp` has 0.37 V, and so carries 0.76 of MPB2's current. The architecture's target of 0.2 to 0.6 uA of sense current is therefore met at no corner but ff_hot (0.28 uA); at tt it is 0.18 uA and at ss_cold 0.12 uA. No row binds it, and the powerup row at ss_cold and 1.08 V, which it sets, is met. As on SKY130, the step per pH is smaller than the weak-inversion estimate because part of each stage delay is not starved.
 
 ## Headroom at 1.08 V, slow and cold
 
@@ -49,7 +49,7 @@ The replica current is 24 % short of two bias units, because MPR and MPB1 work a
 
 ## Simulator tolerance
 
-`reltol=1e-4` stays, as on SKY130, because a looser tolerance lets charge leak off `fg`. `trtol` was left at its default of 7 after a convergence run: the ph_sweep and supply benches at every corner with copies of the configuration (signoff sim, sizes of caf3f4e with the rhigh bias of that time) against reltol = 1e-5 and trtol = 1.
+`reltol=1e-4` stays, as on SKY130, because a looser tolerance lets charge leak off `fg`. `trtol` was left at its default of 7 after a convergence run: the ph_sweep and supply benches at every corner with copies of the configuration (signoff sim, on the sizes of caf3f4e but with the rhigh bias of that time) against reltol = 1e-5 and trtol = 1.
 
 | Options | f, worst change | Step, worst change | Supply shift, worst change | R-squared, worst change | CPU time of the two benches |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ CI run, every corner at 1.2 V unless named; the units are those of the rows.
 | mismatch_sigma | 0.10 at most, stretch | 0.076 | | | | |
 | temperature_drift (%) | stretch | 62.7 | | | | |
 
-Every binding row is met on the schematic at every corner. hold_drift is out of reach (section Hold drift), and ripple_locked is unmeasured at ff_hot and pH 10 (section Ripple). The frequency at pH 7 runs from 0.170 MHz (ss_cold) to 1.13 MHz (ff_hot). hold_drift_hot was a row of that run and is no longer one (doc/performance.md), and its figures are kept here. The temperature drift is large because the bias current is proportional to absolute temperature and the sense current follows it.
+Every binding row is met on the schematic at every corner. hold_drift is out of reach (section Hold drift), and ripple_locked is unmeasured at ff_hot and pH 10 (section Ripple). The frequency runs from 0.032 MHz (ss_cold, pH 10) to 4.27 MHz (ff_hot, pH 4), and at pH 7 from 0.170 to 1.13 MHz. hold_drift_hot was a row of that run and is no longer one (doc/performance.md), and its figures are kept here. The temperature drift is large because the bias current is proportional to absolute temperature and the sense current follows it.
 
 ## Hold drift
 
@@ -95,17 +95,17 @@ The hold-drift row allows 6 pH/min at 37 C, 0.1 pH within 1 s. With 61.5 mV per 
 | 2 | sense devices of 5.6/0.5 um, a sixth of the gate area, with the rppd bias | 498 pH/min at tt, 171 to 2013 pH/min over the corners (CI run) |
 | 3 | attempt 2 with C_S and C_G grown 1.6 times in area, as far as the area row leaves room | 322 pH/min at tt (hand run) |
 
-The bench. The sense gates' current depends on their drains and changes sign (design review, finding 16): at tt, 37 C and pH 4 the three gates draw -348 fA with every foot at 0 V and +773 fA with every foot at `vloc` (fixture of `tests/test_leakage_ring.py`). So `benches/leakage_ring.sp` holds `fg` on its set point while the ring runs, and averages the current into `fg` over at least 20 whole ring periods at pH 4 and pH 10. Each gate's share is read at its drain's voltage from a table of the current into `fg` against every foot node held together from 0 V to `vloc`, and the mean over the stages is the figure. The bench also prints ngspice's own mean current through the hold over the same periods and, at pH 4, the current from the slope of a floating `fg`. At tt and pH 4 the three agree within the transient's resolution: -274 fA from the table, -200 fA through the hold and -261 fA from the slope (hand run at tt, 37 C). The transient's own figure moved between -286 and -360 fA over abstol of 1e-12 to 1e-17 A and reltol of 1e-5 on the seed's sizes, and on the hv variant, which has no drain-dependent current, the two transient methods read +17 and +10 fA where the table gives -0.8 fA. The transient methods therefore resolve about 50 fA, enough to check the table's figure on the lv device but not to gate a 3 fA row, which the table can.
+The bench. The sense gates' current depends on their drains and changes sign (design review, finding 16): at tt, 37 C and pH 4 the three gates draw -348 fA with every foot at 0 V and +773 fA with every foot at `vloc` (fixture of `tests/test_leakage_ring.py`, a hand run on the sizes before the rppd bias). So `benches/leakage_ring.sp` holds `fg` on its set point while the ring runs, and averages the current into `fg` over at least 20 whole ring periods at pH 4 and pH 10. Each gate's share is read at its drain's voltage from a table of the current into `fg` against every foot node held together from 0 V to `vloc`, and the mean over the stages is the figure. The bench also prints ngspice's own mean current through the hold over the same periods and, at pH 4, the current from the slope of a floating `fg`. At tt and pH 4 the three agree within the transient's resolution: -274 fA from the table, -200 fA through the hold and -261 fA from the slope (the same hand run). The transient's own figure moved between -286 and -360 fA over abstol of 1e-12 to 1e-17 A and reltol of 1e-5 on the seed's sizes, and on the hv variant, which has no drain-dependent current, the two transient methods read +17 and +10 fA where the table gives -0.8 fA. The transient methods therefore resolve about 50 fA, enough to check the table's figure on the lv device but not to gate a 3 fA row, which the table can.
 
 ## Rival: sg13_hv_nmos sense devices
 
-`signoff/ph_ring_sg13g2_hv_sense.toml` runs the same rows on the block with sg13_hv_nmos sense devices (`make sg13g2-hv`, outside CI, design review, finding 17). Its sizes, `design/sg13g2_hv_sense/sizes.toml`, come from `kabringsizer sg13g2 seed --variant hv_sense`, which takes the hv device's figures, its gate capacitance of 1.95 fF/um2 (AC run of a 2/1 device at tt) and no gate current, with three hand changes on top of the changes above:
+`signoff/ph_ring_sg13g2_hv_sense.toml` runs the same rows on the block with sg13_hv_nmos sense devices (`make sg13g2-hv`, outside CI, design review, finding 17). Its sizes, `design/sg13g2_hv_sense/sizes.toml`, come from `kabringsizer sg13g2 seed --variant hv_sense`. The variant takes the hv device at L = 0.45 um with its gate capacitance of 1.95 fF/um2 (AC run of a 2/1 device at tt) and no gate current, and an lv reset switch. With hv sense devices `vrst` is 0.3 to 0.55 V, which an hv switch on a 1.08 V gate cannot pass at ss_cold: the variant's first run, with an hv switch, never set `fg` there. The lv switch is held off by the whole of `vrst`. The variant also sizes C_S for a hold leakage of 3.5 fA, the largest current into `fg` of that first run at 37 C. On top of the seed, the sizes take the start-up and level changes of the specified block, and three of their own:
 
-- The reset switch is sg13_lv_nmos (0.3/2). With hv sense devices `vrst` is 0.3 to 0.55 V, which an hv switch on a 1.08 V gate cannot pass at ss_cold: the first run of the variant never set `fg` there. The lv switch is held off by the whole of `vrst`, and its length keeps its leakage down.
-- Five replica feed units instead of four, because the first run's ring at ss_cold fell under the benches' 0.1 MHz floor at pH 7.
-- rppd in the bias, as above.
+- The reset switch is 2 um long instead of 0.45 um, to keep its leakage down.
+- Five replica feed units instead of four, because a run of the seed's sizes put the ring at ss_cold under the benches' 0.1 MHz floor at pH 7.
+- rppd in the bias, 42 segments of 24.45 um, for the reason given above.
 
-The two blocks side by side, each row's worst figure over the five corners on the schematic. The specified block's figures come from the CI run, the rival's from `make sg13g2-hv` at caf3f4e (2026-12-24), whose circuit and sizes are those of 893c699. The area is the seed's estimate from the sizes, 3.84 times the devices and capacitors, as neither block is drawn.
+The two blocks side by side, each row's worst figure over the five corners on the schematic. The specified block's figures come from the CI run, the rival's from `make sg13g2-hv` on 2026-12-24 on the tree committed as caf3f4e, whose circuit and sizes are those of 893c699. The area is the seed's estimate from the sizes, 3.84 times the devices and capacitors, as neither block is drawn.
 
 | Row | Limit | sg13_lv_nmos (specified) | sg13_hv_nmos (rival) |
 |---|---|---|---|
@@ -140,7 +140,7 @@ The specification's corners put the slow devices with cold and high R and C, and
 | ss, -20 C, low R and C | 1.2 V | 39.4 %, 0.99958, 1.21 uA, 0.255 MHz | 0.252 MHz at 1.08 V | 1.07 % |
 | ff, 85 C, high R and C | 1.2 V | 35.9 %, 0.99978, 2.34 uA, 0.818 MHz | 0.811 MHz at 1.08 V | 2.04 %, missed |
 
-At 1.08 V the supply bench moves the supply by 10 % around 1.08 V, down to 0.97 V, below the specification's range, so those two figures are shown but judge no row. The miss at ff, 85 C with high R and C comes from the sense gates' current, as in the first supply runs at ff_hot: at pH 10 the windows at 0.9 and 1.1 times the supply, which the held run takes after the nominal one, read +0.28 % and +2.04 %, where a static shift would be of opposite sign, so `fg` rose by a fraction of a millivolt within the run. With high R and C the ring there runs at 0.19 MHz at pH 10, slower than at ff_hot (0.35 MHz), so the windows last longer. The miss stays in signoff/pending under `kabringsizer:corners:crossings`. Every other figure meets its row.
+At 1.08 V the supply bench moves the supply by 10 % around 1.08 V, down to 0.97 V, below the specification's range, so those two figures are shown but judge no row. The miss at ff, 85 C with high R and C comes from the sense gates' current, as in the first supply runs at ff_hot: at pH 10 the windows at 0.9 and 1.1 times the supply, which the held run takes after the nominal one, read +0.28 % and +2.04 %, where a static shift would be of opposite sign, so `fg` rose by a fraction of a millivolt within the run. With high R and C the ring there runs at 0.19 MHz at pH 10, slower than at ff_hot (0.27 MHz, CI run), so the windows last longer. The miss stays in signoff/pending under `kabringsizer:corners:crossings`. Every other figure meets its row.
 
 ## What was not run
 
