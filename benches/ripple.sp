@@ -3,12 +3,6 @@
 .param t_rst = 20u
 .param t_ramp = 1u
 .param edge = 10n
-* A run covers pH 4, 7 and 10 at a ripple period of 1 us, or one pH given by ph_level at the
-* detuned periods of 0.95 us and 1.05 us when detuned = 1, or at half the ring's own period when
-* locked = 1.
-.param ph_level = 0
-.param detuned = 0
-.param locked = 0
 
 * ELECTRODE AT ALPHA = 1
 * The patch's reference electrode is not biased from the chip's supply, so it stays at half the
@@ -17,12 +11,6 @@
 vref ref 0 {vdd / 2}
 nel ref sense ph electrode
 vph ph 0 dc 7
-vlevel level 0 dc {ph_level}
-rlevel level 0 1k
-vdetuned detuned 0 dc {detuned}
-rdetuned detuned 0 1k
-vlocked locked 0 dc {locked}
-rlocked locked 0 1k
 
 * SUPPLY WITH RIPPLE, RESET, LOAD AND WINDOW MARK
 * vsquare swings 0 to -50 mV in the second half of each ripple period and vlift adds 25 mV for the
@@ -38,10 +26,10 @@ rwin win 0 1k
 xdut vdd 0 sense reset out ph_ring
 
 .control
-* Each pH runs once without ripple and once with ripple, from the same start.  The runs are alike
-* up to the first burst, and the edges after each burst show the phase that it added.  A run holds
-* several bursts, each started a set share of the ring's period after a rising edge of out, and the
-* ring's period is measured before the first.
+* Each pH runs once without ripple, as the reference, and then once for each ripple period, every
+* run from the same start.  The runs are alike up to the first burst, and the edges after each
+* burst, against the reference's, show the phase that the burst added.  A rippled run holds several
+* bursts, each started a set share of the ring's period after a rising edge of out.
 let count = 32
 let settle = 6
 let measured = 4
@@ -49,130 +37,127 @@ let after = 3
 let spare = 4
 let slowest = 0.1meg
 let steepest = 1.7
+let most = 20000
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* the parameters are read from their sources, as the control language cannot reach .param
-tran 1p 2p 0 1p uic
-let chosen = v(level)[0]
-set chosen = $&chosen
-let detuned = v(detuned)[0]
-set detuned = $&detuned
-let locked = v(locked)[0]
-set locked = $&locked
-destroy all
-
-* START PHASES
-* The locked ripple repeats every half ring period, so its four starts lie an eighth of a ring
-* period apart and cover one ripple period.  The others start at 0 and half a ring period.
-set bursts = 2
-set spacing = 0.5
-set plain = 1000
-if $detuned > 0
-  set plain = 1050
-end
-if $locked > 0
-  set bursts = 4
-  set spacing = 0.125
-end
-
-* Period 1 stands for the locked ripple at half the ring's period, 0 for the reference.
 foreach level 4 7 10
+  * Period 0 is the reference, 1 the ripple at half the ring's period.
   foreach period 0 1000 950 1050 1
-    set run = 1
-    if $chosen > 0
-      if $level ne $chosen
-        set run = 0
-      end
-    end
-    if $period > 0
-      if $locked > 0
-        if $period ne 1
-          set run = 0
-        end
-      else
-        if $period eq 1
-          set run = 0
-        end
-        if $detuned > 0
-          if $period eq 1000
-            set run = 0
-          end
-        else
-          if $period ne 1000
-            set run = 0
-          end
-        end
-      end
-    end
-    if $run > 0
-      set tag = $period
-      if $period eq 1
-        set tag = locked
-      end
-      alter vph dc = 7
-      alter vwin dc = 0
-      alter @vlift[pulse] = [ 0 0 1 5n 5n 1u 2u 1 ]
-      alter @vsquare[pulse] = [ 0 0 1 5n 5n 1u 2u 1 ]
+    alter vph dc = 7
+    alter vwin dc = 0
+    alter @vlift[pulse] = [ 0 0 1 5n 5n 1u 2u 1 ]
+    alter @vsquare[pulse] = [ 0 0 1 5n 5n 1u 2u 1 ]
 
-      * reset
-      stop when v(reset) > 0.5
-      tran 2n 10m 0 50n uic
+    * reset
+    stop when v(reset) > 0.5
+    tran 2n 10m 0 50n uic
+    delete all
+    stop when v(reset) < 0.5
+    resume
+    let vmid = v(vdd)[length(time) - 1] / 2
+    alter vph dc = $level
+    let longest = 1 / (slowest * steepest ^ (7 - $level))
+    let stopped = 0
+
+    * settling edges, then the ring's period over the measured ones
+    let cap = time[length(time) - 1] + (settle + measured + 1) * longest
+    let edges = 0
+    let first = 0
+    let crossing = 0
+    while edges < settle + measured
       delete all
-      stop when v(reset) < 0.5
+      stop when v(out) < $&vmid
+      stop when time > $&cap
       resume
-      let vmid = v(vdd)[length(time) - 1] / 2
-      alter vph dc = $level
-      let longest = 1 / (slowest * steepest ^ (7 - $level))
-      let stopped = 0
+      delete all
+      stop when v(out) > $&vmid
+      stop when time > $&cap
+      resume
+      if time[length(time) - 1] > cap
+        let stopped = 1
+        break
+      end
+      let edges = edges + 1
+      let last = length(time) - 1
+      let crossing = time[last - 1] + (vmid - v(out)[last - 1]) * (time[last] - time[last - 1]) / (v(out)[last] - v(out)[last - 1])
+      if edges eq settle
+        let first = crossing
+      end
+    end
+    let ring = (crossing - first) / measured
+    let start = time[length(time) - 1]
 
-      * settling edges, then the ring's period over the measured ones
-      let cap = time[length(time) - 1] + (settle + measured + 1) * longest
-      let edges = 0
-      let first = 0
-      let crossing = 0
-      while edges < settle + measured
+    * REFERENCE
+    * It runs free for as long as the longest rippled run can last, with spare edges for a rippled
+    * ring that lost phase, and keeps its rising edges for the ripple at half the ring's period.  The
+    * burst sources are set as in a burst, at zero amplitude, so that both runs take the same
+    * first step after the start.
+    if $period eq 0
+      set refplot = $curplot
+      let refedges = vector(most) * 0
+      let refcount = 0
+      let span = 2 * count * 1050n
+      if 2 * count * ring > span
+        let span = 2 * count * ring
+      end
+      let finish = start + span + (4 * (after + 2) + spare) * ring
+      if stopped > 0
+        let finish = start + count * 1u
+      end
+      let dip = start + 500n
+      alter @vsquare[pulse] = [ 0 0 $&dip 5n 5n 495n 1u $&count ]
+      alter @vlift[pulse] = [ 0 0 $&start 5n 5n $&span 1 1 ]
+      alter vwin dc = 1
+      while stopped eq 0
         delete all
         stop when v(out) < $&vmid
-        stop when time > $&cap
+        stop when time > $&finish
         resume
         delete all
         stop when v(out) > $&vmid
-        stop when time > $&cap
+        stop when time > $&finish
         resume
-        if time[length(time) - 1] > cap
-          let stopped = 1
+        if time[length(time) - 1] > finish
           break
         end
-        let edges = edges + 1
         let last = length(time) - 1
-        let crossing = time[last - 1] + (vmid - v(out)[last - 1]) * (time[last] - time[last - 1]) / (v(out)[last] - v(out)[last - 1])
-        if edges eq settle
-          let first = crossing
+        if refcount < most
+          let refedges[refcount] = time[last - 1] + (vmid - v(out)[last - 1]) * (time[last] - time[last - 1]) / (v(out)[last] - v(out)[last - 1])
+          let refcount = refcount + 1
         end
       end
-      let ring = (crossing - first) / measured
+      if stopped > 0
+        delete all
+        stop when time > $&finish
+        resume
+      end
+      delete all
+      wrdata ripple_ph{$level}_0.dat v(out) v(win) v(vdd)
+    end
 
-      * A ring that stopped still gets its first burst at the plain period, so that the record
-      * marks a window and the post script can give the stopped ring its full shift.
-      let ripple = $plain * 1n
-      let amplitude = 0
-      if $locked > 0
-        if stopped eq 0
-          let ripple = ring / 2
-        end
+    * RIPPLED RUN
+    * The locked ripple repeats every half ring period, so its four starts lie an eighth of a ring
+    * period apart and cover one ripple period.  The others start at 0 and half a ring period.  A
+    * ring that stopped still gets its first burst at 1 us, so that the record marks a window and
+    * the post script can give the stopped ring its full shift.
+    if $period ne 0
+      set ripplot = $curplot
+      let bursts = 2
+      let spacing = 0.5
+      let plain = $period * 1n
+      set tag = $period
+      if $period eq 1
+        let bursts = 4
+        let spacing = 0.125
+        let plain = 1u
+        set tag = locked
       end
-      if $period > 0
-        let amplitude = 25m
-        if $period > 1
-          let ripple = $period * 1n
-        end
-      end
+      let amplitude = 25m
       let swing = -2 * amplitude
-      let width = ripple / 2 - 5n
       let burst = 0
-      while burst < $bursts
+      while burst < bursts
         if stopped > 0
           if burst > 0
             break
@@ -194,14 +179,45 @@ foreach level 4 7 10
             let stopped = 1
             break
           end
-          let begin = time[length(time) - 1] + burst * $spacing * ring
+          let begin = time[length(time) - 1] + burst * spacing * ring
           delete all
           stop when time > $&begin
           resume
         end
+        let start = time[length(time) - 1]
+
+        * The ripple at half the ring's period takes the reference's ring period over the burst's
+        * own window, because the ring drifts within a run (at 85 C on SG13G2 by 2.3 % between the
+        * settling edges and the bursts).
+        let ripple = plain
+        if $period eq 1
+          if stopped eq 0
+            let close = start + count * ring / 2
+            let total = {$refplot}.refcount
+            let index = 0
+            while index < total - 1
+              let edge = {$refplot}.refedges[index]
+              if edge >= start
+                break
+              end
+              let index = index + 1
+            end
+            let final = index
+            while final < total - 1
+              let edge = {$refplot}.refedges[final + 1]
+              if edge > close
+                break
+              end
+              let final = final + 1
+            end
+            if final > index
+              let ripple = ({$refplot}.refedges[final] - {$refplot}.refedges[index]) / (final - index) / 2
+            end
+          end
+        end
 
         * burst
-        let start = time[length(time) - 1]
+        let width = ripple / 2 - 5n
         let dip = start + ripple / 2
         let duration = count * ripple - 5n
         let mark = burst + 1
@@ -214,15 +230,10 @@ foreach level 4 7 10
         resume
         alter vwin dc = 0
 
-        * edges after the burst, the last one compared; the last burst is followed by spare edges
-        * so that the reference outlasts a rippled run that lost phase
-        let cap = time[length(time) - 1] + (after + spare + 1) * longest
+        * edges after the burst, the last one compared
+        let cap = time[length(time) - 1] + (after + 1) * longest
         let edges = 0
-        let wanted = after
-        if burst eq $bursts - 1
-          let wanted = after + spare
-        end
-        while edges < wanted
+        while edges < after
           delete all
           stop when v(out) < $&vmid
           stop when time > $&cap
@@ -242,9 +253,10 @@ foreach level 4 7 10
 
       delete all
       wrdata ripple_ph{$level}_{$tag}.dat v(out) v(win) v(vdd)
-      destroy all
+      destroy $ripplot
     end
   end
+  destroy all
 end
 .endc
 .end

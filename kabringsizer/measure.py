@@ -509,10 +509,10 @@ def supply_figures(records, vdd=None):
 
 # RIPPLE
 # The ring may complete fewer than three periods within the 32 ripple periods, so the mean
-# frequency over them is taken from the phase that the ripple adds. A reference run without
-# ripple and the rippled run are the same up to the first burst. After each burst both run at the
-# same frequency again, so the lead of the rippled run's edges over the reference's, counted in
-# cycles, grows by the cycles that the burst added.
+# frequency over them is taken from the phase that the ripple adds. One reference run without
+# ripple serves every rippled run of its pH, and each is the same as the reference up to its first
+# burst. After each burst both run at the same frequency again, so the lead of the rippled run's
+# edges over the reference's, counted in cycles, grows by the cycles that the burst added.
 
 RIPPLE_PH = (4, 7, 10)
 RIPPLE_PERIODS_NS = (1000, 950, 1050)
@@ -520,7 +520,7 @@ RIPPLE_LOCKED = "locked"
 RIPPLE_BURSTS = {1000: 2, 950: 2, 1050: 2, RIPPLE_LOCKED: 4}  # start phases in each rippled run
 RIPPLE_CYCLES = 32
 RIPPLE_SETTLE_EDGES = 2  # edges after a burst before the one compared
-RIPPLE_PERIOD_TOLERANCE = 1.0  # %, catches a bench fault, not the ring drifting by up to 0.35 % after the pH step
+RIPPLE_PERIOD_TOLERANCE = 1.0  # %, catches a bench fault
 
 
 def ripple_burst_shifts(reference, rippled, level, count):
@@ -562,24 +562,33 @@ def ripple_burst_shifts(reference, rippled, level, count):
 
 
 def ripple_period_error_pct(rippled, nominal, intended):
-    """Largest deviation in % of the ripple period in any burst from intended(burst number)."""
+    """Largest deviation in % of the ripple period in any burst from intended(begin, stop) of its window.
+
+    A burst whose intended period is None is not timed.
+    """
     worst = 0.0
     for number, (begin, stop) in marked_windows(rippled, max(RIPPLE_BURSTS.values())).items():
+        wanted = intended(begin, stop)
+        if wanted is None:
+            continue
         inside = (rippled["time"] > begin) & (rippled["time"] < stop)
         crossings = rising_crossings(rippled["time"][inside], rippled["v(vdd)"][inside], nominal)
         if crossings.size < 3:
             raise MeasureError(f"burst {number} holds {crossings.size} rising crossings of v(vdd), too few to time")
         period = (crossings[-1] - crossings[0]) / (crossings.size - 1)
-        worst = max(worst, abs(100 * (period / intended(number) - 1)))
+        worst = max(worst, abs(100 * (period / wanted - 1)))
     return worst
 
 
-def _reference_period(reference, level):
-    start = marked_windows(reference, max(RIPPLE_BURSTS.values()))[1][0]
+def reference_period(reference, level, begin, stop):
+    """Mean period of the reference's out between its first and last rising edge within begin to stop.
+
+    None where fewer than two edges fall there, as in a reference whose ring stopped.
+    """
     edges = rising_crossings(reference["time"], reference["v(out)"], level)
-    edges = edges[edges > start]
+    edges = edges[(edges >= begin) & (edges <= stop)]
     if edges.size < 2:
-        return 0.0
+        return None
     return float((edges[-1] - edges[0]) / (edges.size - 1))
 
 
@@ -599,12 +608,12 @@ def ripple_figures(records, vdd=None):
         reference = records[level, 0]
         shifts[level, period] = ripple_burst_shifts(reference, record, vdd / 2, RIPPLE_BURSTS[period])
         if period == RIPPLE_LOCKED:
-            ring = _reference_period(reference, vdd / 2)
-            if ring == 0:
-                continue
-            intended = lambda number, ring=ring: ring / 2
+            def intended(begin, stop, reference=reference):
+                ring = reference_period(reference, vdd / 2, begin, stop)
+                return None if ring is None else ring / 2
         else:
-            intended = lambda number, period=period: period * 1e-9
+            def intended(begin, stop, period=period):
+                return period * 1e-9
         errors.append(ripple_period_error_pct(record, vdd, intended))
 
     worst_error = max(errors, default=0.0)

@@ -18,7 +18,9 @@ from kabringsizer.measure import (
     RIPPLE_BURSTS,
     RIPPLE_CYCLES,
     RIPPLE_LOCKED,
+    RIPPLE_PH,
     RIPPLE_SETTLE_EDGES,
+    reference_period,
     ripple_burst_shifts,
     ripple_figures,
     rising_crossings,
@@ -440,6 +442,46 @@ def test_locked_ripple_period_against_half_the_ring_period(ripple, passes):
             ripple_figures(records, vdd=1.8)
 
 
+def drifting_locked_records(ripple_from):
+    """A ring at 2 us that runs 2.3 % faster from the first burst on, as on SG13G2 at 85 C, with
+    its locked ripple at half the ring period before the drift or half the one during the bursts."""
+    early, late = 2_000_000, 1_955_000
+    ripple = (early if ripple_from == "early" else late) // 2
+    records = {}
+    spans = burst_spans(4, RIPPLE_CYCLES * ripple)
+    marks = [(begin, stop, number) for number, (begin, stop) in enumerate(spans, 1)]
+    changes = [(0, early), (START, late)]
+    records = {(10, 0): shared_reference(changes)}
+    records[10, RIPPLE_LOCKED] = marked_record(phase_edges(changes, END), marks, square_supply(spans, ripple), END)
+    return records
+
+
+@pytest.mark.parametrize("ripple_from, passes", [("window", True), ("early", False)])
+def test_locked_ripple_period_follows_a_drifting_reference(ripple_from, passes):
+    records = drifting_locked_records(ripple_from)
+    if passes:
+        figures = ripple_figures(records, vdd=1.8)
+        assert figures["period_error_pct"] < 0.05
+        assert figures["locked_shift_pct"] == pytest.approx(0, abs=0.01)
+    else:
+        with pytest.raises(MeasureError, match="ripple period"):
+            ripple_figures(records, vdd=1.8)
+
+
+@pytest.mark.parametrize("begin, stop, hand", [(0, 10_500_000, 2_000_000), (START, END, 1_955_000)])
+def test_reference_period_within_a_window(begin, stop, hand):
+    reference = shared_reference([(0, 2_000_000), (START + 10_000_000, 1_955_000)])
+    if begin == START:
+        begin = START + 10_000_000
+    period = reference_period(reference, 0.9, begin * PS, stop * PS)
+    assert period == pytest.approx(hand * PS, rel=1e-5)
+
+
+def test_reference_period_of_a_window_with_one_edge_is_none():
+    reference = shared_reference([(0, 2_000_000)])
+    assert reference_period(reference, 0.9, 2_500_000 * PS, 4_400_000 * PS) is None
+
+
 def test_plain_ripple_period_against_one_microsecond():
     records = {}
     records[7, 0], records[7, 1000] = ripple_runs(1_000_000, (1_000_000, 1_000_000), ripple=1_012_000)
@@ -499,41 +541,52 @@ def test_supply_post_with_a_missing_record_fails(tmp_path):
     assert "supply_reset_1.1.dat" in result.stderr
 
 
-def test_ripple_post_reads_the_detuned_runs(tmp_path):
-    for period, during in ((0, None), (950, 995_000), (1050, 1_000_000)):
-        ripple = (period or 1050) * 1_000
-        reference, rippled = ripple_runs(1_000_000, (1_000_000, during or 1_000_000), ripple=ripple,
-                                         burst=RIPPLE_CYCLES * ripple)
-        write(tmp_path / f"ripple_ph7_{period}.dat", reference if period == 0 else rippled)
-    result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "7", "SIGNOFF_DETUNED": "1"})
+def shared_reference(changes):
+    """A reference as the deck writes it: one window from the first burst's start to the end."""
+    return marked_record(phase_edges(changes, END), [(START, END - 10, 1)], [(0, 1.8)], END)
+
+
+def whole_set(changed=None, ring=2_000_000):
+    """Records of every pH and ripple period of one ripple run, each burst at the reference's period
+    but for changed = (pH, period, burst number, period during that burst)."""
+    records = {}
+    for level in RIPPLE_PH:
+        records[level, 0] = shared_reference([(0, ring)])
+        for period, count in RIPPLE_BURSTS.items():
+            ripple = ring // 2 if period == RIPPLE_LOCKED else period * 1_000
+            during = [ring] * count
+            if changed and changed[:2] == (level, period):
+                during[changed[2] - 1] = changed[3]
+            records[level, period] = ripple_runs(ring, tuple(during), ripple=ripple, burst=RIPPLE_CYCLES * ripple)[1]
+    return records
+
+
+def write_set(folder, records):
+    for (level, period), record in records.items():
+        write(folder / f"ripple_ph{level}_{period}.dat", record)
+
+
+@pytest.mark.parametrize("changed, figure", [((7, 950, 2, 1_990_000), "detuned_shift_pct"),
+                                             ((4, RIPPLE_LOCKED, 3, 1_990_000), "locked_shift_pct"),
+                                             ((10, 1000, 1, 1_990_000), "shift_pct")])
+def test_ripple_post_reads_every_run_of_the_set(tmp_path, changed, figure):
+    write_set(tmp_path, whole_set(changed))
+    result = run_post("ripple_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["detuned_shift_pct"]) == pytest.approx(100 * (1_000_000 / 995_000 - 1), rel=1e-4)
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert printed[figure] == pytest.approx(hand_shift(2_000_000, 1_990_000), rel=1e-4)
+    for other in {"shift_pct", "detuned_shift_pct", "locked_shift_pct"} - {figure}:
+        assert printed[other] == pytest.approx(0, abs=1e-6)
 
 
-def test_ripple_post_reads_the_locked_run(tmp_path):
-    records = locked_records((2_000_000, 1_990_000, 2_000_000, 2_000_000))
-    write(tmp_path / "ripple_ph4_0.dat", records[10, 0])
-    write(tmp_path / "ripple_ph4_locked.dat", records[10, RIPPLE_LOCKED])
-    result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "4", "SIGNOFF_LOCKED": "1"})
-    assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["locked_shift_pct"]) == pytest.approx(hand_shift(2_000_000, 1_990_000), rel=1e-4)
-
-
-def test_ripple_post_with_a_missing_locked_record_fails(tmp_path):
-    records = locked_records((2_000_000,) * 4)
-    write(tmp_path / "ripple_ph4_0.dat", records[10, 0])
-    result = run_post("ripple_post.py", tmp_path, {"SIGNOFF_PH_LEVEL": "4", "SIGNOFF_LOCKED": "1"})
+@pytest.mark.parametrize("missing", [(4, 0), (10, RIPPLE_LOCKED), (7, 1050)])
+def test_ripple_post_with_a_missing_record_fails(tmp_path, missing):
+    records = whole_set()
+    del records[missing]
+    write_set(tmp_path, records)
+    result = run_post("ripple_post.py", tmp_path)
     assert result.returncode != 0
-    assert "ripple_ph4_locked.dat" in result.stderr
-
-
-@pytest.mark.parametrize("variables", [{"SIGNOFF_PH_LEVEL": "5"}, {"SIGNOFF_DETUNED": "yes"},
-                                       {"SIGNOFF_LOCKED": "2"}, {"SIGNOFF_DETUNED": "1", "SIGNOFF_LOCKED": "1"}])
-def test_ripple_post_refuses_parameters_the_deck_does_not_run(tmp_path, variables):
-    result = run_post("ripple_post.py", tmp_path, variables)
-    assert result.returncode != 0
+    assert f"ripple_ph{missing[0]}_{missing[1]}.dat" in result.stderr
 
 
 def test_temperature_post_with_a_garbled_record_fails(tmp_path):
@@ -553,8 +606,8 @@ def test_written_record_reads_back(tmp_path):
 
 def test_ripple_deck_runs_the_bursts_the_module_measures():
     deck = (ROOT / "benches" / "ripple.sp").read_text()
-    counts = [int(value) for value in re.findall(r"^\s*set bursts = (\d+)$", deck, re.MULTILINE)]
-    spacings = [float(value) for value in re.findall(r"^\s*set spacing = (\S+)$", deck, re.MULTILINE)]
+    counts = [int(value) for value in re.findall(r"^\s*let bursts = (\d+)$", deck, re.MULTILINE)]
+    spacings = [float(value) for value in re.findall(r"^\s*let spacing = (\S+)$", deck, re.MULTILINE)]
     assert counts == [RIPPLE_BURSTS[1000], RIPPLE_BURSTS[RIPPLE_LOCKED]]
     assert RIPPLE_BURSTS[950] == RIPPLE_BURSTS[1050] == RIPPLE_BURSTS[1000]
     # two plain starts half a ring period apart, four locked ones spanning one ripple period
