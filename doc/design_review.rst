@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, and rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, and rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 24
      - A ripple at twice the ring frequency pulls the ring past 1 %, by -1.08 to +1.03 % at ff_hot, pH 10 depending on the phase at which it starts, and no row ran that period.
      - high
-     - Our own row ripple_locked runs the ripple at half the ring's period, measured in the same run, from four start phases an eighth of a ring period apart (a quarter ring period would repeat the ripple's phase), at pH 4, 7 and 10 at every corner, as four bursts in one transient against one reference. Of four design attempts on the path through ``vbp`` and the ``vfol`` feed, three met the row after extraction at 0.70 to 0.79 % but left the bias settling past the reset (attempts 1 and 2, hand runs) or failed reset_settling and supply_shift (attempt 3, sign-off), and the fourth kept those rows and gave 1.47 % (doc/ph_ring.md, Ripple at twice the ring frequency). The block is kept as at 13865cc.
-     - Open: 1.078 % at ff_hot, pH 10 against 1 % (sign-off at 98d22ef), in signoff/pending with the attempts. The bench's measurement has unit tests with unequal phases in both orders, and at one point its phase method agrees with the zero-crossing frequency inside each burst within 0.02 points.
+     - Our own row ripple_locked runs the ripple at half the ring's period, taken for each burst from the reference run's rising edges within that burst's window, from four start phases an eighth of a ring period apart (a quarter ring period would repeat the ripple's phase), at pH 4, 7 and 10 at every corner, as four bursts in one transient against the reference that the plain and detuned runs of that pH share. Of four design attempts on the path through ``vbp`` and the ``vfol`` feed, three met the row after extraction at 0.70 to 0.79 % but left the bias settling past the reset (attempts 1 and 2, hand runs) or failed reset_settling and supply_shift (attempt 3, sign-off), and the fourth kept those rows and gave 1.47 % (doc/ph_ring.md, Ripple at twice the ring frequency). The block is kept as at 13865cc.
+     - Open: 1.084 % at ff_hot and 1.009 % at fs, pH 10, against 1 % (CI run at e00e844; 1.078 % and 0.999 % with the period taken before the bursts, sign-off at 98d22ef), in signoff/pending with the attempts. The bench's measurement has unit tests with unequal phases in both orders, and at one point its phase method agrees with the zero-crossing frequency inside each burst within 0.02 points.
    * - 25
      - The hold drift at body temperature gated nothing, so a change of the switch's diffusion or of C_fg that made it ten times worse would pass.
      - medium
@@ -161,7 +161,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 30
      - CI time: the SG13G2 benches, the rival variant and the calibration runs could take CI past its hour on two cores (design review, finding 17).
      - high
-     - The rival variant has its own configuration, run outside CI. The SG13G2 configuration keeps ngspice's default trtol after a convergence run, and the SG13G2 sign-off runs alongside the rest of ``make test``.
-     - Open. doc/performance.md: the whole ``.ci/run`` on two cores took 67 min 41 s at 893c699, over the hour. Three cuts after it (a 20 ns largest step in the powerup bench, hold_drift_hot dropped from the SG13G2 configuration, a 50 ns step in the running-ring leakage bench) were estimated to save 4 minutes, but ``.ci/run`` on eight cores at f8750f7 took 7655 s of user time against 7715 s, so two cores still need at least 64 minutes.
+     - The rival variant has its own configuration, run outside CI. The SG13G2 configuration keeps ngspice's default trtol after a convergence run, and the SG13G2 sign-off runs alongside the rest of ``make test``. The ripple bench runs every period of a pH against one reference, in one run a corner, and the SKY130 configuration solves with KLU after a convergence run that showed the same figures within the tolerance's spread.
+     - doc/performance.md: ``.ci/run`` held to two cores took 49 min 40 s (2980 s, 5719 s of user time) at 134ce83, against 67 min 41 s at 893c699, with every row, corner, pH, start phase and sample kept. The 45 minutes that the third round's finding 18 asks for before the SG13G2 layout are not reached.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

@@ -59,6 +59,41 @@ The core-seconds are half of each run's wall time, as two sign-offs shared the t
 
 After 893c699 three cuts followed, each without a row: the powerup bench takes a largest step of 20 ns instead of 4 ns, which moved f by 0.2 % at most at ff_hot on both kits and halved the run (about 170 core-seconds on SG13G2 and 90 on SKY130); the SG13G2 configuration drops the stretch row hold_drift_hot (about 175 core-seconds); and the running-ring leakage bench takes a largest step of 50 ns instead of 20 ns. Together they were estimated to save 450 core-seconds. `.ci/run` in a fresh clone of main at f8750f7, with an empty HOME, on all eight cores, took 20 min 53 s of wall time and 7655 s of user time, against 7715 s of user time on two cores at 893c699, so the cuts saved less than the estimate and two cores need at least 64 minutes. The two-core CI is over the hour, and it was not timed again.
 
+## One ripple reference a pH and the KLU solver
+
+The ripple bench took two thirds of the simulation time on both kits, and its runs repeated a reference for every row. Each corner now has one ripple run, which takes pH 4, 7 and 10 in turn. At each pH one reference serves the plain, the two detuned and the locked rippled runs, so a pH costs one reference and four rippled runs where it cost three references and four rippled runs, and the SKY130 library is loaded five times instead of 35. Every burst, start phase, pH and corner is kept (doc/ph_ring.md, Ripple). The SKY130 configuration also solves with KLU, which ran the ripple deck about a quarter faster and gave the figures of the default solver within the tolerance's own spread (doc/ph_ring.md, Simulator tolerance). On the SG13G2 schematic KLU was slower, so that configuration keeps the default solver.
+
+`.ci/run` in a fresh clone of main at 134ce83 on 2026-12-25, with an empty HOME and held to two cores by taskset, exited 0 with both sign-offs OPEN as before:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -f "%e s wall %U s user" taskset -c 0,1 bash .ci/run
+
+It took 2980 s (49 min 40 s) of wall time and 5719 s of user time, against 4061 s and 7715 s at 893c699. The same run on all eight cores took 7631 s of user time at 32f3890 and 6005 s at e00e844, whose benches equal those of 134ce83.
+
+Core-seconds of each bench, taken as half the sum of its runs' wall times from the run folders' file times, because two runs shared each core for most of both sign-offs. Before is the all-core run at 32f3890, with 16 runs on eight cores, and after the two-core run at 134ce83, with four runs on two cores and the unit tests beside them at the start. The split is therefore rough, and the user times above are the firm figures.
+
+| Kit | Bench | Runs before | Before | Runs after | After |
+|---|---|---|---|---|---|
+| SKY130 | ripple | 35 | 2123 | 5 | 1712 |
+| SKY130 | supply | 5 | 345 | 5 | 328 |
+| SKY130 | ph_sweep | 5 | 123 | 5 | 112 |
+| SKY130 | mismatch | 30 | 125 | 30 | 102 |
+| SKY130 | powerup | 10 | 95 | 10 | 41 |
+| SKY130 | reset | 2 | 91 | 2 | 37 |
+| SKY130 | temperature and leakage | 11 | 19 | 11 | 14 |
+| SKY130 | faults | 25 | 588 | 25 | 543 |
+| SG13G2 | ripple | 35 | 2194 | 5 | 1775 |
+| SG13G2 | supply | 5 | 233 | 5 | 221 |
+| SG13G2 | leakage | 5 | 115 | 5 | 119 |
+| SG13G2 | powerup | 10 | 120 | 10 | 93 |
+| SG13G2 | ph_sweep | 5 | 80 | 5 | 81 |
+| SG13G2 | reset | 2 | 74 | 2 | 64 |
+| SG13G2 | mismatch | 30 | 63 | 30 | 92 |
+| SG13G2 | temperature | 1 | 10 | 1 | 8 |
+
+The ripple bench's core-seconds fell by about a fifth on each kit. The saving is largest where the ring is fast, because there a reference costs about as much as a rippled run: one SG13G2 ripple run took 457 s at ff_hot, 346 s at tt and 369 s at ss_cold with a core to itself, against 595, 403 and 395 s for half the wall time of that corner's seven runs in the all-core run at 32f3890 (hand runs of `signoff sim` on a draft of the deck that ran four more edges after each rippled run, 2026-12-25). At a slow ring the locked bursts, sixteen ring periods each, dominate, and their reference cannot be shared away.
+
+The two-core run is under the hour but not under the 45 minutes that leave room for the SG13G2 layout and its faults. The ripple bench still takes about 3500 of the 5719 core-seconds, and its bursts are set by the rows: ten bursts of 32 ripple periods at each pH and corner, with a reference as long as the longest rippled run. The SKY130 faults and the supply benches of both kits take about 1100 core-seconds more. A trtol of 7 on SKY130 would save about a fifth of the SKY130 bench time, but the convergence run moved the supply shift by 0.24 points with it, so it was not taken.
+
 ## Benches
 
 Each window of a bench lasts a set number of cycles of `out`, not a set time. The deck pauses on every edge of `out` and changes its sources during the pauses, so a fast corner costs no more simulated cycles than a slow one. A ring that stops is caught by a time cap at a floor of 0.1 MHz at pH 7, which is the powerup row's own floor. The fault that shorts the floating gate to the local rail runs the ring near 20 MHz inside while `out` stops, and this cap keeps its run short as well.
