@@ -30,13 +30,13 @@ $(OSDI): veriloga/isfet_electrode.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-$(SKY130)/ph_ring.spice $(SKY130)/devices.tcl &: design/sky130/sizes.toml templates/ph_ring_sky130.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
+$(SKY130)/ph_ring.spice $(SKY130)/devices.tcl &: design/sky130/sizes.toml templates/ph_ring_sky130.spice.j2 kits/sky130.toml kabringsizer/netlist.py kabringsizer/kit.py kabringsizer/spice.py
 	$(PYTHON) -m kabringsizer.netlist design/sky130/sizes.toml $(SKY130)
 
-$(SG13G2)/ph_ring.spice: design/sg13g2/sizes.toml templates/ph_ring_sg13g2.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
+$(SG13G2)/ph_ring.spice: design/sg13g2/sizes.toml templates/ph_ring_sg13g2.spice.j2 kits/sg13g2.toml kabringsizer/netlist.py kabringsizer/kit.py kabringsizer/spice.py
 	$(PYTHON) -m kabringsizer.netlist design/sg13g2/sizes.toml $(SG13G2)
 
-$(SG13G2_HV)/ph_ring.spice: design/sg13g2_hv_sense/sizes.toml templates/ph_ring_sg13g2.spice.j2 kabringsizer/netlist.py kabringsizer/spice.py
+$(SG13G2_HV)/ph_ring.spice: design/sg13g2_hv_sense/sizes.toml templates/ph_ring_sg13g2.spice.j2 kits/sg13g2.toml kabringsizer/netlist.py kabringsizer/kit.py kabringsizer/spice.py
 	$(PYTHON) -m kabringsizer.netlist design/sg13g2_hv_sense/sizes.toml $(SG13G2_HV)
 
 $(SKY130)/ph_ring.gds: layout/sky130/ph_ring.tcl $(SKY130)/devices.tcl

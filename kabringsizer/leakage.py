@@ -158,13 +158,9 @@ def ring_window(record, vdd, settle=RING_SETTLE, periods=RING_PERIODS):
     return crossings
 
 
-def running_feet(record, start, stop):
-    """Foot traces of the stages that the ring has: the first ones that swing, the rest still."""
-    moving = []
-    for column in FEET:
-        inside = (record["time"] >= start) & (record["time"] <= stop)
-        trace = record[column][inside]
-        moving.append(bool(trace.max() - trace.min() > FOOT_SWING))
+def running_feet(record, inside):
+    """Foot traces of the stages that the ring has, the first ones that swing where inside holds, the rest still."""
+    moving = [bool(np.ptp(record[column][inside]) > FOOT_SWING) for column in FEET]
     stages = sum(moving)
     if stages < 3 or stages % 2 == 0 or moving[:stages] != [True] * stages:
         raise MeasureError(f"foot nodes that swing, f1 to f7: {moving}; a ring needs an odd number of at least "
@@ -186,11 +182,10 @@ def quasi_static_current(record, table, fg_set, vdd):
     crossings = ring_window(record, vdd)
     start, stop = crossings[0], crossings[-1]
     volts, amps = table_current(table, fg_set)
-    feet = running_feet(record, start, stop)
     time = record["time"]
+    inside = (time >= start) & (time <= stop)
     means = []
-    for stage, trace in enumerate(feet, 1):
-        inside = (time >= start) & (time <= stop)
+    for stage, trace in enumerate(running_feet(record, inside), 1):
         low, high = trace[inside].min(), trace[inside].max()
         if low < volts[0] - FOOT_MARGIN or high > volts[-1] + FOOT_MARGIN:
             raise MeasureError(f"foot f{stage} runs from {low:g} V to {high:g} V, past the table's "

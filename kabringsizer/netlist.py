@@ -2,11 +2,9 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import spice
+from . import kit, spice
 
 TERMINALS = {"fet": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0", "r1", "sub")}
-# Kits with a template, and the widest finger each kit's models hold (None: no limit).
-KITS = {"sky130": None, "sg13g2": 10.0}
 PREFIX = "sky130_fd_pr__"
 SIZE = re.compile(r"([0-9.]+(?:[eE][+-]?\d+)?)(u?)")
 
@@ -27,8 +25,9 @@ def read_sizes(path):
 
 
 def render(sizes, source):
-    if sizes["kit"] not in KITS:
-        raise NetlistError(f"{source}: kit {sizes['kit']!r} is not described; kits: {', '.join(KITS)}")
+    described = sorted(path.stem for path in kit.KITS.glob("*.toml"))
+    if sizes["kit"] not in described:
+        raise NetlistError(f"{source}: kit {sizes['kit']!r} is not described; kits: {', '.join(described)}")
     try:
         return spice.render(f"ph_ring_{sizes['kit']}.spice.j2", source=source, **sizes)
     except spice.SpiceError as error:
@@ -109,8 +108,12 @@ def build(sizes_path, folder):
     if re.search(r"(?im)^x\S*\s.*\bm\s*=", text):
         raise NetlistError("a subcircuit instance carries m=")
     found = devices(text)
-    if KITS[sizes["kit"]] is not None:
-        check_fingers(found, KITS[sizes["kit"]])
+    try:
+        limit = kit.load(sizes["kit"])["models"].get("finger_width")
+    except kit.KitError as error:
+        raise NetlistError(f"{sizes_path}: {error}") from None
+    if limit is not None:
+        check_fingers(found, limit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ph_ring.spice").write_text(text)

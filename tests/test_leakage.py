@@ -1,11 +1,9 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import bench_post
 from kabringsizer.leakage import RECORD, drift_ph_per_min, leakage_figures, read_values
 from kabringsizer.measure import MeasureError
 
@@ -188,10 +186,7 @@ def test_empty_record_fails(tmp_path):
 # POST SCRIPT
 
 def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    command = [sys.executable, str(POST.relative_to(ROOT))]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return bench_post.run(POST, folder)
 
 
 def test_post_prints_the_figures(tmp_path):
@@ -219,8 +214,6 @@ def test_post_with_garbled_record_fails(tmp_path):
 
 
 def test_post_without_a_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    command = [sys.executable, str(POST.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    result = bench_post.run(POST)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr

@@ -1,14 +1,12 @@
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_post
 from kabringsizer.leakage import (
     FEET,
     RING_COLUMNS,
@@ -368,12 +366,7 @@ def test_figures_need_the_nominal_supply(tmp_path):
 # POST SCRIPT
 
 def run_post(folder, vdd="1.2"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    command = [sys.executable, str(POST.relative_to(ROOT))]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return bench_post.run(POST, folder, vdd)
 
 
 def test_post_prints_the_figures(tmp_path):

@@ -1,12 +1,10 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_post
 from kabringsizer.measure import (
     PH_STEPS,
     PH_SWEEP_COLUMNS,
@@ -710,13 +708,7 @@ def test_crossing_level_is_half_the_recorded_vdd(tmp_path, runt, hand, tolerance
 # POST SCRIPT
 
 def run_post(folder=None, vdd="1.8", argument=None):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    command = [sys.executable, str(POST.relative_to(ROOT))] + ([str(argument)] if argument else [])
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return bench_post.run(POST, folder, vdd, argument)
 
 
 def printed_figures(stdout):

@@ -4,10 +4,10 @@ import tomllib
 
 import pytest
 
-from kabringsizer import ROOT, netlist
+from kabringsizer import ROOT, kit, netlist
 
 SIZES = ROOT / "design/sg13g2/sizes.toml"
-LIMIT = netlist.KITS["sg13g2"]  # um a finger
+LIMIT = kit.load("sg13g2")["models"]["finger_width"]  # um a finger
 
 
 # SIZES COPIES

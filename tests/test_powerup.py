@@ -1,11 +1,9 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_post
 from kabringsizer.measure import POWERUP_COLUMNS, MeasureError, powerup_figures, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -108,11 +106,7 @@ def test_supply_against_the_run(tmp_path, vdd, passes):
 
 
 def run_post(folder, vdd="1.8"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    environment["SIGNOFF_VDD"] = vdd
-    command = [sys.executable, str(POST.relative_to(ROOT))]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return bench_post.run(POST, folder, vdd)
 
 
 def test_post_prints_the_figure(tmp_path):

@@ -1,13 +1,11 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_post
 from kabringsizer.measure import MeasureError, read_record
 from kabringsizer.settling import (
     CYCLES,
@@ -254,11 +252,7 @@ def test_every_bench_resets_for_the_stated_time():
 # POST SCRIPT
 
 def run_post(folder, vdd="1.8"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    environment["SIGNOFF_VDD"] = vdd
-    command = [sys.executable, str(POST.relative_to(ROOT))]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return bench_post.run(POST, folder, vdd)
 
 
 def test_post_prints_the_figures(tmp_path):
@@ -302,9 +296,6 @@ def test_post_with_garbled_record_fails(tmp_path, name):
 
 
 def test_post_without_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run(
-        [sys.executable, str(POST.relative_to(ROOT))], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
-    )
+    result = bench_post.run(POST)
     assert result.returncode != 0
     assert " = " not in result.stdout

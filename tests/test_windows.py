@@ -1,13 +1,11 @@
 import math
 import re
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_post
 from kabringsizer.measure import (
     MARKED_COLUMNS,
     MeasureError,
@@ -468,6 +466,14 @@ def test_locked_ripple_period_follows_a_drifting_reference(ripple_from, passes):
             ripple_figures(records, vdd=1.8)
 
 
+def test_locked_run_against_a_stopped_reference_gives_full_shift_untimed():
+    records = drifting_locked_records("window")
+    records[10, 0] = shared_reference([(0, 2_000_000), (START, 0)])
+    figures = ripple_figures(records, vdd=1.8)
+    assert figures["locked_shift_pct"] == 100.0
+    assert figures["period_error_pct"] == 0.0
+
+
 @pytest.mark.parametrize("begin, stop, hand", [(0, 10_500_000, 2_000_000), (START, END, 1_955_000)])
 def test_reference_period_within_a_window(begin, stop, hand):
     reference = shared_reference([(0, 2_000_000), (START + 10_000_000, 1_955_000)])
@@ -514,11 +520,8 @@ def test_temperature_drift_takes_the_larger_side(cold, hot, hand):
 
 # POST SCRIPTS
 
-def run_post(script, folder, variables=None):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", **(variables or {})})
-    return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=120)
+def run_post(script, folder):
+    return bench_post.run(script, folder, "1.8")
 
 
 def test_supply_post_prints_the_figures(tmp_path):
