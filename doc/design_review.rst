@@ -162,6 +162,6 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - CI time: the SG13G2 benches, the rival variant and the calibration runs could take CI past its hour on two cores (design review, finding 17).
      - high
      - The rival variant has its own configuration, run outside CI. The SG13G2 configuration keeps ngspice's default trtol after a convergence run, and the SG13G2 sign-off runs alongside the rest of ``make test``. The ripple bench runs every period of a pH against one reference, in one run a corner, and the SKY130 configuration solves with KLU after a convergence run that showed the same figures within the tolerance's spread.
-     - doc/performance.md: ``.ci/run`` held to two cores took 49 min 40 s (2980 s, 5719 s of user time) at 134ce83, against 67 min 41 s at 893c699, with every row, corner, pH, start phase and sample kept. The 45 minutes that the third round's finding 18 asks for before the SG13G2 layout are not reached.
+     - doc/performance.md: ``.ci/run`` held to two cores took 49 min 40 s (2980 s, 5719 s of user time) at 134ce83 and 45 min 14 s (2714 s, 5193 s) at 3af4163, against 67 min 41 s at 893c699, with every row, corner, pH, start phase and sample kept. The 45 minutes or less that the third round's finding 18 asks for before the SG13G2 layout are not reached in the first run and only just missed in the second.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

@@ -67,7 +67,7 @@ The ripple bench took two thirds of the simulation time on both kits, and its ru
 
     HOME=$(mktemp -d) CI=true /usr/bin/time -f "%e s wall %U s user" taskset -c 0,1 bash .ci/run
 
-It took 2980 s (49 min 40 s) of wall time and 5719 s of user time, against 4061 s and 7715 s at 893c699. The same run on all eight cores took 7631 s of user time at 32f3890 and 6005 s at e00e844, whose benches equal those of 134ce83.
+It took 2980 s (49 min 40 s) of wall time and 5719 s of user time, against 4061 s and 7715 s at 893c699. The same command at 3af4163, which changes no bench, took 2714 s (45 min 14 s) and 5193 s of user time. During the first run other work of ours ran on the machine's other cores, and during the second none did, so the two give the spread to expect. The same run on all eight cores took 7631 s of user time at 32f3890 and 6005 s at e00e844, whose benches equal those of 134ce83.
 
 Core-seconds of each bench, taken as half the sum of its runs' wall times from the run folders' file times, because two runs shared each core for most of both sign-offs. Before is the all-core run at 32f3890, with 16 runs on eight cores, and after the two-core run at 134ce83, with four runs on two cores and the unit tests beside them at the start. The split is therefore rough, and the user times above are the firm figures.
 
@@ -92,7 +92,7 @@ Core-seconds of each bench, taken as half the sum of its runs' wall times from t
 
 The ripple bench's core-seconds fell by about a fifth on each kit. The saving is largest where the ring is fast, because there a reference costs about as much as a rippled run: one SG13G2 ripple run took 457 s at ff_hot, 346 s at tt and 369 s at ss_cold with a core to itself, against 595, 403 and 395 s for half the wall time of that corner's seven runs in the all-core run at 32f3890 (hand runs of `signoff sim` on a draft of the deck that ran four more edges after each rippled run, 2026-12-25). At a slow ring the locked bursts, sixteen ring periods each, dominate, and their reference cannot be shared away.
 
-The two-core run is under the hour but not under the 45 minutes that leave room for the SG13G2 layout and its faults. The ripple bench still takes about 3500 of the 5719 core-seconds, and its bursts are set by the rows: ten bursts of 32 ripple periods at each pH and corner, with a reference as long as the longest rippled run. The SKY130 faults and the supply benches of both kits take about 1100 core-seconds more. A trtol of 7 on SKY130 would save about a fifth of the SKY130 bench time, but the convergence run moved the supply shift by 0.24 points with it, so it was not taken.
+The two-core run is under the hour, but at 45 to 50 minutes it does not yet leave the room that the SG13G2 layout and its faults need. The ripple bench still takes about 3500 of the 5719 core-seconds, and its bursts are set by the rows: ten bursts of 32 ripple periods at each pH and corner, with a reference as long as the longest rippled run. The SKY130 faults and the supply benches of both kits take about 1100 core-seconds more. A trtol of 7 on SKY130 would save about a fifth of the SKY130 bench time, but the convergence run moved the supply shift by 0.24 points with it, so it was not taken.
 
 ## Benches
 
@@ -112,7 +112,7 @@ Times of single runs in the timed sign-off above, from the run folders' file tim
 | temperature | 1 (tt only) | 9 s | |
 | leakage | 10 (37 C and 85 C) | 1 s or less | |
 
-Every run at the typical corner stays under 60 s. The ripple runs at ff_hot take longest, because the ring there completes up to 128 cycles within a 32 us burst, and the burst length is fixed by the specification.
+Every run at the typical corner stays under 60 s. The ripple runs at ff_hot take longest, because the ring there completes up to 128 cycles within a 32 us burst, and the burst length is fixed by the specification. These ripple lines are those of the bench before 134ce83. Its single run a corner now takes 346 s at tt and 457 s at ff_hot with a core to itself on the SG13G2 schematic (section One ripple reference a pH and the KLU solver).
 
 ## Characterisation
 

@@ -168,7 +168,7 @@ With a reset at each supply, the ring used to run while `reset` was high and rip
 
 The ring runs at 0.04 to 0.41 MHz at pH 10, so a 32 us burst can hold fewer than three of its periods and the zero-crossing frequency cannot be taken within it. The ripple bench therefore compares rippled runs with a reference run without ripple, each from the same reset, and every run is alike up to its first burst. A rippled run holds several bursts. Each starts a set share of the ring's period after a rising edge of `out`, and the period is measured over four periods after six settling edges. After each burst both rings run at the same frequency again, so the lead of the rippled run's edges over the reference's, counted in cycles three edges after the burst, grows by the cycles that the burst added. The shift of the mean frequency is that number over the reference's cycles in the burst. The square is built from two pulse sources set during the pauses, so `vdd` is centred on nominal during a burst and nominal outside it.
 
-One ngspice run at each corner takes pH 4, 7 and 10 in turn. At each pH the reference runs first, for as long as the longest rippled run can last plus four spare edges, and keeps its rising edges. Four rippled runs follow and are compared with it:
+One ngspice run at each corner takes pH 4, 7 and 10 in turn. At each pH the reference runs first, through the bursts and edges of the longest rippled run with at least four ring periods to spare, and keeps its rising edges. Four rippled runs follow and are compared with it:
 
 | Rippled run | Ripple period | Bursts | Start phases after a rising edge | Row |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ One ngspice run at each corner takes pH 4, 7 and 10 in turn. At each pH the refe
 
 A locked ripple repeats every half ring period, so starts a quarter of a ring period apart would give only two phases of the ripple against the ring. The four starts an eighth of a ring period apart cover one ripple period in quarters. Each locked burst takes its period from the reference's rising edges within its own window, because the ring drifts within a run: on SG13G2 at 85 C it runs 2.3 % faster during the bursts than over the settling edges (doc/ph_ring_sg13g2.md, Ripple). The post script times each burst's ripple from the crossings of `v(vdd)` and refuses a run whose period is more than 1 % off the one intended (1 us, 0.95 us, 1.05 us, or half the reference's mean period between its first and last rising edge within the burst). This check catches a fault of the bench, and the largest deviation was 0.10 % (ff_hot, CI run at e00e844).
 
-Until 32f3890 each row had runs of its own, with a reference in each: the plain run for the three pH values, and one detuned and one locked run for each pH. A locked burst then took its period from the ring's period before the first burst. Sharing the reference saves a reference and two resets at each pH, and the whole bench takes about a fifth less time (doc/performance.md). The rippled runs are the same as before, and the figures moved by up to 0.03 points with the new reference and the solver of section Simulator tolerance.
+Until 32f3890 each row had runs of its own, with a reference in each: the plain run for the three pH values, and one detuned and one locked run for each pH. A locked burst then took its period from the ring's period before the first burst. Sharing the reference saves two references and two resets at each pH, and the whole bench takes about a fifth less time (doc/performance.md). The rippled runs hold the same bursts as before, and with the new reference and the solver of section Simulator tolerance the row figures moved by 0.04 points at most on both kits.
 
 - At 1 us the largest shift is 0.107 % (sf), and at 0.95 us and 1.05 us 0.32 % (tt) (CI run at e00e844). Both rows are met at every corner.
 - As a second method at one point, the zero-crossing frequency of `out` inside each burst against the reference over the same span gives -0.067, +0.689, +0.026 and -0.639 % for the four locked bursts at ff_hot and pH 10 on attempt 3's extraction, where the phase method gives -0.077, +0.703, +0.024 and -0.655 % (attempt run).
