@@ -515,7 +515,6 @@ def supply_figures(records, vdd=None):
 # edges over the reference's, counted in cycles, grows by the cycles that the burst added.
 
 RIPPLE_PH = (4, 7, 10)
-RIPPLE_PERIODS_NS = (1000, 950, 1050)
 RIPPLE_LOCKED = "locked"
 RIPPLE_BURSTS = {1000: 2, 950: 2, 1050: 2, RIPPLE_LOCKED: 4}  # start phases in each rippled run
 RIPPLE_CYCLES = 32

@@ -616,3 +616,6 @@ def test_ripple_deck_runs_the_bursts_the_module_measures():
     # two plain starts half a ring period apart, four locked ones spanning one ripple period
     assert spacings == [0.5, 0.125]
     assert re.search(rf"^let count = {RIPPLE_CYCLES}$", deck, re.MULTILINE)
+    # the reference, then every period the module reads, with 1 standing for the locked ripple
+    periods = re.search(r"^\s*foreach period ([\d ]+)$", deck, re.MULTILINE).group(1).split()
+    assert periods == ["0"] + [str(1 if period == RIPPLE_LOCKED else period) for period in RIPPLE_BURSTS]

@@ -99,7 +99,7 @@ A second convergence run, for the CI time on two cores, ran ph_sweep and supply 
 | reltol=1e-4 trtol=7 | 0.81 % | 0.36 points | 0.24 points | 0.00013 | 2.35 % | 1161 s |
 | reltol=1e-4 trtol=1 klu | 0.28 % | 0.05 points | 0.10 points | 0.00002 | 0.23 % | |
 
-The first four settings ran side by side on six cores, so only the ratio of their run times means anything. trtol = 7 would save about a fifth of the time, but it moves the supply shift by 0.24 points and f by 0.8 %, so trtol stays at 1. The KLU solver gives the figures of the chosen options within 0.07 points, and on one core it ran the ripple deck's pH 4 reference and 1 us run at tt in 60.6 s against 82.8 s with ngspice's default solver, with 87927 against 87904 time points. The configuration therefore sets `klu` as well. On the SG13G2 schematic KLU ran slower (doc/ph_ring_sg13g2.md, Simulator tolerance).
+The first four settings ran side by side on six cores, so only the ratio of their run times means anything. trtol = 7 would save about a fifth of the time, but it moves the supply shift by 0.24 points and f by 0.8 %, so trtol stays at 1. The KLU solver gives the figures of the chosen options within 0.07 points, and on one core it ran the ripple deck's pH 4 reference and 1 us run at tt in 60.6 s against 82.8 s with ngspice's default solver, with 87927 against 87904 time points (hand runs of a draft of the deck on the extraction of 32f3890, 2026-12-25). The configuration therefore sets `klu` as well. On the SG13G2 schematic KLU ran slower (doc/ph_ring_sg13g2.md, Simulator tolerance).
 
 ## Benches
 

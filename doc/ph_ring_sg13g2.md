@@ -62,7 +62,7 @@ The replica current is 24 % short of two bias units, because each MPR works at a
 
 trtol = 7 moves every figure by less than a tenth of its margin and saves about 30 % of the run time, which the two-core CI needs (doc/performance.md).
 
-The KLU solver, which runs the SKY130 extraction about a quarter faster, ran the ripple deck's pH 4 reference and 1 us run at tt on this schematic in 78.4 s against 59.0 s with ngspice's default solver, each alone on one core (2026-12-25). The SG13G2 configuration therefore keeps the default solver.
+The KLU solver, which runs the SKY130 extraction about a quarter faster, ran the ripple deck's pH 4 reference and 1 us run at tt on this schematic in 78.4 s against 59.0 s with ngspice's default solver, each alone on one core (hand runs of a draft of the deck, 2026-12-25). The SG13G2 configuration therefore keeps the default solver.
 
 ## Results on the schematic
 
