@@ -103,10 +103,14 @@ def test_garbled_sizes_fail(tmp_path):
 
 
 def test_cli_refuses_unknown_kit_and_writes_nothing(tmp_path):
-    before = sorted((ROOT / "build").rglob("*")) if (ROOT / "build").exists() else []
+    # Other tests write under build/ at the same time, so the check looks only for what this kit name would make.
+    def named():
+        return sorted(path for folder in ("build", "design", "characterisation") if (ROOT / folder).exists()
+                      for path in (ROOT / folder).rglob("*nokit*"))
+
+    before = named()
     done = subprocess.run([sys.executable, "-m", "kabringsizer", "nokit", "build"], capture_output=True, text=True,
                           cwd=ROOT)
     assert done.returncode == 2
     assert "nokit" in done.stderr
-    after = sorted((ROOT / "build").rglob("*")) if (ROOT / "build").exists() else []
-    assert before == after
+    assert named() == before == []
