@@ -1,15 +1,14 @@
 import numpy as np
 import pytest
 
-from kabringsizer import seed
-
-COLUMNS = seed.CALIBRATION_COLUMNS
+from kabringsizer import calibration
+from kabringsizer.seed_inputs import RESET_TIME, SeedError
 
 
 def record(period=2e-6, edges=12, vdd=1.8, drop=()):
     """A square wave on out that starts at the release, with the bias nodes held still."""
-    start = seed.RESET_TIME + 0.3e-6
-    time = [0.0, seed.RESET_TIME]
+    start = RESET_TIME + 0.3e-6
+    time = [0.0, RESET_TIME]
     out = [0.0, 0.0]
     for index in range(edges):
         rise = start + index * period
@@ -26,7 +25,7 @@ def record(period=2e-6, edges=12, vdd=1.8, drop=()):
 
 def test_figures_of_a_known_wave():
     # 2 us period: 0.5 MHz; 50 mV on 500 kOhm is 100 nA; the source gives -2 uA, so 2 uA is drawn.
-    found = seed.calibration_figures(record(), 1.8, 500e3)
+    found = calibration.figures(record(), 1.8, 500e3)
     assert found["f_mhz"] == pytest.approx(0.5, rel=1e-6)
     assert found["vloc_v"] == pytest.approx(0.8)
     assert found["vfol_v"] == pytest.approx(1.35)
@@ -41,14 +40,14 @@ def test_edges_before_the_release_are_left_out():
     joined = {name: np.concatenate((early.get(name, np.full(5, wave[name][0])), wave[name][2:]))
               for name in wave}
     joined["time"] = np.concatenate((early["time"], wave["time"][2:]))
-    assert seed.calibration_figures(joined, 1.8, 500e3)["f_mhz"] == pytest.approx(1.0, rel=1e-6)
+    assert calibration.figures(joined, 1.8, 500e3)["f_mhz"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_a_ring_with_too_few_edges_gives_zero():
-    assert seed.calibration_figures(record(edges=5), 1.8, 500e3) == {"f_mhz": 0.0}
+    assert calibration.figures(record(edges=5), 1.8, 500e3) == {"f_mhz": 0.0}
 
 
 @pytest.mark.parametrize("missing", ["v(xdut.vloc)", "i(vsupply)", "v(out)"])
 def test_a_missing_column_fails(missing):
-    with pytest.raises(seed.SeedError, match="calibration record"):
-        seed.calibration_figures(record(drop=(missing,)), 1.8, 500e3)
+    with pytest.raises(SeedError, match="calibration record"):
+        calibration.figures(record(drop=(missing,)), 1.8, 500e3)

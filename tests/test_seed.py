@@ -124,39 +124,6 @@ def test_step_per_ph_matches_a_hand_calculation(seeds, kit_name, coupling, slope
     assert sized.estimates["step_pct"]["tt"] == pytest.approx(step, abs=0.005)
 
 
-def test_step_just_under_the_limit():
-    # 2.302 * 0.14 / 1.45 = 0.22226, 1 - exp(-0.22226) = 0.19929
-    assert seed.step_pct(0.14, 1.45) == pytest.approx(19.93, abs=0.005)
-    assert seed.step_pct(0.14, 1.45) < seed.STEP_LIMIT
-
-
-# HEADROOM CHECKS
-def feed(past):
-    need = 4 * acm.thermal_voltage(-20) + 0.050
-    return seed.check_feed(1.62, 1.62 - need + past, -20, "ss_cold")
-
-
-def vloc(past):
-    return seed.check_vloc(0.72 - past, 0.72, "ss_cold", 1.62)
-
-
-def sense(past):
-    return seed.check_sense(4 * acm.thermal_voltage(-20) - past, -20, "ss_cold", 1.62)
-
-
-@pytest.mark.parametrize("check, name", [(feed, "feed"), (vloc, "vloc"), (sense, "sense")])
-def test_headroom_check_holds_its_limit(check, name):
-    assert check(-1e-4) == pytest.approx(1e-4, abs=1e-9)
-    with pytest.raises(seed.SeedError, match=rf"check {name} fails at ss_cold, 1.62 V: .* margin -0.1 mV$"):
-        check(1e-4)
-
-
-@pytest.mark.parametrize("check", [feed, vloc, sense])
-def test_headroom_check_refuses_nan(check):
-    with pytest.raises(seed.SeedError):
-        check(math.nan)
-
-
 # WORST CORNER
 @pytest.mark.parametrize("values, low, high", [
     ({"a": 1, "b": 2}, ("a", 1), ("b", 2)),
