@@ -12,7 +12,7 @@ OSDI = build/osdi/isfet_electrode.osdi
 SEED_KITS = sky130 sg13g2
 
 .PHONY: all sky130 sg13g2 netlist sg13g2-netlist sg13g2-hv-netlist layout guard-ring osdi seed seed-netlist seed-compare \
-	sg13g2-hv sg13g2-crossings test signoff clean
+	refine-ci wiring wiring-compare sg13g2-hv sg13g2-crossings test signoff clean
 
 all: sky130
 
@@ -64,6 +64,19 @@ seed-netlist: build/sky130_seed/ph_ring.spice
 build/sky130_seed/ph_ring.spice: design/sky130/seed.toml templates/ph_ring_sky130.spice.j2 kabringsizer/netlist.py
 	$(PYTHON) -m kabringsizer.netlist design/sky130/seed.toml build/sky130_seed
 
+# Two refinement trials at the typical corner, to show the step runs; the candidate stays in build/.
+refine-ci: osdi
+	$(PYTHON) -m kabringsizer sky130 refine --trials 2 --corner tt --seed 1 --workers 2 --output build/refine/ci
+
+# The per-net wiring of the SKY130 extraction that the refinement's trials place, and its comparison
+# with the extracted run at the worst corners, both outside CI (doc/sizing.md, Refinement)
+wiring: sky130
+	signoff extract signoff/ph_ring_sky130.toml ph_ring
+	$(PYTHON) scripts/wiring_report.py sky130 build/extracted/ph_ring.spice $(SKY130)/ph_ring.spice design/sky130/wiring.toml
+
+wiring-compare: sky130
+	$(PYTHON) scripts/wiring_compare.py sky130
+
 # Schematic runs of the seed and of the hand-sized block, outside CI (doc/sizing.md)
 seed-compare: osdi netlist seed-netlist
 	mkdir -p build/seed/compare
@@ -93,6 +106,7 @@ test: osdi netlist layout sg13g2-netlist
 	status=0; signoff run signoff/ph_ring_sg13g2.toml > build/signoff_sg13g2.log 2>&1 & sg13g2=$$!; \
 	$(MAKE) --no-print-directory guard-ring || status=$$?; \
 	$(MAKE) --no-print-directory seed || status=$$?; \
+	$(MAKE) --no-print-directory refine-ci || status=$$?; \
 	$(PYTHON) -m pytest -q || status=$$?; \
 	signoff run signoff/ph_ring_sky130.toml || status=$$?; \
 	wait $$sg13g2 || status=$$?; \

@@ -6,9 +6,6 @@ from pathlib import Path
 from . import ROOT, kit as kits, netlist, spice
 
 STEPS = ("characterise", "seed", "refine", "build", "all")
-NOT_BUILT = {
-    "refine": "step 3, the refinement, is not built yet",
-}
 DRAWN = ("sky130",)
 
 
@@ -49,6 +46,24 @@ def seed(arguments):
     return 0
 
 
+def refine(arguments):
+    from . import refine as step
+    # A run cut to some corners or benches, or sharing a study, must not overwrite the committed candidate.
+    whole = not (arguments.corner or arguments.bench or arguments.study or arguments.output)
+    folder = Path(arguments.output or ROOT / "build" / "refine" / arguments.kit).resolve()
+    outcomes = step.run(arguments.kit, arguments.trials, arguments.sampler, arguments.seed_number, arguments.corner,
+                        arguments.bench, arguments.study, folder, arguments.workers,
+                        enqueue_seed=not arguments.no_seed_trial, compare=arguments.compare, resume=arguments.resume)
+    best = max(outcomes, key=lambda outcome: (outcome.margin, -outcome.number))
+    print(f"refine: {len(outcomes)} trials, best margin {best.margin:+.4f} at trial {best.number}, "
+          f"written to {folder}/refined.toml, refine_report.md and trials.csv")
+    if whole and arguments.write_candidate:
+        for name in ("refined.toml", "refine_report.md"):
+            (ROOT / "design" / arguments.kit / name).write_text((folder / name).read_text())
+        print(f"refine: candidate copied to design/{arguments.kit}/")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kabringsizer", description="Size, draw and sign off ph_ring.")
     parser.add_argument("kit")
@@ -60,21 +75,41 @@ def main(argv=None):
     parser.add_argument("--no-calibration", action="store_true",
                         help="seed: skip the calibration transients")
     parser.add_argument("--variant", help="seed: a variant of the kit file's [seed.variant] tables")
+    parser.add_argument("--trials", type=int, default=40, help="refine: the study's budget of trials (default 40)")
+    parser.add_argument("--sampler", choices=("tpe", "nsga2", "random"), default="tpe",
+                        help="refine: Optuna's TPE, pymoo's NSGA-II or Optuna's random search (default tpe)")
+    parser.add_argument("--seed", dest="seed_number", type=int, default=1, help="refine: the sampler's seed")
+    parser.add_argument("--bench", action="append", help="refine: only this bench (repeatable)")
+    parser.add_argument("--study", help="refine: an Optuna storage URL shared by several workers "
+                        "(default: a SQLite file in the run folder)")
+    parser.add_argument("--resume", action="store_true",
+                        help="refine: go on with the study in the run folder rather than start a new one")
+    parser.add_argument("--no-seed-trial", action="store_true",
+                        help="refine: do not take the seed's sizes as the first trial")
+    parser.add_argument("--compare", help="refine: a sizes.toml to run beside the candidate for the report")
+    parser.add_argument("--write-candidate", action="store_true",
+                        help="refine: copy refined.toml and its report to design/KIT (whole runs only)")
     parser.add_argument("--output", help="characterise: folder for devices.json and the plots (default: "
                         "characterisation/KIT, or build/characterise/KIT for a run cut by --corner or --device); "
-                        "seed: folder for seed.toml and its report (default: design/KIT)")
+                        "seed: folder for seed.toml and its report (default: design/KIT); "
+                        "refine: run folder (default: build/refine/KIT)")
     arguments = parser.parse_args(argv)
     try:
         kits.load(arguments.kit)
     except kits.KitError as error:
         parser.exit(2, f"kabringsizer: {error}\n")
-    if arguments.step in NOT_BUILT:
-        parser.exit(2, f"kabringsizer: {NOT_BUILT[arguments.step]}\n")
     if arguments.step == "characterise":
         from .characterise import CharacterisationError
         try:
             return characterise(arguments)
         except (CharacterisationError, kits.KitError, spice.SpiceError) as error:
+            parser.exit(1, f"kabringsizer: {error}\n")
+    if arguments.step == "refine":
+        from .refine import RefineError
+        from .trial import TrialError
+        try:
+            return refine(arguments)
+        except (RefineError, TrialError, kits.KitError, spice.SpiceError) as error:
             parser.exit(1, f"kabringsizer: {error}\n")
     if arguments.step == "seed":
         from .seed import SeedError

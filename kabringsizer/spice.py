@@ -25,10 +25,17 @@ def _fail(message):
     raise SpiceError(message)
 
 
+def micrometres(value):
+    """A size in um as ngspice reads it in metres: '2.5u', or an expression for a size the trial deck sets."""
+    expression = getattr(value, "expression", None)
+    return f"{{{expression}*1e-6}}" if expression else f"{value}u"
+
+
 def render(template, **context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.globals["fail"] = _fail
+    environment.filters["um"] = micrometres
     try:
         return environment.get_template(template).render(**context)
     except jinja2.TemplateNotFound:

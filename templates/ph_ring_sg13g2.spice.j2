@@ -15,10 +15,10 @@
 {%- endif -%}
 {%- macro fet(name, d, g, s, b, model, size) -%}
 {%- set count = size.fingers if size.fingers is defined else [1, (size.w / 10.0 - 1e-9) | round(0, "ceil") | int] | max -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ size.w }}u l={{ size.l }}u ng={{ count }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ size.w | um }} l={{ size.l | um }} ng={{ count }}
 {%- endmacro -%}
 {%- macro mim(name, top, bottom, size) -%}
-X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ size.w }}u l={{ size.l }}u
+X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ size.w | um }} l={{ size.l | um }}
 {%- endmacro -%}
 * ph_ring on SG13G2, rendered by kabringsizer from {{ source }}; do not edit
 * sense devices: {{ ring.sense_model }}
@@ -38,7 +38,7 @@ X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ size.w }}u l={{ size.l }}u
 {% for segment in range(bias.resistor.segments) -%}
 {% set top = "vr" if segment == 0 else "vr%d" % segment -%}
 {% set bottom = "vss" if segment == bias.resistor.segments - 1 else "vr%d" % (segment + 1) -%}
-XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss {{ resistor_model }} w={{ bias.resistor.w }}u l={{ bias.resistor.l }}u
+XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss {{ resistor_model }} w={{ bias.resistor.w | um }} l={{ bias.resistor.l | um }}
 {% endfor -%}
 {{ fet("MPB1", "vp1", "vbp", "vdd", "vdd", "sg13_lv_pmos", bias.unit_p) }}
 {{ fet("MPB1C", "vbn", "vbp", "vp1", "vdd", "sg13_lv_pmos", bias.cascode_p) }}
