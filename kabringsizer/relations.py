@@ -1,7 +1,9 @@
 import math
 
+from scipy.optimize import brentq
+
 from . import acm
-from .seed_inputs import OVERLAP_FF_PER_UM
+from .seed_inputs import OVERLAP_FF_PER_UM, SURFACE, SeedError
 
 
 # SENSITIVITY AND COUPLING
@@ -179,11 +181,93 @@ def ring_frequency(current, stages, node, foot, trip, vloc):
     return current / (2 * stages * (node + foot) * starved)
 
 
-def small_signal_frequency(device, current, load, stages):
-    """f0 = tan(pi / N) gds / (2 pi C_L), with gds of the pull-up in saturation at the sense current from its
-    DIBL coefficient, gm sigma."""
-    output = current * abs(device.sigma) / (device.slope(device.levels[0]) * device.thermal)
-    return math.tan(math.pi / stages) * output / (2 * math.pi * load)
+# SMALL-SIGNAL FREQUENCY
+def stage_equilibrium(pull_up, pull_up_size, pull_down, pull_down_size, sense, sense_size, vloc, gate):
+    """The ring's DC point, where every node sits at its own stage's input: the node voltage, the foot and the
+    current that the pull-up, the pull-down and the sense device share. The sense device may leave saturation
+    there, so its current keeps the reverse level."""
+    def up_current(node):
+        return pull_up.table_current(pull_up_size["w"], vloc - node) * pull_up.length / pull_up_size["l"]
+
+    def sense_current(foot):
+        forward, reverse = sense.channel_levels(gate, foot)
+        return sense.sheet * sense_size["w"] / sense_size["l"] * (forward - reverse)
+
+    def foot_for(node):
+        def excess(foot):
+            down = pull_down.source_current(pull_down_size["w"], pull_down_size["l"], node, foot, node)
+            return down - sense_current(foot)
+        return brentq(excess, 0.0, node, xtol=1e-9)
+
+    try:
+        node = brentq(lambda node: sense_current(foot_for(node)) - up_current(node), 1e-3, vloc - 1e-3, xtol=1e-9)
+    except ValueError as error:
+        raise SeedError(f"no DC point of a ring stage on vloc = {vloc:.3f} V with fg at {gate:.3f} V: "
+                        f"{error}") from None
+    foot = foot_for(node)
+    return node, foot, sense_current(foot)
+
+
+def reverse_level(forward, drain_source, thermal):
+    """i_r of a device at forward level i_f with V_DS across it, from the UICM."""
+    return float(acm.inversion_level(float(acm.uicm(forward)) - drain_source / thermal))
+
+
+def conductances(device, forward, reverse, current, source=0.0):
+    """gm, gds and the source transconductance gms of a device at its forward and reverse inversion levels,
+    with n read at the forward level: g = 2 I_S (sqrt(1 + i) - 1) / phi_t for each level, gm = (g_f - g_r) / n,
+    gds = sigma gm + g_r. gms is n gm, or gm (1 + gamma / (2 sqrt(2 phi_F + V_SB))) for a type whose body
+    coefficient the kit gives, since the seed takes the body effect as a threshold shift there."""
+    specific = current / (forward - reverse)
+    slope = device.slope(forward)
+    gains = [2 * specific * (math.sqrt(1 + level) - 1) / device.thermal for level in (forward, reverse)]
+    transconductance = (gains[0] - gains[1]) / slope
+    output = device.sigma * transconductance + gains[1]
+    if device.body is not None:
+        source_gain = transconductance * (1 + device.body / (2 * math.sqrt(SURFACE + source)))
+    else:
+        source_gain = slope * transconductance
+    return {"gm": transconductance, "gds": output, "gms": source_gain}
+
+
+def kappa(source_gain, output, foot):
+    """kappa of the reference, 1 / (N (gm_sn + gds_n) / (gm_I + gds_I) + 1), written with the conductance from
+    each stage's foot to ground, which is (gm_I + gds_I) / N for the reference's one diode-connected ISFET
+    and gds of the stage's own sense device here."""
+    for name, value in (("gm_sn", source_gain), ("gds_n", output), ("foot", foot)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise SeedError(f"small-signal frequency: {name} is {value!r}, not a conductance")
+    if foot == 0:
+        return 0.0
+    return foot / (source_gain + output + foot)
+
+
+def small_signal_frequency(stages, load, pull_up_output, pull_down_output, weight):
+    """f0 = tan(pi / N) (gds_p + kappa gds_n) / (2 pi C_L), with kappa as the weight."""
+    for name, value in (("gds_p", pull_up_output), ("gds_n", pull_down_output), ("kappa", weight), ("C_L", load)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise SeedError(f"small-signal frequency: {name} is {value!r}")
+    if not (load > 0 and pull_up_output + weight * pull_down_output > 0):
+        raise SeedError(f"small-signal frequency: no conductance or no load (gds_p {pull_up_output!r} S, "
+                        f"C_L {load!r} F)")
+    return math.tan(math.pi / stages) * (pull_up_output + weight * pull_down_output) / (2 * math.pi * load)
+
+
+def ring_small_signal(up, pull_up, down, pull_down, sense, sense_size, vloc, gate, stages, load):
+    """f0 and kappa at the ring's DC point, with every g term at its device's own inversion level and V_DS;
+    also the DC point and the terms, by role."""
+    node, foot, current = stage_equilibrium(up, pull_up, down, pull_down, sense, sense_size, vloc, gate)
+    level = current * pull_up["l"] / up.length / (up.specific * pull_up["w"] / up.width)
+    terms = {"pull_up": conductances(up, level, reverse_level(level, vloc - node, up.thermal), current)}
+    level = current / (down.sheet * pull_down["w"] / pull_down["l"])
+    terms["pull_down"] = conductances(down, level, reverse_level(level, node - foot, down.thermal), current,
+                                      source=foot)
+    terms["sense"] = conductances(sense, *sense.channel_levels(gate, foot), current)
+
+    weight = kappa(terms["pull_down"]["gms"], terms["pull_down"]["gds"], terms["sense"]["gds"])
+    frequency = small_signal_frequency(stages, load, terms["pull_up"]["gds"], terms["pull_down"]["gds"], weight)
+    return {"f0": frequency, "kappa": weight, "node": node, "foot": foot, "current": current, "load": load,
+            **terms}
 
 
 # AREA

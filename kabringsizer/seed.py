@@ -246,10 +246,18 @@ class Seed:
                                         self.trip_drop(corner, ph), self.vloc[corner, ph])
 
     def small_signal(self, corner, ph):
-        """f0 with C_L the node on the schematic."""
-        device = self.device("pull_up", corner, self.figures["pull_up_length"])
-        load = self.node_capacitance(self.sizes["ring.load"]["w"], wiring=False)
-        return relations.small_signal_frequency(device, self.sense_current(corner, ph), load, self.stages)
+        """The reference's f0 at the ring's DC point, with C_L the node on the schematic."""
+        pull_up, pull_down = self.sizes["ring.pull_up"], self.carried["ring"]["pull_down"]
+        return relations.ring_small_signal(
+            self.device("pull_up", corner, pull_up["l"]), pull_up, self.device("pull_down", corner, pull_down["l"]),
+            pull_down, self.sense_device[corner], self.sizes["ring.sense"], self.vloc[corner, ph],
+            self.sense_gate(corner, ph), self.stages, self.node_capacitance(self.sizes["ring.load"]["w"], wiring=False))
+
+    def small_signal_estimates(self):
+        """f0 at pH 7 at every corner, once the sizes are settled; it sizes nothing."""
+        found = {corner: self.small_signal(corner, 7) for corner in self.corners}
+        self.estimates["f0_ph7_mhz"] = {corner: 1e-6 * value["f0"] for corner, value in found.items()}
+        self.estimates["kappa_ph7"] = {corner: value["kappa"] for corner, value in found.items()}
 
     def mirrored(self, corner, size):
         """Current of a pMOS on vbp at the bias diode's V_SG."""
@@ -303,7 +311,6 @@ class Seed:
             self.estimates[f"f_ph{ph}_mhz"] = {corner: 1e-6 * self.frequency(corner, ph) for corner in self.corners}
             self.estimates[f"f_schematic_ph{ph}_mhz"] = {corner: 1e-6 * self.frequency(corner, ph, wiring=False)
                                                          for corner in self.corners}
-        self.estimates["f0_ph7_mhz"] = {corner: 1e-6 * self.small_signal(corner, 7) for corner in self.corners}
         self.estimates["level_ph4"] = {corner: self.sense_level(corner, 4) for corner in self.corners}
         self.estimates["vrst_v"] = self.reset_gate
 
@@ -351,10 +358,13 @@ def size(kit, report, carried):
             floating, coupling, reset_gate = seed.floating, seed.coupling, seed.reset_gate[slow]
         first = first or seed
         if not seed.comparator_binds:
-            return seed
-    first.notes.append(f"no stage count up to {STAGES[-1]} keeps the fastest ring under the comparator's limit "
-                       f"with the least load, so {first.stages} stages carry a larger one")
-    return first
+            break
+    else:
+        seed = first
+        seed.notes.append(f"no stage count up to {STAGES[-1]} keeps the fastest ring under the comparator's limit "
+                          f"with the least load, so {seed.stages} stages carry a larger one")
+    seed.small_signal_estimates()
+    return seed
 
 
 def run_seed(kit_name, workers=1, output=None, runs=None, calibrate_runs=True, devices=None, carried=None,

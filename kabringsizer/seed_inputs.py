@@ -241,6 +241,24 @@ class Device:
             gate = source + threshold + slope * self.thermal * float(acm.uicm(level))
         return gate
 
+    def source_current(self, width, length, gate, source, drain):
+        """Saturated current with the source above the bulk, the inverse of gate_for."""
+        shift = self.body_shift(source) if source > 0 else 0.0
+        threshold = self.vt0 + shift - self.sigma * (drain - source - self.linear)
+        level = 0.1
+        for _ in range(20):
+            level = float(acm.inversion_level((gate - source - threshold) / (self.slope(level) * self.thermal)))
+        return self.sheet * width / length * level
+
+    def channel_levels(self, gate, drain):
+        """Forward and reverse inversion levels with the source and bulk at 0 V, n at the forward level."""
+        pinch = gate - self.vt0 + self.sigma * (drain - self.linear)
+        forward = 0.1
+        for _ in range(20):
+            forward = float(acm.inversion_level(pinch / (self.slope(forward) * self.thermal)))
+        slope = self.slope(forward)
+        return forward, float(acm.inversion_level((pinch / slope - drain) / self.thermal))
+
     def source_for(self, current, width, length, gate, drain):
         """Source voltage of a saturated nMOS with its bulk at 0 V, as in a follower."""
         source = 0.0

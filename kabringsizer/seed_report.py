@@ -136,7 +136,7 @@ ESTIMATES = (
     ("speed_ratio", "pull-up over sense current, pH 4", 1), ("comparator_limit_mhz", "comparator's limit (MHz)", 2),
     ("f_schematic_ph4_mhz", "f, pH 4, schematic (MHz)", 3), ("f_schematic_ph7_mhz", "f, pH 7, schematic (MHz)", 3),
     ("f_schematic_ph10_mhz", "f, pH 10, schematic (MHz)", 3),
-    ("f0_ph7_mhz", "small-signal f0, pH 7, schematic (MHz)", 4),
+    ("f0_ph7_mhz", "small-signal f0, pH 7, schematic (MHz)", 4), ("kappa_ph7", "small-signal kappa, pH 7", 3),
     ("f_ph4_mhz", "f, pH 4, with wiring (MHz)", 3),
     ("f_ph7_mhz", "f, pH 7, with wiring (MHz)", 3), ("f_ph10_mhz", "f, pH 10, with wiring (MHz)", 3),
     ("supply_ua", "supply current, pH 7 (uA)", 2),
@@ -233,4 +233,10 @@ def report_text(seed, run, headroom, found, calibration, folder=None):
             cells = [_cell(1e-6 * figures["ratio"] * seed.frequency(corner, ph, wiring=wiring), 3)
                      for wiring in (False, True) for ph in PH_LEVELS]
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+        lines += ["", "The calibrated estimate at pH 7 on the schematic against the small-signal f0:", "",
+                  "| Corner | Calibrated estimate (MHz) | f0 (MHz) | Over f0 |", "|---|---|---|---|"]
+        for corner, figures in calibration.items():
+            estimate = 1e-6 * figures["ratio"] * seed.frequency(corner, 7, wiring=False)
+            small = seed.estimates["f0_ph7_mhz"][corner]
+            lines.append(f"| {corner} | {_cell(estimate, 4)} | {_cell(small, 4)} | {_cell(estimate / small, 1)} |")
     return "\n".join(lines) + "\n"

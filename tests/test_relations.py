@@ -3,7 +3,7 @@ import math
 import pytest
 
 from kabringsizer import acm, relations
-from kabringsizer.seed_inputs import STEP_LIMIT
+from kabringsizer.seed_inputs import STEP_LIMIT, Device, SeedError
 
 MIM = {"mim_ff_per_um2": 2.0, "mim_ff_per_um": 0.15}
 
@@ -116,3 +116,84 @@ def test_ring_with_the_shared_drop_past_the_trip_drop_is_unstarved():
 def test_comparator_limit_by_hand():
     # 50 nA slews 18 fF by 0.9 V in 324 ns, a quarter period of 771.6 kHz, over 1.5: 514.4 kHz
     assert relations.comparator_limit(50e-9, 18.0, 1.8, 1.5) == pytest.approx(514.40e3, rel=1e-4)
+
+
+# SMALL-SIGNAL FREQUENCY
+def test_f0_of_the_reference_table_8():
+    # N = 3, gds_p 7 nS, gds_n 38.14 nS, gm_sn 663.2 nS, gm_I 1 uS, C_L 285 fF: the foot of each stage sees a
+    # third of the diode-connected ISFET, so kappa = 333.3 / (663.2 + 38.14 + 333.3) = 0.3222 and
+    # f0 = tan(pi / 3) (7 + 0.3222 * 38.14) nS / (2 pi 285 fF) = 18.66 kHz, where the reference gives about 19 kHz
+    weight = relations.kappa(663.2e-9, 38.14e-9, 1e-6 / 3)
+    assert weight == pytest.approx(0.32217, abs=5e-5)
+    assert relations.small_signal_frequency(3, 285e-15, 7e-9, 38.14e-9, weight) == pytest.approx(18.66e3, rel=1e-3)
+
+
+def test_kappa_without_a_foot_conductance_leaves_the_pull_up_alone():
+    assert relations.kappa(1e-6, 1e-7, 0.0) == 0.0
+    assert relations.small_signal_frequency(3, 200e-15, 40e-9, 100e-9, 0.0) == pytest.approx(
+        math.sqrt(3) * 40e-9 / (2 * math.pi * 200e-15), rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 1e-7, 1e-6), (1e-6, -1e-9, 1e-6), (1e-6, 1e-7, None)])
+def test_kappa_refuses_a_garbled_conductance(values):
+    with pytest.raises(SeedError, match="not a conductance"):
+        relations.kappa(*values)
+
+
+@pytest.mark.parametrize("load, pull_up", [(0.0, 40e-9), (200e-15, 0.0), (math.inf, 40e-9), (200e-15, -1e-9)])
+def test_f0_refuses_no_load_or_no_conductance(load, pull_up):
+    with pytest.raises(SeedError, match="small-signal frequency"):
+        relations.small_signal_frequency(3, load, pull_up, 0.0, 0.5)
+
+
+def test_reverse_level_by_drain_voltage():
+    thermal = acm.thermal_voltage(27.0)
+    assert relations.reverse_level(0.05, 0.0, thermal) == pytest.approx(0.05, rel=1e-9)
+    # weak inversion: i_r = i_f exp(-V_DS / phi_t) to first order
+    assert relations.reverse_level(1e-3, 0.1, thermal) == pytest.approx(1e-3 * math.exp(-0.1 / thermal), rel=1e-3)
+
+
+def flat_device(body=None, sigma=0.01):
+    """A Device from a devices.json record with n = 1.4 at every level."""
+    thermal = acm.thermal_voltage(27.0)
+    rows = [[level, 0.0, float(acm.gm_over_id_acm(level, 1.4, thermal)), 1.4] for level in acm.LEVELS]
+    record = {"l_um": 1.0, "vt0_v": 0.5, "is_a": 1e-6, "isq_a": 2e-7, "n": 1.4, "sigma": sigma, "saturation": rows}
+    report = {"devices": {"dev": {"polarity": "n", "w_um": 5.0,
+                                  "corners": {"tt": {"vds_lin_v": thermal / 2, "lengths": [record]}}}}}
+    return Device(report, "dev", "tt", 1.0, 27.0, body)
+
+
+def test_conductances_of_a_saturated_device_by_hand():
+    # i_f = 1: g_f = 2 * 100 nA * 0.41421 / 25.865 mV = 3.2029 uS, gm = g_f / 1.4 = 2.2878 uS, which is I gm/ID
+    device = flat_device()
+    found = relations.conductances(device, 1.0, 0.0, 100e-9)
+    assert found["gm"] == pytest.approx(100e-9 * device.gm_id[4], rel=1e-9)
+    assert found["gm"] == pytest.approx(2.2878e-6, rel=1e-4)
+    assert found["gds"] == pytest.approx(0.01 * found["gm"], rel=1e-12)
+    assert found["gms"] == pytest.approx(1.4 * found["gm"], rel=1e-12)
+    # with a body coefficient of 0.4 and the source at 0.1 V: 1 + 0.4 / (2 sqrt(0.9)) = 1.2108
+    shifted = relations.conductances(flat_device(body=0.4), 1.0, 0.0, 100e-9, source=0.1)
+    assert shifted["gms"] / shifted["gm"] == pytest.approx(1.21082, abs=1e-5)
+
+
+def test_conductances_of_a_device_out_of_saturation():
+    # 100 nA at i_f = 0.02 and i_r = 0.01 is I_S = 10 uA: g_f = 2 * 10 uA * 0.0099505 / 25.865 mV = 7.6942 uS
+    # and g_r = 2 * 10 uA * 0.0049876 / 25.865 mV = 3.8567 uS
+    found = relations.conductances(flat_device(sigma=0.0), 0.02, 0.01, 100e-9)
+    assert found["gds"] == pytest.approx(3.8567e-6, rel=1e-4)
+    assert found["gm"] == pytest.approx((7.6942e-6 - 3.8567e-6) / 1.4, rel=1e-4)
+
+
+def test_source_current_undoes_gate_for():
+    device = flat_device(body=0.4)
+    gate = device.gate_for(300e-9, 10.0, 1.0, source=0.2, drain=0.8)
+    assert device.source_current(10.0, 1.0, gate, 0.2, 0.8) == pytest.approx(300e-9, rel=1e-6)
+
+
+def test_channel_levels_from_drain_to_saturation():
+    device = flat_device()
+    forward, reverse = device.channel_levels(0.45, 0.0)
+    assert reverse == pytest.approx(forward, rel=1e-9)
+    forward, reverse = device.channel_levels(0.45, 0.5)
+    assert reverse < 1e-6 * forward
+    assert device.sheet * forward == pytest.approx(device.current(1.0, 1.0, 0.45, drain=0.5), rel=1e-6)

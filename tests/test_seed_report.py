@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from kabringsizer import seed_report
+from kabringsizer import ROOT, kit as kits, seed, seed_report
 from kabringsizer.seed_inputs import SeedError
 
 LIMITS = {"supply_current": {"max": 5.0}, "area": {"max": 20000.0}}
@@ -86,3 +86,35 @@ def test_command_names_the_variant(variant, text):
 @pytest.mark.parametrize("value, text", [(None, ""), (math.inf, "unstarved"), (0.12345, "0.123")])
 def test_cells(value, text):
     assert seed_report._cell(value, 3) == text
+
+
+# REPORT
+@pytest.fixture(scope="module")
+def sized():
+    kit = kits.load("sky130")
+    return seed.size(kit, seed.load_devices(ROOT / "characterisation" / "sky130" / "devices.json", kit),
+                     seed.load_carried(ROOT / "design" / "sky130" / "carried.toml"))
+
+
+def calibration(sized, ratios):
+    return {corner: {"f_mhz": 1e-6 * ratios[corner] * sized.frequency(corner, 7, wiring=False),
+                     "ratio": ratios[corner], "vloc_v": 0.8, "vfol_v": 1.3, "vrst_v": 0.4, "reference_na": 100.0,
+                     "supply_ua": 2.5} for corner in sized.corners}
+
+
+def test_report_sets_the_calibrated_estimate_against_f0(sized):
+    ratios = {corner: 1.0 + 0.5 * index for index, corner in enumerate(sized.corners)}
+    text = seed_report.report_text(sized, "test run", {}, [], calibration(sized, ratios))
+    table = text.split("against the small-signal f0:")[1].strip().split("\n")[2:]
+    assert len(table) == len(sized.corners)
+    for line, corner in zip(table, sized.corners):
+        estimate = 1e-6 * ratios[corner] * sized.frequency(corner, 7, wiring=False)
+        small = sized.estimates["f0_ph7_mhz"][corner]
+        assert line == f"| {corner} | {estimate:.4f} | {small:.4f} | {estimate / small:.1f} |"
+
+
+def test_report_without_calibration_has_no_f0_ratio(sized):
+    text = seed_report.report_text(sized, "test run", {}, [], None)
+    assert "Not run" in text
+    assert "against the small-signal f0" not in text
+    assert "| small-signal f0, pH 7, schematic (MHz) |" in text
