@@ -66,6 +66,9 @@ def test_ring_dc_point_holds_ngspice(seeds, tmp_path, kit_name):
     sized = seeds[kit_name]
     simulated = stage_point(sized, tmp_path)
     found = sized.small_signal("tt", 7)
+    print(f"{kit_name} DC point: node {found['node']:.4f} V, foot {found['foot']:.4f} V, "
+          f"{1e9 * found['current']:.2f} nA; ngspice {simulated['node']:.4f} V, {simulated['foot']:.4f} V, "
+          f"{1e9 * simulated['current']:.2f} nA")
     assert found["node"] == pytest.approx(simulated["node"], abs=0.02)
     assert found["foot"] == pytest.approx(simulated["foot"], abs=0.02)
     assert found["current"] == pytest.approx(simulated["current"], rel=0.2)
@@ -156,6 +159,8 @@ def test_g_term_holds_ngspice_within_a_factor_of_one_and_a_half(request, term_pa
     if (kit_name, role, term) in TERM_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=TERM_MISSES[kit_name, role, term]))
     found, simulated = term_pairs[kit_name, role, term]
+    print(f"{kit_name} {role} {term}: seed {1e9 * found:.2f} nS, ngspice {1e9 * simulated:.2f} nS, "
+          f"ratio {found / simulated:.3f}")
     assert 1 / FACTOR < found / simulated < FACTOR, (found, simulated)
 
 
@@ -195,4 +200,5 @@ def test_f0_is_the_linearised_ring_within_a_factor_of_two(seeds, tmp_path, kit_n
     sized = seeds[kit_name]
     simulated = loop_frequency(sized, tmp_path)
     found = sized.small_signal("tt", 7)["f0"]
+    print(f"{kit_name}: f0 {1e-6 * found:.4f} MHz, linearised ring {1e-6 * simulated:.4f} MHz")
     assert 0.5 < found / simulated < 2.0, (found, simulated)
