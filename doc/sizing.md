@@ -30,11 +30,58 @@ Currents are taken from the inverse of the UICM, i_f = 2e exp((V_P - V_S)/phi_t)
 | ring.stages | the fewest stages (3, 5, 7 and up) whose fastest ring, pH 4 at the fast, hot corner, stays under the comparator's limit with no more load than the charge sharing asks |
 | fingers (SG13G2) | as many fingers as bring each near the characterised width of 5 um, and none wider than 10 um, because the seed scales the 5 um figures and the models' threshold depends on the finger's width |
 
-The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The report also prints the small-signal estimate f0 = tan(pi/N) gds / (2 pi C_L) at pH 7, with gds of the pull-up in saturation at the sense current taken from its DIBL coefficient (gm sigma) and C_L the node on the schematic. It lies far under the ring's frequency, 0.13 MHz against 0.44 MHz simulated at tt on SKY130 and 0.009 MHz against a large-signal estimate of 0.43 MHz on SG13G2 (seed runs at a4912bf), whose pMOS has little DIBL, so it sizes nothing. The large-signal estimate is printed with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
+The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The large-signal estimate is printed with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
 
 The calibration run also checks the seed's other estimates at every corner. At tt it gives `vrst` 0.392 V against 0.395 V, `vfol` 1.354 V against 1.328 V, `vloc` 0.850 V against 0.818 V, I_ref 113.9 nA against 99.9 nA and a supply current of 2.491 uA against 2.495 uA (design/sky130/seed_report.md, run at a4912bf). The beta multiplier's resistor carries 14 % more current than the relation gives at every corner, as in the hand-sized block (64 nA on 664 kOhm at tt in the design note's operating point, where the same relation, worked by hand, gives 56 nA). This was not traced. The follower's bleed and ring currents come from I_ref, which puts part of the 32 mV on `vloc`.
 
 The first cut of the frequency left the foot out, and its calibration run found the seed's ring 13 times faster than estimated at tt (2026-12-24, on the first cut, which was not committed): a 29 um sense device put about 15 fF on each foot, which the pull-down filled from its node at once, so the fall was hardly starved. The foot's charge sharing, and the load it asks for, came from that run.
+
+### Small-signal frequency
+
+The report also prints the reference's small-signal frequency of the ring at pH 7. It sizes nothing.
+
+    f0 = tan(pi/N) (gds_p + kappa gds_n) / (2 pi C_L)
+    kappa = 1 / (N (gm_sn + gds_n) / (gm_I + gds_I) + 1)
+
+These are equations 58 and 59 of Ultra-low-power conditioning circuit for an ISFET sensor (section 4.2.3, derived in Annex E). The text copy of equation 59 sets its fraction out over several lines, and it can be misread as (gm_sn + gds_n) / (N (gm_I + gds_I)) + 1, which is the reading the review of 32f3890 took. The derivation (equation E.10) gives the form above, and so does the reference's own check. With the figures of its Table 8 (N = 3, gds_p 7 nS, gds_n 38.14 nS, gm_sn 663.2 nS, gm_I 1 uS, C_L 285 fF) the form above gives 18.66 kHz, where the reference reports about 19 kHz, and the other reading gives 52.3 kHz. `tests/test_relations.py` holds the 18.66 kHz.
+
+| Symbol | In ph_ring |
+|---|---|
+| gds_p | output conductance of the pull-up |
+| gds_n, gm_sn | output conductance and source transconductance of the pull-down above the sense device |
+| (gm_I + gds_I) / N | conductance from a stage's foot to ground. In the reference one diode-connected ISFET feeds all N stages. Here each stage has a sense device of its own whose gate is held on `fg`, so the term is that device's gds. |
+| C_L | the node capacitance on the schematic, as in the large-signal estimate without wiring |
+
+Every g term is taken at the ring's DC point, where each node sits at the level of its own stage's input. The seed solves that point from the characterisation: the pull-up's current from the saturation table, the pull-down's from the inverse UICM with the body effect as a threshold shift, and the sense device's with its reverse level, because the sense device leaves saturation there at most corners. Each term is then read at its device's own inversion level and V_DS. For each level g = 2 I_S (sqrt(1 + i) - 1) / phi_t, and gm = (g_f - g_r) / n with n from the gm/ID table at the forward level, gds = sigma gm + g_r, and gm_sn = gm (1 + gamma / (2 sqrt(2 phi_F + V_SB))) for the pull-down types, whose body coefficient the kit file gives (n gm for a type without one).
+
+`tests/test_small_signal.py` holds this point at tt to an ngspice operating point of one stage with its input tied to its output (node and foot within 20 mV, current within 20 %). It also holds the g terms at the seed's point to ngspice's central differences of the drain current within a factor of 1.5 either way, so that a factor of 2 fails. The figures below were printed by `pytest -s tests/test_small_signal.py` at 391fb1b.
+
+| Kit | Device | gm, seed / ngspice (nS) | gds, seed / ngspice (nS) | gm_sn, seed / ngspice (nS) |
+|---|---|---|---|---|
+| SKY130 | pull-up | 1146 / 1167 | 40.5 / 28.3 | |
+| SKY130 | pull-down | 1510 / 1548 | 105.5 / 113.5 | 1817 / 1778 |
+| SKY130 | sense | 1615 / 2065 | 1215 / 1567 | |
+| SG13G2 | pull-up | 1667 / 1933 | 2.5 / 7.0, listed miss | |
+| SG13G2 | pull-down | 1844 / 1571 | 148.9 / 126.3 | 2106 / 1775 |
+| SG13G2 | sense | 2057 / 2160 | 1068 / 1143 | |
+
+The DC point at tt is 0.459 V on the node and 28 mV on the foot at 61.9 nA on SKY130 (ngspice 0.454 V, 22 mV, 69.3 nA), and 0.323 V and 33 mV at 66.2 nA on SG13G2 (ngspice 0.328 V, 32 mV, 68.9 nA). The stage carries less than the 100 nA of sense current per stage, because the sense device is not saturated there. The review's figures for the SKY130 pull-up (gm/ID of 17.5 /V at an inversion level near 2.3, and gds of 38.5 nS against the former seed's 91.6 nS) were taken at the sense current.
+
+The SG13G2 pull-up's gds is 2.8 times low and stays a listed miss. devices.json holds one DIBL coefficient a length, taken in weak inversion (0.0015 for sg13_lv_pmos at 1 um), and at the ring's DC point this device sits in moderate inversion with about a third of a volt across it, where its output conductance has another cause. An output conductance at the operating V_DS in the characterisation would close it. The miss matters little where kappa is large (at tt gds_p is 2.5 of the 50 nS in the bracket), and most at ff_hot, where the sense device is saturated and kappa is 0.047.
+
+The same test checks the whole relation on a linearised ring at tt. The ring is cut at the first stage's input, a large inductor keeps the DC point, a further stage loads the last node, and the frequency at which the loop gain has turned by a further half turn is the small-signal oscillation. It is 0.138 MHz on SKY130 and 0.149 MHz on SG13G2, against f0 of 0.114 and 0.097 MHz, and the test holds f0 within a factor of 2 of it. The reference found its equation 30 % above its own small-signal simulation (19 kHz against 14.66 kHz) and put that down to the simplifications of its model, such as leaving out the gate-drain capacitance. Other corners were not compared.
+
+f0 against the simulated ring at pH 7 (design/KIT/seed_report.md, run at bb2c46e). The simulated frequency is that of the calibration transient, which equals the calibrated estimate at pH 7.
+
+| Corner | SKY130 kappa | f0 (MHz) | simulated (MHz) | over f0 | SG13G2 kappa | f0 (MHz) | simulated (MHz) | over f0 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.387 | 0.1144 | 0.4404 | 3.8 | 0.321 | 0.0972 | 0.4953 | 5.1 |
+| ss_cold | 0.978 | 0.0064 | 0.1823 | 28.4 | 0.931 | 0.0133 | 0.1424 | 10.7 |
+| ff_hot | 0.005 | 0.1230 | 1.2330 | 10.0 | 0.047 | 0.0551 | 2.6473 | 48.0 |
+| sf | 0.806 | 0.0634 | 0.3098 | 4.9 | 0.454 | 0.1008 | 0.5576 | 5.5 |
+| fs | 0.030 | 0.0867 | 0.6863 | 7.9 | 0.218 | 0.0801 | 0.4864 | 6.1 |
+
+f0 lies 3.8 to 28 times under the ring's frequency on SKY130 and 5.1 to 48 times under it on SG13G2. The ring swings far out of the small-signal range, as the reference found for its own ring (about 500 times), so the seed keeps the large-signal estimate and its calibration. The review's hand figure of 0.39 to 0.45 MHz at tt on SKY130 came from the other reading of equation 59 at the sense current, and its nearness to the simulated 0.44 MHz is a coincidence. The former seed's f0, with gds_p alone from the DIBL coefficient at the weak-inversion peak of gm/ID, was 0.1288 MHz at tt on SKY130 and 0.0091 MHz on SG13G2 (seed runs at caf3f4e). The sizes are unchanged, because f0 enters no relation.
 
 ### Headroom checks
 
@@ -127,7 +174,9 @@ The pH 7 figures agree within 0.3 %, as the calibration was made there on a deck
 
 ## Tests
 
-`tests/test_seed.py` holds the inverse UICM to the UICM within 1e-6 in weak, moderate and strong inversion, the seed's current to one ngspice DC point per device type at its operating point within 20 %, the step per pH at tt to a hand calculation, each headroom check just inside and just past its limit and with a NaN, every pick of a worst corner with unequal values in both orders, and a missing, garbled or truncated devices.json, a corner missing from it, a missing or garbled figure and the kit nokit, which fail and write nothing. `tests/test_calibration.py` holds the calibration's measurement to a square wave of known period and refuses a record with a column missing.
+The step's code is split by what it does, and each part has tests of its own. `kabringsizer/seed.py` holds the sizing sequence and the entry, `run_seed`. The relations are plain functions in `kabringsizer/relations.py`, the headroom checks are in `headroom.py`, the calibration in `calibration.py`, seed.toml and the report in `seed_report.py`, and the readers of devices.json, the kit file's [seed] table and the limits, with the device figures, in `seed_inputs.py`.
+
+`tests/test_seed.py` holds the inverse UICM to the UICM within 1e-6 in weak, moderate and strong inversion, the seed's current to one ngspice DC point per device type at its operating point within 20 %, the step per pH at tt to a hand calculation, every pick of a worst corner with unequal values in both orders, and a missing, garbled or truncated devices.json, a corner missing from it, a missing or garbled figure and the kit nokit, which fail and write nothing. `tests/test_relations.py` holds the relations to hand calculations, each just inside and just past its limit where it has one, and the small-signal frequency to the reference's Table 8. `tests/test_headroom.py` holds each headroom check just inside and just past its limit and with a NaN. `tests/test_seed_report.py` holds the step, supply, pull-up speed and hold drift rows just past their limits, the worst corner of the step and supply rows in both orders, a missing value, and the f0 table of the report. `tests/test_small_signal.py` is described above. `tests/test_calibration.py` holds the calibration's measurement to a square wave of known period and refuses a record with a column missing.
 
 The DC points at tt, seed against ngspice (tests/test_seed.py on the code of 38fbd05):
 
@@ -140,4 +189,4 @@ The seed scales each type's current with width from the 5 um device of the chara
 
 ## Run time
 
-Each seed runs its five calibration transients at once, about 4 s each on one core on SKY130. `make seed`, both kits with the comparison against the committed files, took 8.9 s of wall time and 13.9 s of user and system time held to two cores by taskset, at 38fbd05, when the SG13G2 seed ran no calibration. With the SG13G2 calibration and the hv variant it took 27.8 s of wall time and 70.9 s of user and system time on eight cores, on the changes that became caf3f4e. `tests/test_seed.py` and `tests/test_calibration.py` add about 11 s on one core. The seeds thus add about 85 core-seconds to `.ci/run`. `make seed-compare` ran outside CI in about 6 minutes on eight cores.
+Each seed runs its five calibration transients at once, about 4 s each on one core on SKY130. `make seed`, both kits with the comparison against the committed files, took 8.9 s of wall time and 13.9 s of user and system time held to two cores by taskset, at 38fbd05, when the SG13G2 seed ran no calibration. With the SG13G2 calibration and the hv variant it took 27.8 s of wall time and 70.9 s of user and system time on eight cores, on the changes that became caf3f4e. At bb2c46e, `make seed` held to two cores by taskset took 34.5 s of wall time and 57.6 s of user and system time for the three seeds with their calibrations. The seed tests (`tests/test_seed.py`, `test_relations.py`, `test_headroom.py`, `test_seed_report.py`, `test_small_signal.py` and `test_calibration.py`) took 21.7 s on one core at 391fb1b. The seeds thus add about 80 core-seconds to `.ci/run`. `make seed-compare` ran outside CI in about 6 minutes on eight cores.
