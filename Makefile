@@ -68,6 +68,23 @@ build/sky130_seed/ph_ring.spice: design/sky130/seed.toml templates/ph_ring_sky13
 refine-ci: osdi
 	$(PYTHON) -m kabringsizer sky130 refine --trials 2 --corner tt --seed 1 --workers 2 --output build/refine/ci
 
+# Trials to the first design that meets every row at every corner, by each sampler from the same seeds,
+# outside CI (doc/performance.md, Refinement)
+BENCHMARK_KITS = sky130 sg13g2
+BENCHMARK_SAMPLERS = tpe nsga2 random
+BENCHMARK_SEEDS = 1
+BENCHMARK_TRIALS = 24
+refine-benchmark-%: osdi
+	mkdir -p build/refine/benchmark
+	for sampler in $(BENCHMARK_SAMPLERS); do for seed in $(BENCHMARK_SEEDS); do \
+	    $(PYTHON) -m kabringsizer $* refine --sampler $$sampler --seed $$seed --trials $(BENCHMARK_TRIALS) \
+	        --no-seed-trial --stop-when-met --workers 2 --output build/refine/benchmark/$*-$$sampler-$$seed \
+	        > build/refine/benchmark/$*-$$sampler-$$seed.log 2>&1 || exit 1; \
+	done; done
+
+refine-benchmark: $(addprefix refine-benchmark-,$(BENCHMARK_KITS))
+	$(PYTHON) -m kabringsizer.refine_benchmark summary build/refine/benchmark
+
 # The per-net wiring of the SKY130 extraction that the refinement's trials place, and its comparison
 # with the extracted run at the worst corners, both outside CI (doc/sizing.md, Refinement)
 wiring: sky130

@@ -53,7 +53,8 @@ def refine(arguments):
     folder = Path(arguments.output or ROOT / "build" / "refine" / arguments.kit).resolve()
     outcomes = step.run(arguments.kit, arguments.trials, arguments.sampler, arguments.seed_number, arguments.corner,
                         arguments.bench, arguments.study, folder, arguments.workers,
-                        enqueue_seed=not arguments.no_seed_trial, compare=arguments.compare, resume=arguments.resume)
+                        enqueue_seed=not arguments.no_seed_trial, compare=arguments.compare, resume=arguments.resume,
+                        stop_when_met=arguments.stop_when_met)
     best = max(outcomes, key=lambda outcome: (outcome.margin, -outcome.number))
     print(f"refine: {len(outcomes)} trials, best margin {best.margin:+.4f} at trial {best.number}, "
           f"written to {folder}/refined.toml, refine_report.md and trials.csv")
@@ -82,6 +83,8 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", help="refine: only this bench (repeatable)")
     parser.add_argument("--study", help="refine: an Optuna storage URL shared by several workers "
                         "(default: a SQLite file in the run folder)")
+    parser.add_argument("--stop-when-met", action="store_true",
+                        help="refine: end at the first trial that meets every row, as the benchmark counts")
     parser.add_argument("--resume", action="store_true",
                         help="refine: go on with the study in the run folder rather than start a new one")
     parser.add_argument("--no-seed-trial", action="store_true",

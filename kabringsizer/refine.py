@@ -13,7 +13,7 @@ from pathlib import Path
 from . import ROOT, aggregate, kit as kits, netlist, spice, trial as trials, wiring
 
 SAMPLERS = ("tpe", "nsga2", "random")
-POPULATION = 8                    # NSGA-II individuals a generation
+POPULATION = 8                    # NSGA-II's generation, and TPE's random trials before it models
 
 
 class RefineError(Exception):
@@ -170,8 +170,23 @@ def sizes_of(seed, variables, values):
 
 # ROWS
 
+def temperature(spec):
+    """The one temperature that a row's conditions set, or None for the corner's own."""
+    conditions = spec.get("at", {})
+    if set(conditions) - {"temp"}:
+        raise RefineError(f"{spec['name']}: trials run a row at a set temperature only, not at "
+                          f"{', '.join(sorted(set(conditions) - {'temp'}))}")
+    value = conditions.get("temp")
+    if isinstance(value, list):
+        if len(value) != 1:
+            raise RefineError(f"{spec['name']}: trials run a row at one temperature, not {value}")
+        value = value[0]
+    return None if value is None else float(value)
+
+
 def rows(kit, config, benches, corners):
-    """The binding rows and our own that the trial's benches print, each with its scale and any guard band."""
+    """The binding rows and our own that the trial's benches print, each with its scale, any guard band and
+    the temperature its conditions set."""
     rules = settings(kit)
     guard = rules.get("guard", {})
     found = []
@@ -179,19 +194,35 @@ def rows(kit, config, benches, corners):
         bench = spec["figure"].split(".")[0]
         if spec.get("stretch") or bench not in benches:
             continue
-        if "at" in spec:
-            raise RefineError(f"{spec['name']}: a row with 'at' needs its own conditions, which trials do not run")
         chosen = spec.get("corners")
         if chosen and not set(chosen) & set(corners):
             continue
         if spec["name"] not in rules["scales"]:
             raise RefineError(f"{spec['name']}: no scale in the kit's [refine.scales]")
         sense = "min" if "min" in spec else "max"
-        limit = spec[sense] * guard.get(spec["name"], 1.0) if sense == "max" else spec[sense] / guard.get(spec["name"], 1.0)
-        found.append(aggregate.Row(spec["name"], spec["figure"], limit, sense, rules["scales"][spec["name"]],
-                                   out_of_reach=bool(spec.get("out_of_reach"))))
+        factor = guard.get(spec["name"], 1.0)
+        limit = spec[sense] * factor if sense == "max" else spec[sense] / factor
+        row = aggregate.Row(spec["name"], spec["figure"], limit, sense, rules["scales"][spec["name"]],
+                            out_of_reach=bool(spec.get("out_of_reach")))
+        found.append((row, temperature(spec), chosen))
     if not found:
         raise RefineError(f"no row is measured by the benches {', '.join(benches)}")
+    return found
+
+
+def left_out(config, measured):
+    """The rows that a trial does not judge, with the reason."""
+    found = []
+    for spec in config["spec"]:
+        if spec.get("stretch"):
+            continue
+        if spec["name"] in measured:
+            if spec.get("out_of_reach"):
+                found.append((spec["name"], "out of reach, reported beside the smallest margin"))
+            continue
+        reason = "needs the layout" if "." in spec["figure"] and spec["figure"].split(".")[0] == "ph_ring" \
+            else f"its bench, {spec['figure'].split('.')[0]}, is not a trial bench"
+        found.append((spec["name"], reason))
     return found
 
 
@@ -218,9 +249,13 @@ class Objective:
         if unknown:
             raise RefineError(f"no corner {', '.join(unknown)}; known: {', '.join(known)}")
         self.corners = [corner for corner in self.config["corners"] if not corners or corner["name"] in corners]
-        self.rows = rows(kit, self.config, list(self.benches), [corner["name"] for corner in self.corners])
+        self.judged = rows(kit, self.config, list(self.benches), [corner["name"] for corner in self.corners])
+        self.rows = [row for row, _, _ in self.judged]
+        self.conditions = sorted({(row.figure.split(".")[0], temp) for row, temp, _ in self.judged},
+                                 key=lambda pair: (pair[0], pair[1] is not None, pair[1] or 0))
         self.wiring = report
         self.sessions = {}
+        self.seconds = {}
         self.controls = {}
         self.defaults = {}
 
@@ -237,20 +272,22 @@ class Objective:
         first = "\n".join(f".param {variable.name}={variable.initial:g}" for variable in self.variables)
         jobs = []
         for corner in self.corners:
-            for name, bench in self.benches.items():
-                path = ROOT / bench["deck"]
+            for name, temp in self.conditions:
+                path = ROOT / self.benches[name]["deck"]
                 try:
                     circuit, defaults, control = trials.split_bench(path.read_text(), str(path))
                 except OSError as error:
                     raise RefineError(f"{path}: {error}") from None
                 self.controls[name], self.defaults[name] = control, defaults
-                deck = trials.deck(self.kit, corner, self.config["options"], first + "\n" + text, circuit,
-                                   f"refinement trial of ph_ring at {corner['name']}, bench {name}")
-                jobs.append((corner["name"], name, deck))
+                at = corner if temp is None else dict(corner, temp=temp)
+                deck = trials.deck(self.kit, at, self.config["options"], first + "\n" + text, circuit,
+                                   f"refinement trial of ph_ring at {corner['name']}, {at['temp']:g} C, bench {name}")
+                jobs.append((corner["name"], name, temp, deck))
 
         def open_one(job):
-            corner, name, deck = job
-            return (corner, name), trials.Session(self.folder / f"{corner}_{name}", self.kit, deck, self.config["osdi"])
+            corner, name, temp, deck = job
+            label = f"{corner}_{name}" + ("" if temp is None else f"_{temp:g}C")
+            return (corner, name, temp), trials.Session(self.folder / label, self.kit, deck, self.config["osdi"])
 
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             self.sessions = dict(pool.map(open_one, jobs))
@@ -261,7 +298,7 @@ class Objective:
         self.sessions = {}
 
     def _run(self, key, values):
-        corner, name = key
+        corner, name, temp = key
         session = self.sessions[key]
         for stale in session.folder.glob("*.dat"):
             stale.unlink()
@@ -269,31 +306,32 @@ class Objective:
         commands += [f"alterparam {variable.name}={values[variable.name]:g}" for variable in self.variables]
         commands += ["reset"] + self.controls[name] + ["destroy all"]
         session.run(commands)
+        self.seconds[session.folder.name] = round(session.seconds, 1)
         vdd = next(entry["vdd"] for entry in self.corners if entry["name"] == corner)
-        return corner, trials.post(self.benches[name], session.folder, vdd)
+        return (corner, temp), trials.post(self.benches[name], session.folder, vdd)
 
     def results(self, values):
+        """Figures by corner, and by corner and temperature for the benches that a row runs at its own."""
         if not self.sessions:
             self.start()
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             found = list(pool.map(lambda key: self._run(key, values), list(self.sessions)))
-        results = {corner["name"]: {} for corner in self.corners}
-        for corner, figures in found:
-            results[corner].update(figures)
+        results = {}
+        for (corner, temp), figures in found:
+            results.setdefault(corner if temp is None else (corner, temp), {}).update(figures)
         return results
 
     def __call__(self, values):
         results = self.results(values)
         found = []
-        for row in self.rows:
-            spec = next(entry for entry in self.config["spec"] if entry["name"] == row.name)
-            chosen = spec.get("corners")
-            kept = {corner: figures for corner, figures in results.items() if not chosen or corner in chosen}
+        for row, temp, chosen in self.judged:
+            kept = {corner["name"]: results[corner["name"] if temp is None else (corner["name"], temp)]
+                    for corner in self.corners if not chosen or corner["name"] in chosen}
             found += aggregate.aggregate([row], kept)
         least, beside = aggregate.objective(found)
         return least.margin, {"worst_row": least.row.name, "worst_corner": least.corner,
                               "rows": {entry.row.name: [entry.corner, entry.value, entry.margin] for entry in found},
-                              "out_of_reach": [entry.margin for entry in beside]}
+                              "out_of_reach": [entry.margin for entry in beside], "seconds": dict(self.seconds)}
 
 
 # STUDY
@@ -349,7 +387,7 @@ def values_of(params, variables, grid):
     return {variable.name: on_grid(params[variable.name], grid) for variable in variables}
 
 
-def work(study, variables, grid, evaluate, budget, say=print, bar=None):
+def work(study, variables, grid, evaluate, budget, say=print, bar=None, stop_when_met=False):
     """Run trials of the shared study until the study holds its budget of counted trials."""
     import optuna
     recover(study, say)
@@ -381,35 +419,41 @@ def work(study, variables, grid, evaluate, budget, say=print, bar=None):
             f"best {best.value:+.4f} at trial {best.number}")
         if bar is not None:
             bar.update(1)
+        if stop_when_met and value >= 0:
+            return ran
 
 
 def _best(study):
     import optuna
     done = [found for found in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))]
-    return max(done, key=lambda found: (found.value, -found.number))
+    return max(done, key=lambda found: (found.value, -found.number)) if done else None
 
 
 def open_study(url, name, sampler, seed, folder):
+    import fcntl
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     Path(folder).mkdir(parents=True, exist_ok=True)
-    storage = url or f"sqlite:///{Path(folder).resolve() / 'study.db'}"
-    if storage.startswith("sqlite"):
-        # Workers on one SQLite file wait for each other's writes rather than fail on a locked database.
-        storage = optuna.storages.RDBStorage(storage, engine_kwargs={"connect_args": {"timeout": 600}})
-    chosen = {"tpe": lambda: optuna.samplers.TPESampler(seed=seed),
+    url = url or f"sqlite:///{Path(folder).resolve() / 'study.db'}"
+    chosen = {"tpe": lambda: optuna.samplers.TPESampler(seed=seed, n_startup_trials=POPULATION),
               "random": lambda: optuna.samplers.RandomSampler(seed=seed)}[sampler]()
-    try:
+    if not url.startswith("sqlite:///"):
+        return optuna.create_study(study_name=name, storage=url, sampler=chosen, direction="maximize",
+                                   load_if_exists=True)
+
+    # Workers that start together on a new SQLite file would each write its schema, so they take turns
+    # under a lock beside it. Later writes wait on SQLite's own lock rather than fail.
+    path = Path(url.removeprefix("sqlite:///"))
+    with open(path.with_name(path.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        storage = optuna.storages.RDBStorage(url, engine_kwargs={"connect_args": {"timeout": 600}})
         return optuna.create_study(study_name=name, storage=storage, sampler=chosen, direction="maximize",
                                    load_if_exists=True)
-    except optuna.exceptions.DuplicatedStudyError:
-        # another worker made the study between our look and our write
-        return optuna.load_study(study_name=name, storage=storage, sampler=chosen)
 
 
 # NSGA-II
 
-def nsga2(variables, grid, evaluate, budget, seed, record, say=print):
+def nsga2(variables, grid, evaluate, budget, seed, record, objectives=1, say=print, stop_when_met=False):
     """pymoo's NSGA-II on the smallest margin and, as objectives of their own, each row out of reach."""
     import numpy as np
     from pymoo.algorithms.moo.nsga2 import NSGA2
@@ -419,19 +463,10 @@ def nsga2(variables, grid, evaluate, budget, seed, record, say=print):
     low = np.array([variable.low for variable in variables])
     high = np.array([variable.high for variable in variables])
     algorithm = NSGA2(pop_size=POPULATION)
+    algorithm.setup(Problem(n_var=len(variables), n_obj=objectives, xl=low, xu=high), termination=NoTermination(),
+                    seed=seed, verbose=False)
     ran = 0
-    objectives = None
     while ran < budget:
-        if objectives is None:
-            # The count of objectives is known after the first evaluation: one plus each row out of reach.
-            first = {variable.name: variable.initial for variable in variables}
-            probe = evaluate(first)
-            objectives = 1 + len(probe[1]["out_of_reach"])
-            problem = Problem(n_var=len(variables), n_obj=objectives, xl=low, xu=high)
-            algorithm.setup(problem, termination=NoTermination(), seed=seed, verbose=False)
-            record(first, *probe)
-            ran += 1
-            continue
         population = algorithm.ask()
         scores = []
         for individual in population.get("X"):
@@ -443,13 +478,16 @@ def nsga2(variables, grid, evaluate, budget, seed, record, say=print):
             except (trials.TrialError, aggregate.AggregateError, spice.SpiceError, wiring.WiringError) as error:
                 say(f"refine: an NSGA-II trial failed: {error}")
                 value, attributes = -math.inf, {"out_of_reach": [-math.inf] * (objectives - 1), "error": str(error)}
+            if len(attributes["out_of_reach"]) != objectives - 1:
+                raise RefineError(f"{len(attributes['out_of_reach'])} rows out of reach, not {objectives - 1}")
             record(values, value, attributes)
             ran += 1
+            if stop_when_met and value >= 0:
+                return ran
             scores.append([-value] + [-entry for entry in attributes["out_of_reach"]])
         if len(scores) < len(population):
             break
-        scores = np.nan_to_num(np.array(scores, dtype=float), posinf=1e9)
-        population.set("F", scores)
+        population.set("F", np.nan_to_num(np.array(scores, dtype=float), posinf=1e9))
         algorithm.tell(infills=population)
     return ran
 
@@ -511,7 +549,7 @@ def _progress(total):
 
 
 def run(kit_name, budget, sampler="tpe", seed=1, corners=None, benches=None, study_url=None, output=None,
-        workers=1, enqueue_seed=True, compare=None, resume=False, say=print):
+        workers=1, enqueue_seed=True, compare=None, resume=False, stop_when_met=False, say=print):
     """Refine the kit's seed, write the run's trials, the best candidate and its report; return the outcomes."""
     if sampler not in SAMPLERS:
         raise RefineError(f"no sampler {sampler!r}; known: {', '.join(SAMPLERS)}")
@@ -551,15 +589,21 @@ def run(kit_name, budget, sampler="tpe", seed=1, corners=None, benches=None, stu
                     user_attrs={**attributes, "values": values}))
                 best = _best(study)
                 say(f"refine: trial {len(study.trials) - 1}: margin {value:+.4f} "
-                    f"({attributes.get('worst_row', '')}), best {best.value:+.4f} at trial {best.number}")
+                    f"({attributes.get('worst_row', '')}), best {best.value:+.4f} at trial {best.number}"
+                    if best else f"refine: trial {len(study.trials) - 1} failed")
                 if bar is not None:
                     bar.update(1)
 
-            nsga2(variables, rules["grid"], objective, budget, seed, record, say)
+            objectives = 1 + sum(row.out_of_reach for row in objective.rows)
+            if enqueue_seed:
+                margin, attributes = objective(first)
+                record(first, margin, {**attributes, "seed": True})
+            nsga2(variables, rules["grid"], objective, budget - int(enqueue_seed), seed, record, objectives, say,
+                  stop_when_met)
         else:
             if enqueue_seed and not study.trials:
                 study.enqueue_trial(first, user_attrs={"seed": True})
-            work(study, variables, rules["grid"], objective, budget, say, bar)
+            work(study, variables, rules["grid"], objective, budget, say, bar, stop_when_met)
         outcomes = _outcomes(study)
         compared = None
         if compare is not None:
@@ -625,6 +669,10 @@ def write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler,
             cells.append(f"{value:.4g} ({corner}) | {margin:+.3f}")
         limit = f"{row.sense} {row.limit:.4g}" + (" (out of reach)" if row.out_of_reach else "")
         text.append(f"| {row.name} | {limit} | " + " | ".join(cells) + " |")
+    left = left_out(objective.config, {row.name for row in objective.rows})
+    if left:
+        text += ["", "Rows that the smallest margin leaves out:", ""]
+        text += [f"- {name}: {reason}" for name, reason in left]
     text += ["", "| Size | Seed (um) | Candidate (um) | Searched from | to |", "|---|---|---|---|---|"]
     for variable in variables:
         text.append(f"| {variable.entry} {'/'.join(variable.keys)} | {variable.size(variable.initial):g} | "

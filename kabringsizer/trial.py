@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -113,6 +114,7 @@ class Session:
         """Send the commands and wait for their end; any ngspice error fails the run."""
         self.count += 1
         marker = f"{DONE} {self.count}"
+        started = time.perf_counter()
         try:
             self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}", ""]))
             self.process.stdin.flush()
@@ -135,6 +137,7 @@ class Session:
                 self.close()
                 raise TrialError(f"{self.folder}: ngspice: {''.join(output[-5:]).strip()}")
         self.log.flush()
+        self.seconds = time.perf_counter() - started
         # The prompt echoes each command, so only what ngspice printed ahead of a prompt is searched.
         for line in output:
             printed = PROMPT.split(line)[0]

@@ -28,11 +28,15 @@ def extracted(kit_name, bench, corner, folder):
     out = Path(folder)
     done = subprocess.run(["signoff", "sim", f"signoff/ph_ring_{kit_name}.toml", bench, "--corner", corner,
                            "-j", "1", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"wiring_compare: signoff sim {bench} at {corner} failed:\n{done.stdout[-2000:]}{done.stderr}")
-    with open(out / "spec" / "values.csv") as handle:
-        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle)
-                if row["where"] == corner and row["value"]}
+    # signoff sim exits non-zero when a row misses, which is a figure here; a run without values is a failure.
+    try:
+        with open(out / "spec" / "values.csv") as handle:
+            found = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)
+                     if row["where"] == corner and row["value"]}
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"wiring_compare: signoff sim {bench} at {corner} gave no values ({error}):\n"
+                         f"{done.stdout[-2000:]}{done.stderr}") from None
+    return found
 
 
 def main(argv=None):

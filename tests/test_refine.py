@@ -84,7 +84,9 @@ def test_a_kit_file_without_the_search_rules_fails(where, change, message):
 
 
 def test_no_length_goes_past_the_last_model_bin():
-    variables = refine.space(seed_of("sky130"), kits.load("sky130"))
+    rules = copy.deepcopy(kits.load("sky130"))
+    rules["refine"]["span"] = 2.0
+    variables = refine.space(seed_of("sky130"), rules)
     level = next(variable for variable in variables if variable.name == "p_follower_level_l")
     assert level.initial == 11.5 and level.high == 20.0
 
@@ -123,8 +125,25 @@ def test_rows_take_the_trial_benches_with_scale_and_guard_band():
     rules = copy.deepcopy(kits.load("sky130"))
     rules["refine"]["guard"] = {"supply_shift": 0.8}
     found = refine.rows(rules, config(), ["ph_sweep", "supply"], ["tt"])
-    assert found == [Row("sensitivity", "ph_sweep.step_min_pct", 20, "min", 20),
-                     Row("supply_shift", "supply.shift_pct", 1.6, "max", 2)]
+    assert found == [(Row("sensitivity", "ph_sweep.step_min_pct", 20, "min", 20), None, None),
+                     (Row("supply_shift", "supply.shift_pct", 1.6, "max", 2), None, None)]
+
+
+def test_a_row_out_of_reach_keeps_its_temperature_and_its_flag():
+    rules = copy.deepcopy(kits.load("sg13g2"))
+    rules["refine"]["scales"]["hold_drift"] = 6
+    spec = config()
+    spec["spec"][3]["out_of_reach"] = ["one", "two", "three"]
+    ((row, temp, corners),) = refine.rows(rules, spec, ["leakage"], ["tt"])
+    assert row.out_of_reach and temp == 37.0 and corners is None
+
+
+def test_rows_left_out_of_the_objective_are_named_with_their_reason():
+    spec = config()
+    spec["spec"].append({"name": "area", "figure": "ph_ring.area_um2", "max": 20000})
+    found = dict(refine.left_out(spec, {"sensitivity", "supply_shift"}))
+    assert found == {"hold_drift": "its bench, leakage, is not a trial bench",
+                     "reset_settling": "its bench, reset, is not a trial bench", "area": "needs the layout"}
 
 
 def test_a_row_without_a_scale_fails():
@@ -134,9 +153,14 @@ def test_a_row_without_a_scale_fails():
         refine.rows(rules, config(), ["supply"], ["tt"])
 
 
-def test_a_row_with_its_own_conditions_fails_rather_than_running_at_the_wrong_ones():
+@pytest.mark.parametrize("conditions", [{"temp": 37, "vdd": 1.0}, {"temp": [27, 37]}])
+def test_a_row_with_conditions_trials_do_not_run_fails(conditions):
+    rules = copy.deepcopy(kits.load("sky130"))
+    rules["refine"]["scales"]["hold_drift"] = 6
+    spec = config()
+    spec["spec"][3]["at"] = conditions
     with pytest.raises(refine.RefineError, match="hold_drift"):
-        refine.rows(kits.load("sky130"), config(), ["leakage"], ["tt"])
+        refine.rows(rules, spec, ["leakage"], ["tt"])
 
 
 # STUDIES
@@ -166,11 +190,25 @@ def test_nsga2_with_a_fixed_seed_gives_the_same_trials_twice():
     for _ in range(2):
         seen = []
         refine.nsga2(VARIABLES, 0.005, stand_in, 20, 5, lambda values, value, attributes: seen.append((values, value)),
-                     say=lambda line: None)
+                     objectives=2, say=lambda line: None)
         runs.append(seen)
     assert len(runs[0]) == 20
     assert runs[0] == runs[1]
     assert len({tuple(values.values()) for values, _ in runs[0]}) > 10
+
+
+def test_nsga2_refuses_a_trial_with_another_count_of_rows_out_of_reach():
+    with pytest.raises(refine.RefineError, match="out of reach"):
+        refine.nsga2(VARIABLES, 0.005, stand_in, 4, 5, lambda *found: None, objectives=1, say=lambda line: None)
+
+
+@pytest.mark.parametrize("sampler", ["tpe", "random"])
+def test_a_run_stopped_at_its_first_met_design_ends_there(tmp_path, sampler):
+    study = refine.open_study(None, "first", sampler, 2, tmp_path)
+    ran = refine.work(study, VARIABLES, 0.005, stand_in, 40, say=lambda line: None, stop_when_met=True)
+    values = [trial.value for trial in study.trials if trial.value is not None]
+    assert values[-1] >= 0 and all(value < 0 for value in values[:-1])
+    assert ran == len(values) < 40
 
 
 def test_the_budget_counts_trials_and_stops_a_worker_at_it(tmp_path):
