@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, and rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, and rows 31 and 32 its findings 13 and 14, on the refinement step. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
      - high
      - nfet_01v8_lvt follower with L = 2 um. ``vfol`` is 1.25 to 1.35 V over ff, tt and ss in the design note's operating-point runs, so the feed keeps 1.62 V - 1.35 V = 0.27 V at the low supply at ss_cold (hand calculation). The powerup bench runs the block at 1.62 V at every corner.
-     - doc/ph_ring.md, headroom section; ph_sweep at ss_cold. The seed's headroom checks at ss_cold and 1.62 V (feed over 4 phi_t + 50 mV, ``vloc`` at pH 4 over 0.72 V, 4 phi_t across each sense device), tested just inside and just past each limit in ``tests/test_seed.py``; the SKY130 seed keeps 127.9, 44.8 and 40.3 mV (doc/sizing.md).
+     - doc/ph_ring.md, headroom section; ph_sweep at ss_cold. The seed's headroom checks at ss_cold and 1.62 V (feed over 4 phi_t + 50 mV, ``vloc`` at pH 4 over 0.72 V, 4 phi_t across each sense device), tested just inside and just past each limit in ``tests/test_headroom.py``; the SKY130 seed keeps 127.9, 44.8 and 40.3 mV (doc/sizing.md).
    * - 6
      - The SG13G2 ring at ss_cold on a 0.45 to 0.5 V rail is barely starved.
      - high
@@ -163,5 +163,15 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - high
      - The rival variant has its own configuration, run outside CI. The SG13G2 configuration keeps ngspice's default trtol after a convergence run, and the SG13G2 sign-off runs alongside the rest of ``make test``. The ripple bench runs every period of a pH against one reference, in one run a corner, and the SKY130 configuration solves with KLU after a convergence run that showed the same figures within the tolerance's spread.
      - doc/performance.md: ``.ci/run`` held to two cores took 49 min 40 s (2980 s, 5719 s of user time) at 134ce83 and 45 min 14 s (2714 s, 5193 s) at 3af4163, against 67 min 41 s at 893c699, with every row, corner, pH, start phase and sample kept. The 45 minutes or less that the third round's finding 18 asks for before the SG13G2 layout are not reached in the first run and only just missed in the second.
+   * - 31
+     - A smallest margin normalised by each row's limit caps R-squared at (1 - 0.995) / 0.995 = 0.005, so the search would see a design with R-squared 0.999 and a 1.99 % supply shift as one with 0.5 % and leave supply, ripple, current and step at their limits (design review, finding 13).
+     - high
+     - Each row has a scale of its own in the kit file (``[refine.scales]``): R-squared counts from 0.995 in units of 0.005, the others in units of their limits. The supply and ripple rows are held on the schematic to a guard band set from the wiring comparison (row 32).
+     - ``tests/test_aggregate.py``: R-squared 0.999 against a 1.9 % supply shift in both orders names the supply row as the worst (margins 0.8 and 0.05), every pick in both orders, values just past each limit, and missing, NaN, infinite and non-numeric figures, which fail. The planted fault aggregation_swap exchanges min and max and is caught by these tests.
+   * - 32
+     - A wiring allowance to ground cannot show the coupling that moved the first extracted supply figure: 2.44 fF from ``fg`` to ``vbp`` is worth 0.35 to 1.3 % of f over the supply range, and the same capacitance to ground 0 % (design review, finding 14).
+     - high
+     - ``make wiring`` writes a per-net report of the last extraction (``design/sky130/wiring.toml``) with each net's wiring to ground and the named pairs (``fg`` to ``vbp``, ``vdd`` and ``sense``, ``vloc`` to ``vdd``, the comparator's inputs to its outputs), and every SKY130 trial places them. SG13G2 has no extraction yet, so its trials place none and take the SKY130 guard band.
+     - ``make wiring-compare`` at 09718f3 on the hand-sized block: supply shift at fs 0.418 % on the schematic, 0.788 % with the wiring and 1.225 % extracted, ripple at sf 0.0154, 0.0742 and 0.107 %, locked ripple at ff_hot 0.601, 1.077 and 1.084 %. The guard band holds the supply row to 0.64 and the ripple rows to 0.69 and 0.99 of their limits (doc/refinement.md, Wiring). ``tests/test_wiring.py`` covers the report, its roles on a ring of another stage count and garbled input.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).
