@@ -73,7 +73,7 @@ refine-ci: osdi
 BENCHMARK_KITS = sky130 sg13g2
 BENCHMARK_SAMPLERS = tpe nsga2 random
 BENCHMARK_SEEDS = 1
-BENCHMARK_TRIALS = 24
+BENCHMARK_TRIALS = 12
 refine-benchmark-%: osdi
 	mkdir -p build/refine/benchmark
 	for sampler in $(BENCHMARK_SAMPLERS); do for seed in $(BENCHMARK_SEEDS); do \
