@@ -9,6 +9,7 @@ CHARGE = 1.602176634e-19
 LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 LEAKAGE = 100.0                            # current over the leakage floor where a sweep's channel part starts
 WEAK = 0.03                                # highest inversion level at the gm/ID peak
+JUMP = 0.002                               # largest step of ln I_D beyond the mean of the steps either side
 
 
 class ExtractionError(Exception):
@@ -84,11 +85,44 @@ def channel(gate, current):
     return gate[start:], rest[start:]
 
 
+def jumps(gate, current):
+    """Each step of ln I_D, from the second to the last but one, less the mean of the steps either side, both
+    taken per volt and brought back to the step's own width."""
+    steps = np.diff(np.log(current))
+    slopes = steps / np.diff(gate)
+    return (slopes[1:-1] - (slopes[:-2] + slopes[2:]) / 2) * np.diff(gate)[1:-1]
+
+
+def steps_back(gate, current):
+    """Refuse a sweep whose current falls as the gate rises, or steps between two points by more than JUMP in
+    ln I_D beyond the mean of its neighbouring steps. Both come from the solver, not the device: a current held
+    low over a few points that then snaps back makes a false gm/ID peak. The largest of each is named."""
+    steps = np.diff(np.log(current))
+    if np.any(steps < 0):
+        index = int(np.argmin(steps))
+        raise ExtractionError(f"the current steps back: it falls by {100 * -math.expm1(steps[index]):.3g} % "
+                              f"from {gate[index]:.3f} to {gate[index + 1]:.3f} V; set tighter simulator "
+                              f"tolerances for this device and corner")
+    excess = jumps(gate, current)
+    if len(excess) and np.max(np.abs(excess)) > JUMP:
+        index = int(np.argmax(np.abs(excess)))
+        raise ExtractionError(f"the current steps back: it jumps by {100 * excess[index]:+.3g} % beyond its "
+                              f"neighbouring steps from {gate[index + 1]:.3f} to {gate[index + 2]:.3f} V; set "
+                              f"tighter simulator tolerances for this device and corner")
+
+
+def _part(gate, current):
+    """The channel's part of a sweep that passes steps_back()."""
+    gate, current = channel(*_sweep(gate, current))
+    steps_back(gate, current)
+    return gate, current
+
+
 def extract(gate, current, drain, thermal):
     """VT0, I_S and n by the ACM method on the channel's part of the sweep: VT0 where gm/ID falls to the share
     of its peak that the UICM gives at this drain voltage (53.1 % at phi_t / 2), I_S from the current there,
     n from the peak."""
-    gate, current = channel(*_sweep(gate, current))
+    gate, current = _part(gate, current)
     ratio, level = threshold_point(drain, thermal)
     slope = np.gradient(np.log(current), gate)
     peak_index = int(np.argmax(slope))
@@ -117,7 +151,7 @@ def extract(gate, current, drain, thermal):
 
 def fit(gate, current, drain, thermal, start):
     """Least-squares fit of the ACM current to ln I_D from the gm/ID peak up, as a check of extract()."""
-    gate, current = channel(*_sweep(gate, current))
+    gate, current = _part(gate, current)
     first = int(np.searchsorted(gate, start["peak_gate"]))
     gate, current = gate[first:], current[first:]
     if len(gate) < 5:
@@ -152,7 +186,7 @@ def dibl(linear, saturated, drains, thermal, extracted):
         sweep_gate, sweep_current = _sweep(*sweep)
         if gate < sweep_gate[0] or gate > sweep_gate[-1]:
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies outside the sweep")
-        part_gate, part_current = channel(sweep_gate, sweep_current)
+        part_gate, part_current = _part(sweep_gate, sweep_current)
         if gate < part_gate[0]:
             raise ExtractionError(f"the DIBL point {gate:.3f} V lies in the leakage floor")
         currents.append(math.exp(np.interp(gate, part_gate, np.log(part_current))))
@@ -167,7 +201,7 @@ def dibl(linear, saturated, drains, thermal, extracted):
 def saturation_table(gate, current, specific, thermal, levels=LEVELS):
     """gm/ID and the slope factor n = 2 / (phi_t gm/ID (1 + sqrt(1 + i_f))) at set inversion levels
     i_f = I_D / I_S of the channel's part of a saturation sweep. Levels it does not reach are left out."""
-    gate, current = channel(*_sweep(gate, current))
+    gate, current = _part(gate, current)
     slope = np.gradient(np.log(current), gate)
     level = current / specific
     rows = []

@@ -30,11 +30,15 @@ def select(kit, corners=None, devices=None):
 
 
 def points(devices):
+    """Every length of every width of each device. The first width keeps the device's name in the deck, and
+    each further width is an instance of its own."""
     found = []
     for device in devices:
-        for length in device["lengths"]:
-            found.append({"index": len(found), "device": device["name"], "polarity": device["polarity"],
-                          "width": device["width"], "length_um": length})
+        for order, width in enumerate([device["width"], *device.get("widths", [])]):
+            key = device["name"] if order == 0 else f"{device['name']}_w{order}"
+            for length in device["lengths"]:
+                found.append({"index": len(found), "device": device["name"], "polarity": device["polarity"],
+                              "width": width, "length_um": length, "key": key})
     return found
 
 
@@ -49,23 +53,31 @@ def start(kit):
     return round(round(-BELOW * kit["vdd"] / STEP) * STEP, 6)
 
 
-def deck(kit, corner, devices, chosen):
-    """Each device's length parameter starts at its first point, so a deck of one point needs no reset to
-    get it right."""
+def deck(kit, corner, devices, chosen, options=None):
+    """Each instance's length parameter starts at its first point, so a deck of one point needs no reset to
+    get it right. Each point sets the options of its device type at this corner after its reset, or the options
+    given here."""
     unit = kit["models"]["unit"]
     drain = drains(kit, corner)
     first = {}
     for point in chosen:
-        first.setdefault(point["device"], point["length_um"])
+        first.setdefault(point["key"], point["length_um"])
+    instances = {}
+    for point in points(devices):
+        if point["key"] not in instances:
+            length = first.get(point["key"], point["length_um"])
+            instances[point["key"]] = {
+                "key": point["key"], "length": f"{length * unit:.6g}",
+                "instance": kits.instance(kit, point["device"], point["width"], f"l_{point['key']}")}
     return spice.render(
         "characterise.sp.j2", kit=kit["kit"], corner=corner["name"], temp=f"{corner['temp']:g}",
         libraries=kit["models"]["library"], section=kit["models"]["section"].format(process=corner["process"]),
-        devices=[{"name": device["name"], "length": f"{first.get(device['name'], device['lengths'][0]) * unit:.6g}",
-                  "instance": kits.instance(kit, device["name"], device["width"], f"l_{device['name']}")}
-                 for device in devices],
-        points=[dict(point, length=f"{point['length_um'] * unit:.6g}") for point in chosen],
+        instances=list(instances.values()),
+        points=[dict(point, length=f"{point['length_um'] * unit:.6g}",
+                     options=options or kits.options(kit, point["device"], corner["name"])) for point in chosen],
         sweeps=[{"name": name, "drain": drain[name]} for name in SWEEPS],
-        options=kit["models"]["options"], vdd=kit["vdd"], start=start(kit), step=STEP, results=spice.RESULTS)
+        options=options or kit["models"]["options"], vdd=kit["vdd"], start=start(kit), step=STEP,
+        results=spice.RESULTS)
 
 
 def sweeps(values, chosen, kit, source):
@@ -94,7 +106,7 @@ def sweeps(values, chosen, kit, source):
 def figures(point, pair, kit, corner):
     thermal = acm.thermal_voltage(corner["temp"])
     drain = drains(kit, corner)
-    label = f"{point['device']} L={point['length_um']:g} at {corner['name']}"
+    label = f"{point['device']} W={point['width']:g} L={point['length_um']:g} at {corner['name']}"
     try:
         extracted = acm.extract(*pair["lin"], drain["lin"], thermal)
         fitted = acm.fit(*pair["lin"], drain["lin"], thermal, extracted)
@@ -141,6 +153,11 @@ def characterise(kit_name, output, workers, corners=None, devices=None, runs=Non
     runs = Path(runs) if runs else ROOT / "build" / "characterise" / kit_name
     jobs = [(deck(kit, corner, device_list, chosen), runs / corner["name"], kit) for corner in corner_list]
     results = spice.run_all(jobs, workers)
+    pairs = {}
+    for corner, values in zip(corner_list, results):
+        source = str(runs / corner["name"] / spice.RESULTS)
+        for point, pair in zip(chosen, sweeps(values, chosen, kit, source)):
+            pairs[corner["name"], point["index"]] = pair
 
     report = {
         "generated_by": f"kabringsizer {kit_name} characterise" + "".join(
@@ -152,21 +169,29 @@ def characterise(kit_name, output, workers, corners=None, devices=None, runs=Non
                   "VT0 where gm/ID falls to 53.1 % of its peak at VDS = phi_t/2, I_S = I_D(VT0) / 0.88, "
                   "n from the gm/ID peak (peak_at_floor: the peak is that part's first point); UICM least-squares "
                   "fit above the peak as a check; DIBL coefficient sigma from the two sweeps at VT0 - 3 n phi_t, "
-                  "the threshold falling by sigma per volt above vds_lin_v",
+                  "the threshold falling by sigma per volt above vds_lin_v; a sweep whose current falls, or "
+                  f"steps by more than {100 * acm.JUMP:g} % beyond its neighbouring steps, is refused; "
+                  "widths: records at further widths of the device type, those the block uses in each model bin",
         "columns": {"saturation": ["i_f", "vg_v", "gm_id_per_v", "n"]},
         "devices": {},
     }
-    for corner, values in zip(corner_list, results):
-        source = str(runs / corner["name"] / spice.RESULTS)
+    for corner in corner_list:
         drain = drains(kit, corner)
-        for point, pair in zip(chosen, sweeps(values, chosen, kit, source)):
+        for point in chosen:
             device = report["devices"].setdefault(point["device"], {
                 "polarity": point["polarity"], "w_um": point["width"],
-                "fingers": kits.fingers(kit, point["width"]), "corners": {}})
-            entry = device["corners"].setdefault(corner["name"], {
+                "fingers": kits.fingers(kit, point["width"]), "corners": {}, "widths": []})
+            holder = device
+            if point["key"] != point["device"]:
+                holder = next((entry for entry in device["widths"] if entry["w_um"] == point["width"]), None)
+                if holder is None:
+                    holder = {"w_um": point["width"], "fingers": kits.fingers(kit, point["width"]), "corners": {}}
+                    device["widths"].append(holder)
+            entry = holder["corners"].setdefault(corner["name"], {
                 "process": corner["process"], "temp_c": corner["temp"],
-                "vds_lin_v": drain["lin"], "vds_sat_v": drain["sat"], "lengths": []})
-            entry["lengths"].append(figures(point, pair, kit, corner))
+                "vds_lin_v": drain["lin"], "vds_sat_v": drain["sat"],
+                "options": kits.options(kit, point["device"], corner["name"]), "lengths": []})
+            entry["lengths"].append(figures(point, pairs[corner["name"], point["index"]], kit, corner))
 
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
@@ -188,7 +213,8 @@ def dump(report):
 
     marked = json.loads(json.dumps(report))
     for device in marked["devices"].values():
-        for corner in device["corners"].values():
-            corner["lengths"] = [mark(entry) for entry in corner["lengths"]]
+        for holder in [device, *device.get("widths", [])]:
+            for corner in holder["corners"].values():
+                corner["lengths"] = [mark(entry) for entry in corner["lengths"]]
     text = json.dumps(marked, indent=1)
     return re.sub(r'"(@record\d+@)"', lambda match: records[match.group(1)], text) + "\n"

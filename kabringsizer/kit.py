@@ -118,7 +118,32 @@ def load(name, folder=KITS, root=ROOT):
         if not lengths or not all(isinstance(item, (int, float)) and item > 0 for item in lengths):
             raise KitError(f"{label}: lengths must be positive numbers")
         device["lengths"] = [float(item) for item in lengths]
+        widths = device.get("widths", [])
+        if not isinstance(widths, list) or not all(
+                isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in widths):
+            raise KitError(f"{label}: widths must be a list of positive numbers")
+        device["widths"] = [float(item) for item in widths]
+        if len(set(device["widths"] + [device["width"]])) != len(device["widths"]) + 1:
+            raise KitError(f"{label}: a width is given twice")
+        overrides = device.get("options", {})
+        if isinstance(overrides, str):
+            overrides = {corner["name"]: overrides for corner in corners}
+        if not isinstance(overrides, dict) or not all(isinstance(item, str) for item in overrides.values()):
+            raise KitError(f"{label}: options must be an option string or a table of corner names and option strings")
+        unknown = sorted(set(overrides) - {corner["name"] for corner in corners})
+        if unknown:
+            raise KitError(f"{label}: options for unknown corner {', '.join(unknown)}")
+        device["options"] = overrides
     return kit
+
+
+def options(kit, device, corner):
+    """Simulator options of the characterisation for one device type at one corner: the device's own for that
+    corner where the kit file gives them, else the kit's."""
+    for entry in kit["device"]:
+        if entry["name"] == device:
+            return entry["options"].get(corner, kit["models"]["options"])
+    raise KitError(f"{kit['kit']}: no device {device}")
 
 
 def corner_header(kit, corner):

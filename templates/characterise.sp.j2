@@ -6,20 +6,22 @@
 .option {{ options }}
 
 * DEVICES, SOURCE AND BULK ON GROUND
-{% for device in devices -%}
-.param l_{{ device.name }} = {{ device.length }}
-X{{ device.name }} d_{{ device.name }} g_{{ device.name }} 0 0 {{ device.instance }}
-vd_{{ device.name }} d_{{ device.name }} 0 0
-vg_{{ device.name }} g_{{ device.name }} 0 0
+{% for item in instances -%}
+.param l_{{ item.key }} = {{ item.length }}
+X{{ item.key }} d_{{ item.key }} g_{{ item.key }} 0 0 {{ item.instance }}
+vd_{{ item.key }} d_{{ item.key }} 0 0
+vg_{{ item.key }} g_{{ item.key }} 0 0
 {% endfor %}
 .control
-* Each point re-parses the deck with its length, but the models are read from disk only once.
+* Each point re-parses the deck with its length, but the models are read from disk only once. The reset
+* brings back the .option line, so each point sets its own options after it.
 {% for point in points -%}
-{% set name = point.device -%}
+{% set name = point.key -%}
 {% set sign = 1 if point.polarity == "n" else -1 %}
-* {{ name }}, L = {{ point.length_um }} um
+* {{ point.device }}, W = {{ point.width }} um, L = {{ point.length_um }} um
 alterparam l_{{ name }} = {{ point.length }}
 reset
+option {{ point.options }}
 {% for sweep in sweeps -%}
 alter vd_{{ name }} dc = {{ sign * sweep.drain }}
 dc vg_{{ name }} {{ sign * start }} {{ sign * vdd }} {{ sign * step }}

@@ -183,3 +183,67 @@ def test_peak_above_one_over_phi_t_fails(hump, fails):
             acm.extract(gate, current, thermal / 2, thermal)
     else:
         assert acm.extract(gate, current, thermal / 2, thermal)["slope"] == pytest.approx(1.017, abs=0.005)
+
+
+# SOLVER STEPS
+def stepped(share, below=0.2):
+    """A UICM sweep whose current is held low by a share below a gate voltage and then snaps back, as a solver
+    that stops on its first iteration leaves it."""
+    gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27)
+    return gate, np.where(gate < below, current * (1.0 - share), current), drain, thermal
+
+
+@pytest.mark.parametrize("share, fails", [(0.0019, False), (0.0021, True), (0.0135, True)],
+                         ids=["just_inside", "just_past", "ss_cold_step"])
+def test_current_that_snaps_back_is_refused_past_the_limit(share, fails):
+    gate, current, drain, thermal = stepped(share)
+    if fails:
+        with pytest.raises(acm.ExtractionError, match=r"steps back: it jumps by \+0?\.?[0-9.]+ % .* from 0.195 to 0.200 V"):
+            acm.extract(gate, current, drain, thermal)
+    else:
+        assert acm.extract(gate, current, drain, thermal)["slope"] == pytest.approx(1.3, rel=0.01)
+
+
+def test_one_point_that_the_next_points_undo_is_refused():
+    gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27)
+    current = current.copy()
+    current[np.searchsorted(gate, 0.1)] *= 1.01
+    with pytest.raises(acm.ExtractionError, match="steps back: it jumps"):
+        acm.extract(gate, current, drain, thermal)
+
+
+def test_falling_current_is_refused():
+    gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27)
+    current = current.copy()
+    index = np.searchsorted(gate, 0.3)
+    current[index] = current[index - 1] * 0.999
+    with pytest.raises(acm.ExtractionError, match="steps back: it falls by 0.1 % from 0.295 to 0.300 V"):
+        acm.extract(gate, current, drain, thermal)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, 0.01), (0.01, 0.005)], ids=["second_larger", "first_larger"])
+def test_larger_of_two_jumps_is_named_in_either_order(first, second):
+    gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27)
+    current = np.where(gate < 0.1, current * (1 - first), current)
+    current = np.where(gate < 0.3, current * (1 - second), current)
+    where = "from 0.095 to 0.100 V" if first > second else "from 0.295 to 0.300 V"
+    with pytest.raises(acm.ExtractionError, match=where):
+        acm.extract(gate, current, drain, thermal)
+
+
+@pytest.mark.parametrize("first, second", [(0.998, 0.99), (0.99, 0.998)], ids=["second_larger", "first_larger"])
+def test_larger_of_two_falls_is_named_in_either_order(first, second):
+    gate, current, drain, thermal = sweep(0.45, 1e-7, 1.3, 27)
+    current = current.copy()
+    for level, share in ((0.1, first), (0.3, second)):
+        index = np.searchsorted(gate, level)
+        current[index] = current[index - 1] * share
+    where = "by 1 % from 0.095 to 0.100 V" if first < second else "by 1 % from 0.295 to 0.300 V"
+    with pytest.raises(acm.ExtractionError, match=where):
+        acm.extract(gate, current, drain, thermal)
+
+
+def test_saturation_table_refuses_a_stepped_sweep():
+    gate, current, drain, thermal = stepped(0.0135)
+    with pytest.raises(acm.ExtractionError, match="steps back"):
+        acm.saturation_table(gate, current, 1e-7, thermal)

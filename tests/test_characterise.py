@@ -1,9 +1,12 @@
 import json
+import math
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from kabringsizer import ROOT, acm, characterise as step, kit as kits, spice
+from kabringsizer import ROOT, acm, bins, characterise as step, kit as kits, netlist, spice
 
 
 FIXTURE = Path(__file__).parent / "fixtures" / "characterise" / "sg13_lv_nmos_tt_l1.txt"
@@ -63,6 +66,17 @@ def test_sweep_without_count_fails():
         fixture_sweeps(text)
 
 
+def test_sweep_that_steps_back_names_device_width_length_and_corner():
+    pair = fixture_sweeps()
+    gate, current = pair["lin"]
+    pair["lin"] = (gate, current * (1.0 - 0.0135 * (gate < 0.1)))
+    kit = kits.load("sg13g2")
+    corner = next(corner for corner in kit["corner"] if corner["name"] == "tt")
+    with pytest.raises(step.CharacterisationError, match=r"^sg13_lv_nmos W=5 L=1 at tt: the current steps back: "
+                                                         r"it jumps by \+1.36 % .* from 0.095 to 0.100 V"):
+        step.figures(POINT[0], pair, kit, corner)
+
+
 def test_garbled_results_fail():
     text = FIXTURE.read_text().replace("p0.lin.id.100 = ", "p0.lin.id.100 : ")
     with pytest.raises(spice.SpiceError, match="unparsed line"):
@@ -71,28 +85,46 @@ def test_garbled_results_fail():
 
 # COMMITTED CHARACTERISATION
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_every_device_type_and_corner_is_characterised(kit_name):
+def test_every_device_type_width_and_corner_is_characterised(kit_name):
     kit = kits.load(kit_name)
     report = committed(kit_name)
     assert report["generated_by"] == f"kabringsizer {kit_name} characterise"
     assert "uncommitted" not in report["run"]
     assert list(report["devices"]) == [device["name"] for device in kit["device"]]
     for device in kit["device"]:
-        corners = report["devices"][device["name"]]["corners"]
-        assert list(corners) == [corner["name"] for corner in kit["corner"]]
-        for corner in corners.values():
-            assert [entry["l_um"] for entry in corner["lengths"]] == device["lengths"]
-            for entry in corner["lengths"]:
-                levels = [row[0] for row in entry["saturation"]]
-                assert levels == list(acm.LEVELS[acm.LEVELS.index(levels[0]):])
+        entry = report["devices"][device["name"]]
+        assert [holder["w_um"] for holder in [entry, *entry["widths"]]] == [device["width"], *device["widths"]]
+        for holder in [entry, *entry["widths"]]:
+            assert list(holder["corners"]) == [corner["name"] for corner in kit["corner"]]
+            for name, corner in holder["corners"].items():
+                assert corner["options"] == kits.options(kit, device["name"], name)
+                assert [record["l_um"] for record in corner["lengths"]] == device["lengths"]
+                for record in corner["lengths"]:
+                    levels = [row[0] for row in record["saturation"]]
+                    assert levels == list(acm.LEVELS[acm.LEVELS.index(levels[0]):])
 
 
-@pytest.mark.parametrize("kit_name, device", [("sg13g2", "sg13_lv_nmos"), ("sky130", "nfet_01v8")])
+@pytest.mark.parametrize("kit_name, device", [("sg13g2", "sg13_lv_nmos"), ("sky130", "pfet_01v8")])
 def test_one_corner_one_device_run_repeats_the_committed_figures(tmp_path, kit_name, device):
     report = step.characterise(kit_name, tmp_path / "out", 1, ["tt"], [device], tmp_path / "runs", plot=False)
     assert report["generated_by"] == f"kabringsizer {kit_name} characterise --corner tt --device {device}"
-    assert report["devices"][device]["corners"]["tt"] == committed(kit_name)["devices"][device]["corners"]["tt"]
+    fresh, stored = report["devices"][device], committed(kit_name)["devices"][device]
+    assert len(fresh["widths"]) == len(stored["widths"])
+    for new, old in zip([fresh, *fresh["widths"]], [stored, *stored["widths"]]):
+        assert new["w_um"] == old["w_um"]
+        assert new["corners"]["tt"] == old["corners"]["tt"]
     assert (tmp_path / "out" / "devices.json").is_file()
+
+
+def test_each_point_sets_the_options_of_its_device_and_corner():
+    kit = kits.load("sg13g2")
+    corner = next(corner for corner in kit["corner"] if corner["name"] == "ss_cold")
+    chosen = step.points(kit["device"])
+    text = step.deck(kit, corner, kit["device"], chosen)
+    found = re.findall(r"^\* (\S+), W = .*\nalterparam .*\nreset\noption (.*)$", text, re.MULTILINE)
+    assert len(found) == len(chosen)
+    assert all(options == kits.options(kit, name, "ss_cold") for name, options in found)
+    assert len({options for _, options in found}) == len(kit["device"])
 
 
 # UICM AGAINST NGSPICE AT ONE POINT
@@ -164,6 +196,112 @@ def test_unknown_device_fails():
 def test_specific_current_per_square_follows_the_geometry():
     for kit_name in ("sky130", "sg13g2"):
         for device in committed(kit_name)["devices"].values():
-            for corner in device["corners"].values():
-                for entry in corner["lengths"]:
-                    assert entry["isq_a"] == pytest.approx(entry["is_a"] * entry["l_um"] / device["w_um"], rel=1e-3)
+            for holder in [device, *device["widths"]]:
+                for corner in holder["corners"].values():
+                    for entry in corner["lengths"]:
+                        assert entry["isq_a"] == pytest.approx(entry["is_a"] * entry["l_um"] / holder["w_um"], rel=1e-3)
+
+
+# MODEL BINS
+SHOW_SIZES = [("nfet_01v8", 4.999, 0.15), ("nfet_01v8", 5.0, 0.15), ("nfet_01v8", 5.0009, 0.15),
+              ("nfet_01v8", 5.001, 0.15), ("nfet_01v8", 5.0, 0.18), ("nfet_01v8", 3.0, 0.15),
+              ("nfet_01v8", 0.42, 8.0), ("nfet_01v8_lvt", 2.0, 0.15), ("pfet_01v8", 2.0, 0.15),
+              ("pfet_01v8_lvt", 1.0, 0.35), ("pfet_01v8_lvt", 0.42, 0.35)]
+
+
+def test_bin_of_takes_the_card_that_ngspice_takes(tmp_path):
+    kit = kits.load("sky130")
+    lines = ["* model cards at bin edges\n"]
+    lines += [f".lib {library} tt\n" for library in kit["models"]["library"]]
+    for number, (device, width, length) in enumerate(SHOW_SIZES):
+        lines.append(f"Xs{number} 0 0 0 0 {kits.instance(kit, device, width, length)}\n")
+    lines.append(".control\nop\nshow all : model\n.endc\n.end\n")
+    folder = spice.prepare(tmp_path / "show", kit)
+    (folder / "deck.sp").write_text("".join(lines))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    taken = dict(re.findall(r"\bxs(\d+):(\S+)", done.stdout))
+    assert len(taken) == len(SHOW_SIZES), done.stdout[-2000:]
+    for number, (device, width, length) in enumerate(SHOW_SIZES):
+        found = bins.bin_of(bins.model_bins(kit, device, "tt"), width, length)
+        assert found.card == taken[str(number)], (device, width, length)
+
+
+def synthetic_report():
+    """Records of nfet_01v8 at ff_hot, W = 5 um with two further widths, each at L = 0.15 and 1 um."""
+    def holder(width):
+        return {"w_um": width, "fingers": 1, "corners": {"ff_hot": {"lengths": [
+            {"l_um": 0.15, "vt0_v": width}, {"l_um": 1.0, "vt0_v": width + 100}]}}}
+    main = holder(5.0)
+    return {"devices": {"nfet_01v8": dict(main, polarity="n", widths=[holder(2.0), holder(10.0)])}}
+
+
+@pytest.mark.parametrize("width, expected", [(3.0, 2.0), (3.001, 5.0), (5.0, 5.0), (7.0, None), (7.001, 10.0)],
+                         ids=["on_3", "past_3", "on_5", "on_7", "past_7"])
+def test_record_at_a_bin_edge_of_a_short_device(width, expected):
+    # A size on an edge goes to the narrower bin, as ngspice takes it; 5 to 7 um holds no record here.
+    kit = kits.load("sky130")
+    if expected is None:
+        with pytest.raises(bins.BinError, match=r"W=7 L=0.15 um at ff_hot: no characterised record shares its "
+                                                r"model bin \(L 0.15 to 0.18 um, W 5 to 7 um\)"):
+            bins.record(kit, synthetic_report(), "nfet_01v8", "ff_hot", width, 0.15)
+    else:
+        found = bins.record(kit, synthetic_report(), "nfet_01v8", "ff_hot", width, 0.15)
+        assert (found["w_um"], found["l_um"], found["vt0_v"]) == (expected, 0.15, expected)
+
+
+def test_record_is_the_nearest_of_a_bin_without_edges():
+    kit = kits.load("sg13g2")
+    report = committed("sg13g2")
+    found = bins.record(kit, report, "sg13_lv_nmos", "tt", 2.0, 0.7)
+    assert (found["w_um"], found["l_um"]) == (5.0, 0.5)
+    assert found["bin_um"][1] == math.inf
+
+
+@pytest.mark.parametrize("device, corner, width, length, message", [
+    ("nfet_01v8", "ff_hot", 0.3, 0.15, "lies in no model bin of sky130"),
+    ("nfet_01v8", "ff_hot", 2.0, 0.5, r"L 0.25 to 0.5 um, W 1 to 3 um"),
+    ("nodevice", "ff_hot", 2.0, 0.15, "nodevice is not characterised"),
+    ("nfet_01v8", "tt", 2.0, 0.15, "not characterised at tt"),
+], ids=["no_bin", "no_record", "no_device", "no_corner"])
+def test_record_that_cannot_be_found_fails(device, corner, width, length, message):
+    with pytest.raises(bins.BinError, match=message):
+        bins.record(kits.load("sky130"), synthetic_report(), device, corner, width, length)
+
+
+def test_missing_model_file_fails(tmp_path):
+    kit = kits.load("sky130")
+    kit["models"]["library"] = [str(tmp_path / "none.lib.spice")]
+    with pytest.raises(bins.BinError, match="none.lib.spice not found"):
+        bins.model_bins(kit, "nfet_01v8", "tt")
+
+
+def test_missing_section_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.endl tt\n")
+    kit = kits.load("sky130")
+    kit["models"]["library"] = [str(library)]
+    kit["models"]["section"] = "nosection"
+    with pytest.raises(bins.BinError, match="no section nosection"):
+        bins.model_bins(kit, "nfet_01v8", "tt")
+
+
+def test_model_without_a_subcircuit_or_card_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.model other nmos level=54\n.endl tt\n")
+    kit = kits.load("sky130")
+    kit["models"]["library"] = [str(library)]
+    with pytest.raises(bins.BinError, match="no subcircuit or model sky130_fd_pr__nfet_01v8"):
+        bins.model_bins(kit, "nfet_01v8", "tt")
+
+
+@pytest.mark.parametrize("sizes", ["design/sky130/sizes.toml", "design/sky130/seed.toml"])
+def test_every_transistor_of_the_block_has_a_record_in_its_bin(sizes):
+    kit = kits.load("sky130")
+    report = committed("sky130")
+    text = netlist.render(netlist.read_sizes(ROOT / sizes), sizes)
+    found = [device for device in netlist.devices(text) if device["kind"] == "fet"]
+    assert len(found) > 20
+    for device in found:
+        width, length = (netlist.size_um(device["parameters"][key], key) for key in ("w", "l"))
+        for corner in kit["corner"]:
+            bins.record(kit, report, device["model"], corner["name"], width, length)

@@ -116,3 +116,39 @@ def test_cli_refuses_a_corner_the_kit_does_not_have(tmp_path):
     assert done.returncode == 1
     assert "no corner nocorner" in done.stderr
     assert not (tmp_path / "out").exists()
+
+
+# WIDTHS AND OPTIONS OF A DEVICE TYPE
+PFET = 'name = "pfet_01v8"\npolarity = "p"\n'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("widths = [0.42, 2.0]", "widths = [0.42, -2.0]", "widths must be a list of positive numbers"),
+    ("widths = [0.42, 2.0]", "widths = [0.42, 5.0]", "a width is given twice"),
+    ("widths = [0.42, 2.0]", 'widths = "wide"', "widths must be a list"),
+    (PFET, PFET + 'options = { hot = "abstol=1e-16" }\n', "options for unknown corner hot"),
+    (PFET, PFET + "options = { tt = 1e-16 }\n", "options must be an option string or a table"),
+], ids=["negative_width", "main_width_again", "width_text", "unknown_corner", "option_not_text"])
+def test_bad_device_table_fails(tmp_path, old, new, message):
+    folder = copy_kits(tmp_path, "sky130", old, new)
+    with pytest.raises(kits.KitError, match=message):
+        kits.load("sky130", folder)
+
+
+def test_device_options_override_the_kit_at_their_corners(tmp_path):
+    folder = copy_kits(tmp_path, "sky130", PFET, PFET + 'options = { ss_cold = "abstol=1e-16" }\n')
+    kit = kits.load("sky130", folder)
+    assert kits.options(kit, "pfet_01v8", "ss_cold") == "abstol=1e-16"
+    assert kits.options(kit, "pfet_01v8", "tt") == kit["models"]["options"]
+    assert kits.options(kit, "nfet_01v8", "ss_cold") == kit["models"]["options"]
+
+
+def test_device_options_as_one_string_hold_at_every_corner(tmp_path):
+    folder = copy_kits(tmp_path, "sky130", PFET, PFET + 'options = "abstol=1e-16"\n')
+    kit = kits.load("sky130", folder)
+    assert {kits.options(kit, "pfet_01v8", corner["name"]) for corner in kit["corner"]} == {"abstol=1e-16"}
+
+
+def test_options_of_an_unknown_device_fail():
+    with pytest.raises(kits.KitError, match="no device nodevice"):
+        kits.options(kits.load("sky130"), "nodevice", "tt")
