@@ -55,7 +55,7 @@ def test_corners_other_than_the_specification_fail(tmp_path, name, old, new, mes
     ("lengths = [0.15, 0.5, 1.0, 2.0, 4.0]", "lengths = []", "lengths"),
     ("width = 5.0", 'width = "wide"', "width is not a float"),
     ('section = "{process}"', "", "no section"),
-    ('options = "abstol=1e-15 reltol=1e-5 gmin=1e-15"', "", "no options"),
+    ('options = "abstol=1e-16 reltol=1e-6 gmin=1e-16"', "", "no options"),
     ("vdd = 1.8", "vdd = = 1.8", "sky130.toml"),
 ], ids=["polarity", "no_lengths", "width_text", "no_section", "no_options", "garbled"])
 def test_bad_kit_file_fails(tmp_path, old, new, message):
