@@ -545,6 +545,13 @@ def _outcomes(study):
     return sorted(found, key=lambda outcome: outcome.number)
 
 
+def _failed(study):
+    """Trials whose simulation or measurement failed; those asked past the budget or left by a dead worker are not."""
+    import optuna
+    return [Outcome(entry.number, entry.user_attrs.get("values", entry.params), None, dict(entry.user_attrs))
+            for entry in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.FAIL,)) if _counts(entry)]
+
+
 def _progress(total):
     if not sys.stderr.isatty():
         return None
@@ -609,6 +616,7 @@ def run(kit_name, budget, sampler="tpe", seed=1, corners=None, benches=None, stu
                 study.enqueue_trial(first, user_attrs={"seed": True})
             work(study, variables, rules["grid"], objective, budget, say, bar, stop_when_met)
         outcomes = _outcomes(study)
+        failed = _failed(study)
         compared = None
         if compare is not None:
             hand = tomllib.loads(Path(compare).read_text())
@@ -625,25 +633,29 @@ def run(kit_name, budget, sampler="tpe", seed=1, corners=None, benches=None, stu
             bar.close()
     if not outcomes:
         raise RefineError("no trial completed")
-    write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler, seed, budget, compared, compare)
+    write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler, seed, budget, compared, compare,
+          failed)
     return outcomes
 
 
-def write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler, seed, budget, compared, compare):
+def write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler, seed, budget, compared, compare,
+          failed=()):
     best = max(outcomes, key=lambda outcome: (outcome.margin, -outcome.number))
     when = datetime.date.today().isoformat()
     command = f"kabringsizer {kit_name} refine --trials {budget} --sampler {sampler} --seed {seed}"
     if len(objective.corners) < len(objective.config["corners"]):
         command += "".join(f" --corner {corner['name']}" for corner in objective.corners)
     made_by = f"{command}, trial {best.number}, run {when}, main at {commit()}"
+    text_failed = f" {len(failed)} failed." if failed else ""
 
     # trials
     names = [variable.name for variable in variables]
     lines = ["trial,margin,worst_row,worst_corner," + ",".join(names)]
-    for outcome in outcomes:
-        lines.append(f"{outcome.number},{outcome.margin:.6g},{outcome.attributes.get('worst_row', '')},"
+    for outcome in sorted([*outcomes, *failed], key=lambda outcome: outcome.number):
+        margin = "failed" if outcome.margin is None else f"{outcome.margin:.6g}"
+        lines.append(f"{outcome.number},{margin},{outcome.attributes.get('worst_row', '')},"
                      f"{outcome.attributes.get('worst_corner', '')},"
-                     + ",".join(f"{outcome.values[name]:g}" for name in names))
+                     + ",".join(f"{outcome.values[name]:g}" if name in outcome.values else "" for name in names))
     (folder / "trials.csv").write_text("\n".join(lines) + "\n")
 
     # candidate
@@ -660,7 +672,7 @@ def write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler,
         ([(f"{Path(compare).parent.name}/{Path(compare).name}", compared)] if compared else [])
     text = [f"# Refinement of ph_ring on {kit_name}", "",
             f"Made by `{command}`, run {when}, main at {commit()}. {len(outcomes)} trials completed; the best is "
-            f"trial {best.number} with a smallest margin of {best.margin:+.4f}.", "",
+            f"trial {best.number} with a smallest margin of {best.margin:+.4f}.{text_failed}", "",
             "Margins are in units of each row's scale, at the row's worst corner, on the schematic"
             + (" with the wiring of the last extraction." if objective.wiring else
                ", without wiring: this kit has no extraction yet.") + " Limits include the guard band.", "",

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import random
 import sys
 import threading
@@ -57,22 +56,29 @@ def rates(kit_name, corner_name, bench_name, count, folder):
         thread.join()
     if len(found["session"]) != count or len(found["batch"]) != count:
         raise refine.RefineError("a run of the benchmark failed; see its folders")
+    # The FFT cross-check is a difference near zero, so its ratio says nothing.
     spread = max(abs(first[name] / second[name] - 1) for first, second in zip(found["session"], found["batch"])
-                 for name in first if second.get(name))
+                 for name in first if second.get(name) and not name.endswith("error_pct"))
     return {"count": count, "session_s": seconds["session"], "batch_s": seconds["batch"],
             "session_rate": count / seconds["session"], "batch_rate": count / seconds["batch"], "spread": spread}
 
 
 def summary(folder):
-    """Trials to the first design that met every row, from each benchmark run's trials.csv."""
+    """Trials to the first design that met every row, from each benchmark run's study; a failed trial counts."""
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
     rows = []
-    for path in sorted(Path(folder).glob("*/trials.csv")):
+    for path in sorted(Path(folder).glob("*/study.db")):
         kit, sampler, seed = path.parent.name.split("-")
-        with open(path) as handle:
-            trials = list(csv.DictReader(handle))
-        first = next((index + 1 for index, row in enumerate(trials) if float(row["margin"]) >= 0), None)
-        best = max(float(row["margin"]) for row in trials)
-        rows.append((kit, sampler, seed, len(trials), first, best))
+        url = f"sqlite:///{path.resolve()}"
+        (name,) = optuna.get_all_study_names(url)
+        trials = [trial for trial in optuna.load_study(study_name=name, storage=url).trials
+                  if refine._counts(trial) and trial.state != optuna.trial.TrialState.RUNNING]
+        values = [trial.value for trial in trials]
+        first = next((index + 1 for index, value in enumerate(values) if value is not None and value >= 0), None)
+        finite = [value for value in values if value is not None]
+        rows.append((kit, sampler, seed, len(trials), sum(value is None for value in values), first,
+                     max(finite) if finite else None))
     if not rows:
         raise refine.RefineError(f"{folder}: no benchmark run")
     return rows
@@ -99,10 +105,11 @@ def main(argv=None):
             print(f"one batch ngspice a trial:        {found['batch_s']:.1f} s, {found['batch_rate']:.3f} trials/s")
             print(f"largest relative difference of a figure: {found['spread']:.2e}")
             return 0
-        print("| Kit | Sampler | Seed | Trials run | First trial that met every row | Best margin |")
-        print("|---|---|---|---|---|---|")
-        for kit, sampler, seed, count, first, best in summary(arguments.folder):
-            print(f"| {kit} | {sampler} | {seed} | {count} | {first if first else 'none'} | {best:+.3f} |")
+        print("| Kit | Sampler | Seed | Trials run | Failed | First trial that met every row | Best margin |")
+        print("|---|---|---|---|---|---|---|")
+        for kit, sampler, seed, count, failed, first, best in summary(arguments.folder):
+            best = "none" if best is None else f"{best:+.3f}"
+            print(f"| {kit} | {sampler} | {seed} | {count} | {failed} | {first if first else 'none'} | {best} |")
         return 0
     except (kits.KitError, refine.RefineError, trial.TrialError, OSError) as error:
         sys.exit(f"refine_benchmark: {error}")
