@@ -34,13 +34,14 @@ let count = 32
 let settle = 6
 let measured = 4
 let after = 3
-let spare = 4
+let spare = 2
 let slowest = 0.1meg
 let steepest = 1.7
 let most = 20000
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+save v(out) v(win) v(vdd) v(reset)
 
 foreach level 4 7 10
   * Period 0 is the reference, 1 the ripple at half the ring's period.
@@ -90,8 +91,10 @@ foreach level 4 7 10
     let start = time[length(time) - 1]
 
     * REFERENCE
-    * It runs free for as long as the longest rippled run can last, with spare edges for a rippled
-    * ring that lost phase, and keeps its rising edges for the ripple at half the ring's period.  The
+    * It runs free until a ring period past the last edge that a rippled run compares, and keeps
+    * its rising edges for the ripple at half the ring's period.  That edge comes at most two bursts
+    * at 1.05 us or four locked bursts after the start, with a wait of a ring period before each
+    * burst and the edges after it.  The spare periods cover a ring that slows within the run.  The
     * burst sources are set as in a burst, at zero amplitude, so that both runs take the same
     * first step after the start.
     if $period eq 0
@@ -102,7 +105,11 @@ foreach level 4 7 10
       if 2 * count * ring > span
         let span = 2 * count * ring
       end
-      let finish = start + span + (4 * (after + 2) + spare) * ring
+      let reach = 2 * count * 1050n + (2 * (after + 1) + 1) * ring
+      if 2 * count * ring + (4 * (after + 1) + 1) * ring > reach
+        let reach = 2 * count * ring + (4 * (after + 1) + 1) * ring
+      end
+      let finish = start + reach + spare * ring
       if stopped > 0
         let finish = start + count * 1u
       end

@@ -619,3 +619,18 @@ def test_ripple_deck_runs_the_bursts_the_module_measures():
     # the reference, then every period the module reads, with 1 standing for the locked ripple
     periods = re.search(r"^\s*foreach period ([\d ]+)$", deck, re.MULTILINE).group(1).split()
     assert periods == ["0"] + [str(1 if period == RIPPLE_LOCKED else period) for period in RIPPLE_BURSTS]
+
+
+def test_ripple_reference_reaches_the_last_compared_edge():
+    deck = (ROOT / "benches" / "ripple.sp").read_text()
+    after = int(re.search(r"^let after = (\d+)$", deck, re.MULTILINE).group(1))
+    assert after == RIPPLE_SETTLE_EDGES + 1
+
+    # each bound: bursts of the longest period, then a ring period of wait and the edges after each
+    bounds = re.findall(r"let reach = (\d+) \* count \* (\w+) \+ \((\d+) \* \(after \+ 1\) \+ 1\) \* ring", deck)
+    plain, locked = bounds
+    longest = max(period for period in RIPPLE_BURSTS if period != RIPPLE_LOCKED)
+    assert plain == (str(RIPPLE_BURSTS[longest]), f"{longest}n", str(RIPPLE_BURSTS[longest]))
+    # a locked burst lasts half as many ring periods as it has ripple periods
+    assert int(locked[0]) * 2 == RIPPLE_BURSTS[RIPPLE_LOCKED]
+    assert locked[1:] == ("ring", str(RIPPLE_BURSTS[RIPPLE_LOCKED]))
