@@ -131,3 +131,65 @@ at 4c6d107 on 2026-12-24, the two kits side by side. A point is one device lengt
 Both ways gave the same 43,320 values on SKY130 and 20,244 on SG13G2. The SKY130 library takes about 3 s to load, so the batch pays off there most. On SG13G2 the models load in a fraction of a second, and writing the values line by line from ngspice's control language takes most of the time.
 
 The whole characterisation of both kits at five corners took 28.0 s (SKY130) and 11.9 s (SG13G2) of wall time, run side by side with four workers each on four cores each (`/usr/bin/time` at 4c6d107). CI characterises one device type at one corner on each kit, in about 7 s.
+
+## Cuts for two-core CI within 45 minutes
+
+The timed two-core CI took 2714 s at 3af4163, and the refinement step adds roughly 150 to 250 core-seconds, so about 700 core-seconds would have to go. We measured the candidates below on 2026-12-25 on the builds of 0e98b30, each copied into a folder of its own so that no other work could rebuild it. Other work ran on the machine's other cores during these runs, so the firm timings are the user times of pairs of runs made side by side, one core each.
+
+### Faults
+
+Each [[fault]] with `fails = "spec:ROW"` runs the row's bench again at every corner of that row. signoff names each spec item after its row alone, with the worst corner given only in the item's text (the items of a faults run's report.json are `powerup` and `sensitivity`), and it chooses the rows that a fault simulates by the part of its item before any `/`. A fault therefore cannot be narrowed to the corner where it is caught, and an entry that named a corner would simulate every corner and then find no item of that name. The fault entries are unchanged.
+
+### Ripple bench
+
+Two changes in 1957c20 remove simulation and leave every figure as it was:
+
+- The reference stops one ring period after the latest edge that a rippled run can compare, plus two spare periods. That edge lies at most two bursts at 1.05 us or four locked bursts after the start, with a ring period of wait before each burst and three edges after it. The reference used to run up to 24 ring periods past the bursts. Over the runs before the change, it would have ended at least 2.98 ring periods after the edge it had to reach on both kits, and a reference that ends too early is refused by the post script.
+- The deck keeps only `v(out)`, `v(win)`, `v(vdd)` and `v(reset)`.
+
+Whole ripple bench at five corners, before with the deck of 0e98b30 and after with that of 1957c20:
+
+    /usr/bin/time -f "%e s wall %U s user" signoff sim signoff/ph_ring_sky130.toml ripple -j 2
+    /usr/bin/time -f "%e s wall %U s user" signoff sim signoff/ph_ring_sg13g2.toml ripple -j 2
+
+| Kit | Time points before | Time points after | User time before | User time after |
+|---|---|---|---|---|
+| SKY130 | 1,697,775 | 1,669,542 | 1447 s | 1472 s |
+| SG13G2 | 982,718 | 965,339 | 1324 s | 1262 s |
+
+Every figure that the post script prints is the same at every corner on both kits, and so is values.csv. The SG13G2 run after the change used `-j 1` beside another sign-off run, and the machine's load average was 7 during the first SKY130 run and 12 during the second, so the whole-run user times cannot show a change of 2 %. Side by side, one core each, the same corner's deck before and after took 265.5 s and 261.4 s (SKY130, tt) and 244.9 s and 240.5 s (SG13G2, ss_cold). The cut is therefore about 1.7 % of the bench, or about 25 core-seconds a kit and 50 for a CI run. No other bench was changed or run again, so the core-seconds of the other benches and the faults stand as in the table of section One ripple reference a pH and the KLU solver.
+
+### Tried and rejected
+
+Each change below was run by hand on the sign-off's own deck (`ngspice -b` on the run folder's run.sp with one line changed, one core, 2026-12-25) and compared with the sign-off run of 0e98b30 at the same corner. We reject a change that moves any printed shift by more than 0.02 points.
+
+| Change | Where | Largest change of a shift | Time |
+|---|---|---|---|
+| Largest step 100 ns instead of 50 ns | SKY130, ss_cold, pH 10 | 0.30 points (fourth locked burst, 0.392 to 0.092 %) | 80.9 s against 103.6 s |
+| Largest step 100 ns | SG13G2, ss_cold, pH 10 | 0.023 points (second 1.05 us burst) | 93.4 s |
+| Largest step 200 ns | SG13G2, ss_cold, pH 10 | 0.029 points (first 1.05 us burst) | 60.7 s |
+| Largest step 75 ns | SG13G2, ss_cold, pH 10 | 0.016 points | 107.7 s against 129.9 s |
+| Largest step 75 ns | SG13G2, tt and ss_cold, every pH (signoff sim) | 0.13 points (ss_cold, pH 7, second 1.05 us burst), ripple_locked at ss_cold 0.114 to 0.202 % | |
+| Reset and settling shared through ngspice's snapshot (`snsave`, `snload`) | SKY130, tt, pH 4 | ngspice crashed on the first resume, as `snload` set up the default solver under KLU | |
+| The same | SG13G2, tt, pH 4 | 0.017 points (first 1 us burst), and the loaded run took 12272 time points where the uninterrupted one took 11513 | 47.5 s against 49.2 s |
+
+A step set by the ring period would raise the step exactly where these runs moved the figures most, at the slowest rings, so it was not tried beyond the fixed steps above. The 75 ns step moved the figures more at pH 4 and 7, where the step binds only during the reset, than at pH 10. The snapshot commands are marked experimental in ngspice's source and restore only part of the circuit's state.
+
+All ten bursts of a pH in one rippled run, as review case 1 suggested, was not run. The reference would then have to last as long as all ten bursts, and from the time points of the runs before the change that adds about 87,000 points at ff_hot and pH 4 on SKY130 to save 7,000 points of reset and settling, and saves about 3,000 of 358,000 at ss_cold and pH 10. The pauses on every edge of `out` cost little: a pH 4 reference at tt without them took 26.1 s against 26.8 s, with the same time points.
+
+### Unit tests
+
+The 563 tests outside the refinement, trial, aggregation, wiring, seed and characterisation files took 43 s on one core (`.venv/bin/python -m pytest -q --durations=25` with those files left out, on the shared working tree at fad1ebb). The slowest took 7.5 s (test_spice.py, the batch benchmark) and the next 2.2 s, so there is nothing to cut there.
+
+### What is left
+
+The measured cut is about 50 core-seconds, far short of 700, and the two-core CI was not timed again. The ripple figures depend on the simulator's numerics by more than 0.02 points, so no change of step or tolerance passes that bound. On SKY130 the likely reason is charge that the solver loses off `fg`. At reltol = 1e-4 the rippled ring gains phase on the reference after each burst (0.0254 to 0.0265 cycles over the two edges after the first locked burst at ss_cold and pH 10, and 0.067 to 0.079 with a 25 ns step), while at reltol = 1e-5 the lead holds. Such a loss would grow with the number of time steps, and the bursts add steps. Hand runs of the pH 10 part of the deck of 0e98b30 at reltol = 1e-5 give these largest shifts, against the configured 1e-4:
+
+| Corner | ripple_locked, 1e-4 | 1e-5 | ripple_detuned, 1e-4 | 1e-5 | Run time, 1e-4 | 1e-5 |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.392 % | 0.133 % | 0.132 % | 0.123 % | 103.6 s | 154.4 s |
+| tt | 0.561 % | 0.508 % | 0.322 % | 0.286 % | | 111.4 s |
+| ff_hot | 1.084 % | 1.092 % | 0.063 % | 0.060 % | | 107.7 s |
+| fs | 1.009 % | 1.016 % | 0.284 % | 0.245 % | | 106.4 s |
+
+The same part at reltol = 1e-4 with a 25 ns step gives 2.80 % for ripple_locked at ss_cold. The miss of ripple_locked at ff_hot and fs stands at the tighter tolerance. On the SG13G2 schematic the lead holds after each burst at ss_cold and pH 10, and a 25 ns step moved the shifts by 0.015 points at most. A SKY130 ripple bench at reltol = 1e-5 would take about 1.5 times as long.
