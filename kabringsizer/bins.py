@@ -71,8 +71,13 @@ def expanded(path, section, search=()):
         lines = chosen
     found = []
     for line in lines:
-        words = shlex.split(line, posix=False) if line.startswith(".") else line.split()
+        words = line.split()
         keyword = words[0].lower()
+        if keyword in (".include", ".inc", ".lib"):
+            try:
+                words = shlex.split(line, posix=False)
+            except ValueError:
+                raise BinError(f"{path}: unparsed line {line!r}") from None
         if keyword in (".include", ".inc") and len(words) >= 2:
             found.extend(expanded(_locate(words[1], path.parent, search), None, search))
         elif keyword == ".lib" and len(words) == 3:

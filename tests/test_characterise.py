@@ -305,3 +305,12 @@ def test_every_transistor_of_the_block_has_a_record_in_its_bin(sizes):
         width, length = (netlist.size_um(device["parameters"][key], key) for key in ("w", "l"))
         for corner in kit["corner"]:
             bins.record(kit, report, device["model"], corner["name"], width, length)
+
+
+def test_garbled_include_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text('.lib tt\n.include "other.spice\n.endl tt\n')
+    kit = kits.load("sky130")
+    kit["models"]["library"] = [str(library)]
+    with pytest.raises(bins.BinError, match="unparsed line"):
+        bins.model_bins(kit, "nfet_01v8", "tt")
