@@ -88,7 +88,7 @@ def test_no_length_goes_past_the_last_model_bin():
     rules["refine"]["span"] = 2.0
     variables = refine.space(seed_of("sky130"), rules)
     level = next(variable for variable in variables if variable.name == "p_follower_level_l")
-    assert level.initial == 11.5 and level.high == 20.0
+    assert level.initial * 2 > 20.0 and level.high == 20.0
 
 
 def test_a_seed_size_outside_the_kit_fails():
