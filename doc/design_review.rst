@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, and rows 31 and 32 its findings 13 and 14, on the refinement step. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, rows 31 and 32 its findings 13 and 14, on the refinement step, and rows 33 to 38 the review cases at 32f3890, with the third and fourth rounds' findings 18, 22 and 23. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -173,5 +173,35 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - high
      - ``make wiring`` writes a per-net report of the last extraction (``design/sky130/wiring.toml``) with each net's wiring to ground and the named pairs (``fg`` to ``vbp``, ``vdd`` and ``sense``, ``vloc`` to ``vdd``, the comparator's inputs to its outputs), and every SKY130 trial places them. SG13G2 has no extraction yet, so its trials place none and take the SKY130 guard band.
      - ``make wiring-compare`` at 09718f3 on the hand-sized block: supply shift at fs 0.418 % on the schematic, 0.788 % with the wiring and 1.225 % extracted, ripple at sf 0.0154, 0.0742 and 0.107 %, locked ripple at ff_hot 0.601, 1.077 and 1.084 %. The guard band holds the supply row to 0.64 and the ripple rows to 0.69 and 0.99 of their limits (doc/refinement.md, Wiring). ``tests/test_wiring.py`` covers the report, its roles on a ring of another stage count and garbled input.
+   * - 33
+     - ``.ci/run`` held to two cores took 67 min 41 s at 893c699, and the SG13G2 layout will move every SG13G2 row onto an extraction and add four faults (review cases at 32f3890, case 1, and the third round's finding 18).
+     - high
+     - One ripple reference a pH serves every rippled run, and the reference now stops a ring period after the last edge a rippled run compares. Every row, corner, pH, start phase and sample is kept. A fault cannot be narrowed to one corner, because signoff names a spec item by its row only. A larger step and state snapshots were tried and rejected, each for moving a figure by more than 0.02 points.
+     - doc/performance.md, sections One ripple reference a pH and Cuts for two-core CI within 45 minutes. Open: the shorter reference saves about 50 core-seconds with every figure unchanged, against about 700 needed, and the timed two-core run of this issue is given in doc/performance.md. The same runs found the SKY130 ripple figures moving with reltol (ripple_locked at ss_cold 0.392 % at 1e-4 and 0.133 % at 1e-5).
+   * - 34
+     - The seed's small-signal frequency left out the pull-down, and read gm/ID at the weak-inversion peak and gds from a DIBL estimate (review cases at 32f3890, case 2).
+     - medium
+     - f0 follows the reference's equations 58 and 59 at the ring's DC point, with every g term read at its device's own inversion level and VDS. The fraction of equation 59 is read as the reference's Annex E derives it, kappa = 1 / (N (gm_sn + gds_n) / (gm_I + gds_I) + 1), which gives the 19 kHz of its Table 8 where the other reading gives 52 kHz. The report prints f0 and the ratio of the calibrated estimate to it at each corner.
+     - ``tests/test_small_signal.py``: the DC point against an ngspice stage, and gm, gds and gm_sn of each device a kit within a factor of 1.5 of an ngspice operating point, so that a factor of 2 fails. The SG13G2 pull-up's gds is 2.8 times low, a listed miss, because devices.json holds no output conductance at the operating VDS. f0 lies 3.8 to 48 times under the simulated ring (doc/sizing.md).
+   * - 35
+     - The refinement could hand the layout a size off the kit's grid, and an IHP PCell finger under 0.3 um off the 10 nm grid draws no contacts (review cases at 32f3890, case 3, and the third round's finding 22).
+     - high
+     - The search draws every width and length on the kit's grid, 5 nm on SKY130 and 10 nm on SG13G2, and on SG13G2 it draws a finger's width, so a device of several fingers stays on the grid.
+     - ``tests/test_refine.py``: twelve TPE candidates of each kit on the grid and inside their bounds. Open: the SG13G2 layout generator's refusal of an off-grid finger, tested at 0.15 and 0.155 um, comes with that generator (the SG13G2 layout issue).
+   * - 36
+     - The seed was one class of 362 lines holding relations, headroom checks, calibration and report (review cases at 32f3890, case 4).
+     - low
+     - The seed is split into ``seed_inputs.py``, ``relations.py``, ``headroom.py``, ``calibration.py`` and ``seed_report.py``, with ``seed.py`` as the entry.
+     - ``tests/test_relations.py``, ``tests/test_headroom.py``, ``tests/test_seed_report.py`` and ``tests/test_calibration.py``. ``make seed`` gave the committed seeds but for the run line after the split (daa647c).
+   * - 37
+     - A solver step made a false gm/ID peak of 36.265 /V at 0.085 V for sg13_lv_nmos at ss_cold, and no single tolerance serves every SG13G2 device (review cases at 32f3890, case 5, and the fourth round's finding 23).
+     - high
+     - ``python -m kabringsizer.convergence KIT`` tries seven settings on every device type at every corner, the kit file sets the options per device type, and the extraction refuses a sweep whose current steps back or falls. SKY130 takes abstol=1e-16 reltol=1e-6 gmin=1e-16, and SG13G2 one setting for each of its three types.
+     - ``tests/test_acm.py`` and ``tests/test_characterise.py``: a step of 0.19 % passes, 0.21 % and 1.35 % fail, a raised point and a falling current fail, and the larger of two jumps is named in either order. The new devices.json passes the refusal in every sweep, and sg13_lv_nmos at ss_cold, L = 0.13 um now peaks at 35.397 /V at 0.335 V (doc/characterisation.md).
+   * - 38
+     - Short SKY130 devices change model bin with width, and per square a 4/0.15 um nfet carries 28 % more current at ff_hot than a 5/0.15 um one, so a figure scaled from 5 um is off (review cases at 32f3890, case 6).
+     - medium
+     - SKY130 devices are characterised also at the widths the block uses, and ``bins.record`` returns the record of the model bin ngspice takes for a size, with bin edges read from the kit's model files. The 5/0.15 um device was found in the 3 to 5 um bin, the same as 4/0.15 um, so the 28 % lies inside one bin and the block's own widths are characterised.
+     - ``tests/test_characterise.py``: ngspice's own card choice at 11 edge sizes, lookups at the 3, 5 and 7 um edges on L = 0.15, and every transistor of sizes.toml and seed.toml found in its bin at every corner. Open: the seed still scales the 5 um records (pending row kabringsizer:sizing:seed_bins).
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

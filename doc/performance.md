@@ -193,3 +193,33 @@ The measured cut is about 50 core-seconds, far short of 700, and the two-core CI
 | fs | 1.009 % | 1.016 % | 0.284 % | 0.245 % | | 106.4 s |
 
 The same part at reltol = 1e-4 with a 25 ns step gives 2.80 % for ripple_locked at ss_cold. The miss of ripple_locked at ff_hot and fs stands at the tighter tolerance. On the SG13G2 schematic the lead holds after each burst at ss_cold and pH 10, and a 25 ns step moved the shifts by 0.015 points at most. A SKY130 ripple bench at reltol = 1e-5 would take about 1.5 times as long.
+
+## Refinement
+
+A refinement trial runs ph_sweep and supply at every corner, and on SG13G2 also the leakage bench at 37 C. Under a load of about 10 on eight cores, a SKY130 trial took about 2 to 3 minutes on two workers and an SG13G2 trial 5 to 10. One SG13G2 trial of the seed on three workers took 209 s, with session times of 14 to 22 s for ph_sweep, 45 to 94 s for supply and 21 to 29 s for leakage a corner (hand run of `refine.Objective` at a1265fb).
+
+### Trials to the first design that meets every row
+
+Each sampler ran from the same seed, 1, without the seed's own sizes as a trial, with a budget of 12 trials, ending at the first trial that met every row the trials judge at every corner (`make refine-benchmark-sky130` and `make refine-benchmark-sg13g2` with BENCHMARK_TRIALS = 12, on two workers each, started at a1265fb and fad1ebb, and `python -m kabringsizer.refine_benchmark summary build/refine/benchmark`). A failed trial counts.
+
+| Kit | Sampler | Trials run | Failed | First trial that met every row | Best margin |
+|---|---|---|---|---|---|
+| SKY130 | TPE | 11 | 0 | 11 | +0.232 |
+| SKY130 | NSGA-II | 3 | 0 | 3 | +0.268 |
+| SKY130 | random | 12 | 0 | none | -0.000 |
+| SG13G2 | TPE | 12 | 3 | none | -1.265 |
+| SG13G2 | NSGA-II | 12 | 5 | none | -0.155 |
+| SG13G2 | random | 12 | 3 | none | -1.265 |
+
+TPE draws its first eight completed trials at random from the same seed as random search, so the two agree until then. On SG13G2 only nine trials of each completed, so TPE never left its random start and both runs are the same. One seed a sampler is a single draw, not a ranking. On SKY130 the seed's own sizes already meet every row (the refinement run, doc/refinement.md), so the budget of the main runs was set at 16 trials on SKY130, past the 11 that TPE needed here, and at 12 on SG13G2, which the time of this session allowed. The rows that the trials leave out are named in each run's report: the ripple, power-up and reset rows, the SKY130 hold drift and the area.
+
+### Simulations per second
+
+The same four trials of ph_sweep at tt, the seed's sizes and three random draws, ran side by side, each way on one core: in one ngspice session with `alterparam` and `reset`, and in a fresh batch ngspice a trial (`python -m kabringsizer.refine_benchmark rates KIT --trials 4` at 38ae302, on an otherwise idle machine).
+
+| Kit | Session | Batch process a trial | Largest difference of a figure |
+|---|---|---|---|
+| SKY130 | 0.104 trials/s | 0.103 trials/s | 0 |
+| SG13G2 | 0.085 trials/s | 0.085 trials/s | 0.22 % |
+
+Loading the models costs a fraction of a second against tens of seconds of transient, so keeping them loaded gains under 1 %. The sessions stay because they cost nothing, and because a trial's deck is then only its parameters.

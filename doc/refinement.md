@@ -52,3 +52,31 @@ The objective is the smallest margin. A missing or non-finite figure is an error
 - Random search (Optuna), for the benchmark.
 
 The budget is a count of trials. The study is a SQLite file in the run folder, made new for each run unless `--resume` is given, and `--study URL` takes any storage that Optuna takes, so workers on several machines share one study. A worker counts the trials numbered below its own and stops at the budget, so two workers run exactly the budget between them. A worker that starts finds the trials left running by a dead worker on its own host, fails them and asks them again with the same sizes. A dead worker on another host is not found this way, because we do not use Optuna's heartbeat, which is a time limit. The tests run two workers on one SQLite file and kill a worker halfway (`tests/test_refine.py`).
+
+## Results
+
+Both runs started from the seeds of 0e98b30 (SKY130) and a1265fb (SG13G2), before the seeds were made again from the new characterisation at b527bfe. The SKY130 seed has since moved (`ring.pull_up` from 2.79 to 2.64 um, `follower.level` from 11.5 to 12.7 um of length), so the candidates are not refinements of the committed seeds. The run lines name a tree with other uncommitted changes to the characterisation and ripple files, which the step does not read.
+
+SKY130, `kabringsizer sky130 refine --trials 16 --sampler tpe --seed 1 --workers 3 --compare design/sky130/sizes.toml --write-candidate`, run of 2026-12-25 at 24ed88b (`design/sky130/refined.toml`, trial 15):
+
+| Row | Limit on the schematic | Candidate | Seed | Hand-sized sizes.toml |
+|---|---|---|---|---|
+| sensitivity | at least 20 % | 26.71 % (ff_hot) | 26.20 % (ff_hot) | 29.06 % (fs) |
+| linearity | at least 0.995 | 0.9983 (tt) | 0.9987 (tt) | 0.9990 (fs) |
+| supply_current | at most 5 uA | 3.69 uA (ff_hot) | 4.13 uA (ff_hot) | 2.61 uA (ff_hot) |
+| supply_shift | at most 1.28 % | 0.656 % (ss_cold) | 0.515 % (tt) | 0.788 % (fs) |
+| smallest margin | | +0.261 (supply_current) | +0.175 (supply_current) | +0.246 (supply_shift) |
+
+The seed and the candidate meet every row that the trials judge, at every corner, with the wiring and the guard band. The candidate's smallest margin is the seed's current raised by half. The hand-sized block has five stages and is not in the seed's space, so it ran beside the study as a comparison only. Of the sixteen trials, five gave a ring that stopped at some pH and corner (margin -199 on linearity).
+
+SG13G2, `kabringsizer sg13g2 refine --trials 12 --sampler tpe --seed 1 --workers 3 --write-candidate`, run of 2026-12-25 at 36c780c (`design/sg13g2/refined.toml`, trial 11):
+
+| Row | Limit on the schematic | Candidate | Seed |
+|---|---|---|---|
+| sensitivity | at least 20 % | 37.1 % (ff_hot) | 30.4 % (ff_hot) |
+| linearity | at least 0.995 | 0.9991 (ff_hot) | 0.9996 (tt) |
+| supply_current | at most 5 uA | 4.82 uA (ff_hot) | 4.25 uA (ff_hot) |
+| supply_shift | at most 1.28 % | 3.14 % (sf) | 4.96 % (sf) |
+| hold_drift, out of reach | at most 6 pH/min | 8201 pH/min (ff_hot) | 11350 pH/min (ff_hot) |
+
+No SG13G2 trial met every row. The seed's supply shift at sf comes from the reset at each supply (4.96 %, against 1.70 % held), and the search brought it to 3.14 %. Two trials failed because the ring ran too slowly at 37 C for the leakage bench's 20 periods. The hand-sized `design/sg13g2/sizes.toml` meets the row on the schematic with sense devices of 5.6 um, a sixth of the seed's and outside its span, and an rppd resistor, a model choice the search does not make (SG13G2 design note, Changes from the seed). So the SG13G2 candidate does not go to layout, and `sizes.toml` stays as it is on both kits.
