@@ -223,3 +223,11 @@ The same four trials of ph_sweep at tt, the seed's sizes and three random draws,
 | SG13G2 | 0.085 trials/s | 0.085 trials/s | 0.22 % |
 
 Loading the models costs a fraction of a second against tens of seconds of transient, so keeping them loaded gains under 1 %. The sessions stay because they cost nothing, and because a trial's deck is then only its parameters.
+
+## Two-core CI after the refinement step
+
+`.ci/run` in a fresh clone of main at 6a45162, with an empty HOME and held to two cores, took 2361 s (39 min 21 s) of wall time and 4522 s of user time:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -f "%e s wall %U s user" taskset -c 0,1 bash .ci/run
+
+The SKY130 sign-off's benches took 1696 s and its six faults 275 s, and the SG13G2 sign-off's benches 1825 s, beside them. A second clone of the same commit ran `.ci/run` on the other six cores at the same time, for its first 16 minutes, in 982 s and 4518 s of user time. Against 5193 s of user time at 3af4163, this is about 670 core-seconds less, although this issue added the refinement of two trials at tt (61 s of user time in a hand run of `make refine-ci`), the tests of the refinement (about 50 s, most of it the batch comparison of `tests/test_trial.py`) and the small-signal tests of the seed. The shorter ripple reference above accounts for about 50 of it, and the rest was not traced to a bench. The target of 45 minutes on two cores before the SG13G2 layout is met in this run.
