@@ -1,9 +1,7 @@
 import copy
-import datetime
 import math
 import os
 import socket
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, aggregate, kit as kits, netlist, spice, trial as trials, wiring
+from .characterise import run_name
+from .seed_report import toml_value
 
 SAMPLERS = ("tpe", "nsga2", "random")
 POPULATION = 8                    # NSGA-II's generation, and TPE's random trials before it models
@@ -494,29 +494,6 @@ def nsga2(variables, grid, evaluate, budget, seed, record, objectives=1, say=pri
 
 # RUN
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        return "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return f"{value:g}" if isinstance(value, int) else repr(float(value))
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, dict):
-        return "{ " + ", ".join(f"{key} = {toml_value(entry)}" for key, entry in value.items()) + " }"
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(entry) for entry in value) + "]"
-    raise RefineError(f"{value!r} has no TOML form")
-
-
 def sizes_text(kit_name, tables, made_by, searched, header):
     lines = [f"# {line}" for line in header] + [f'kit = "{kit_name}"', f"made_by = {toml_value(made_by)}"]
     for table, entries in tables.items():
@@ -641,11 +618,11 @@ def run(kit_name, budget, sampler="tpe", seed=1, corners=None, benches=None, stu
 def write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler, seed, budget, compared, compare,
           failed=()):
     best = max(outcomes, key=lambda outcome: (outcome.margin, -outcome.number))
-    when = datetime.date.today().isoformat()
+    run = run_name(("design/*/refined.toml", "design/*/refine_report.md"))
     command = f"kabringsizer {kit_name} refine --trials {budget} --sampler {sampler} --seed {seed}"
     if len(objective.corners) < len(objective.config["corners"]):
         command += "".join(f" --corner {corner['name']}" for corner in objective.corners)
-    made_by = f"{command}, trial {best.number}, run {when}, main at {commit()}"
+    made_by = f"{command}, trial {best.number}, run {run}"
     text_failed = f" {len(failed)} failed." if failed else ""
 
     # trials
@@ -671,7 +648,7 @@ def write(kit_name, folder, seed_sizes, variables, outcomes, objective, sampler,
     columns = [("candidate", best)] + ([("seed", seed_outcome)] if seed_outcome else []) + \
         ([(f"{Path(compare).parent.name}/{Path(compare).name}", compared)] if compared else [])
     text = [f"# Refinement of ph_ring on {kit_name}", "",
-            f"Made by `{command}`, run {when}, main at {commit()}. {len(outcomes)} trials completed; the best is "
+            f"Made by `{command}`, run {run}. {len(outcomes)} trials completed; the best is "
             f"trial {best.number} with a smallest margin of {best.margin:+.4f}.{text_failed}", "",
             "Margins are in units of each row's scale, at the row's worst corner, on the schematic"
             + (" with the wiring of the last extraction." if objective.wiring else

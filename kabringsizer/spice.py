@@ -64,8 +64,8 @@ def parse(text, source):
     return values
 
 
-def prepare(folder, kit):
-    """An empty run folder with a .spiceinit that holds ngspice to one thread."""
+def prepare(folder, kit, osdi=()):
+    """An empty run folder with a .spiceinit that holds ngspice to one thread and loads the compiled models."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -77,21 +77,29 @@ def prepare(folder, kit):
             lines.append(Path(spiceinit).read_text())
         except OSError as error:
             raise SpiceError(f"{spiceinit}: {error}") from None
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SpiceError(f"{path}: no compiled model; run make osdi")
+        lines.append(f"osdi {Path(path).resolve()}\n")
     lines.append("set num_threads=1\n")
     (folder / ".spiceinit").write_text("".join(lines))
     return folder
 
 
-def run(deck, folder, kit, timeout=TIMEOUT):
-    """Run one deck in batch mode in its own folder and return the values it wrote."""
+def environment(kit):
+    found = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit["models"]["pdk"])
+    found.setdefault("PDK_ROOT", "/opt/pdk")
+    return found
+
+
+def execute(deck, folder, kit, timeout=TIMEOUT, osdi=()):
+    """Run one deck in batch mode in its own folder; an ngspice error, a non-zero exit or a time-out fails."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
-    folder = prepare(folder, kit)
+    folder = prepare(folder, kit, osdi)
     (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit["models"]["pdk"])
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment(kit), capture_output=True,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{folder}: ngspice ran past {timeout} s") from None
@@ -101,6 +109,12 @@ def run(deck, folder, kit, timeout=TIMEOUT):
             raise SpiceError(f"{folder}: ngspice: {line.strip()}")
     if done.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {done.returncode}")
+    return folder
+
+
+def run(deck, folder, kit, timeout=TIMEOUT):
+    """Run one deck and return the values it wrote."""
+    folder = execute(deck, folder, kit, timeout)
     results = folder / RESULTS
     if not results.is_file():
         raise SpiceError(f"{folder}: ngspice wrote no {RESULTS}")

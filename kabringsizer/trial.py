@@ -7,7 +7,6 @@ import sys
 import threading
 import time
 import tomllib
-from pathlib import Path
 
 from . import ROOT, kit as kits, spice
 
@@ -86,19 +85,15 @@ class Session:
     def __init__(self, folder, kit, text, osdi=(), limit=spice.TIMEOUT):
         if shutil.which("ngspice") is None:
             raise TrialError("ngspice is not on PATH")
-        self.folder = spice.prepare(folder, kit)
-        with open(self.folder / ".spiceinit", "a") as init:
-            for path in osdi:
-                if not Path(path).is_file():
-                    raise TrialError(f"{path}: no compiled model; run make osdi")
-                init.write(f"osdi {Path(path).resolve()}\n")
+        try:
+            self.folder = spice.prepare(folder, kit, osdi)
+        except spice.SpiceError as error:
+            raise TrialError(str(error)) from None
         (self.folder / "deck.sp").write_text(text)
         self.limit = limit
         self.count = 0
-        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit["models"]["pdk"])
-        environment.setdefault("PDK_ROOT", "/opt/pdk")
         self.log = open(self.folder / "ngspice.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=spice.environment(kit), text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         bufsize=1)
         self.lines = queue.Queue()
@@ -175,22 +170,7 @@ def post(bench, folder, vdd):
 
 def batch(folder, kit, text, osdi=(), limit=spice.TIMEOUT):
     """The same deck run once by a fresh ngspice in batch mode, for comparison with a session."""
-    folder = spice.prepare(folder, kit)
-    with open(folder / ".spiceinit", "a") as init:
-        for path in osdi:
-            init.write(f"osdi {Path(path).resolve()}\n")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit["models"]["pdk"])
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise TrialError(f"{folder}: ngspice ran past {limit} s") from None
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    for line in (done.stdout + done.stderr).splitlines():
-        if spice.ERROR.search(line):
-            raise TrialError(f"{folder}: ngspice: {line.strip()}")
-    if done.returncode != 0:
-        raise TrialError(f"{folder}: ngspice exited with {done.returncode}")
-    return folder
+        return spice.execute(text, folder, kit, limit, osdi)
+    except spice.SpiceError as error:
+        raise TrialError(str(error)) from None

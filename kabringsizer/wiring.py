@@ -3,6 +3,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+from . import netlist
+
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
 RING = re.compile(r"^r(\d+)$")
 FOOT = re.compile(r"^f(\d+)$")
@@ -116,13 +118,6 @@ def placements(found, stages, nets):
     return lines
 
 
-def nets_of(netlist):
+def nets_of(text):
     """Every net that the subcircuit's devices touch, from the rendered netlist."""
-    found = set()
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words or not words[0][:1] in "XxCcRr":
-            continue
-        position = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
-        found.update(words[1:position])
-    return found
+    return {net for device in netlist.devices(text) for net in device["nets"].values()}

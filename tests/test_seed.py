@@ -15,23 +15,6 @@ def committed(kit_name):
     return json.loads((ROOT / "characterisation" / kit_name / "devices.json").read_text())
 
 
-# A run names its commit with git status, which must not refresh the index under a test.
-@pytest.fixture(autouse=True)
-def read_only_git(monkeypatch):
-    monkeypatch.setenv("GIT_OPTIONAL_LOCKS", "0")
-
-
-@pytest.fixture(scope="module")
-def seeds():
-    found = {}
-    for kit_name in KITS:
-        kit = kits.load(kit_name)
-        report = seed.load_devices(ROOT / "characterisation" / kit_name / "devices.json", kit)
-        carried = seed.load_carried(ROOT / "design" / kit_name / "carried.toml")
-        found[kit_name] = seed.size(kit, report, carried)
-    return found
-
-
 # INVERSE UICM
 @pytest.mark.parametrize("level", [1e-4, 1e-3, 1.0, 3.0, 100.0, 1000.0])
 def test_inverse_uicm_undoes_the_uicm(level):

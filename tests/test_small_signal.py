@@ -10,23 +10,6 @@ STEP = 0.002                           # V, each side of a central difference
 FACTOR = 1.5                           # a g term within this factor of ngspice's either way
 
 
-# Every run names its commit with git status, which must not refresh the index under a test.
-@pytest.fixture(autouse=True)
-def read_only_git(monkeypatch):
-    monkeypatch.setenv("GIT_OPTIONAL_LOCKS", "0")
-
-
-@pytest.fixture(scope="module")
-def seeds():
-    found = {}
-    for kit_name in KITS:
-        kit = kits.load(kit_name)
-        report = seed.load_devices(ROOT / "characterisation" / kit_name / "devices.json", kit)
-        carried = seed.load_carried(ROOT / "design" / kit_name / "carried.toml")
-        found[kit_name] = seed.size(kit, report, carried)
-    return found
-
-
 def header(sized, corner="tt"):
     kit = sized.kit
     lines = [*kits.corner_header(kit, sized.corners[corner]), f".temp {sized.corners[corner]['temp']:g}",

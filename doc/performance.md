@@ -183,7 +183,7 @@ The 563 tests outside the refinement, trial, aggregation, wiring, seed and chara
 
 ### What is left
 
-The measured cut is about 50 core-seconds, far short of 700, and the two-core CI was not timed again. The ripple figures depend on the simulator's numerics by more than 0.02 points, so no change of step or tolerance passes that bound. On SKY130 the likely reason is charge that the solver loses off `fg`. At reltol = 1e-4 the rippled ring gains phase on the reference after each burst (0.0254 to 0.0265 cycles over the two edges after the first locked burst at ss_cold and pH 10, and 0.067 to 0.079 with a 25 ns step), while at reltol = 1e-5 the lead holds. Such a loss would grow with the number of time steps, and the bursts add steps. Hand runs of the pH 10 part of the deck of 0e98b30 at reltol = 1e-5 give these largest shifts, against the configured 1e-4:
+The measured cut is about 50 core-seconds, far short of the 700 estimated as needed. The two-core CI was timed only after the refinement step landed (next section). The ripple figures depend on the simulator's numerics by more than 0.02 points, so no change of step or tolerance passes that bound. On SKY130 the likely reason is charge that the solver loses off `fg`. At reltol = 1e-4 the rippled ring gains phase on the reference after each burst (0.0254 to 0.0265 cycles over the two edges after the first locked burst at ss_cold and pH 10, and 0.067 to 0.079 with a 25 ns step), while at reltol = 1e-5 the lead holds. Such a loss would grow with the number of time steps, and the bursts add steps. Hand runs of the pH 10 part of the deck of 0e98b30 at reltol = 1e-5 give these largest shifts, against the configured 1e-4:
 
 | Corner | ripple_locked, 1e-4 | 1e-5 | ripple_detuned, 1e-4 | 1e-5 | Run time, 1e-4 | 1e-5 |
 |---|---|---|---|---|---|---|
