@@ -231,3 +231,5 @@ Loading the models costs a fraction of a second against tens of seconds of trans
     HOME=$(mktemp -d) CI=true /usr/bin/time -f "%e s wall %U s user" taskset -c 0,1 bash .ci/run
 
 The SKY130 sign-off's benches took 1696 s and its six faults 275 s, and the SG13G2 sign-off's benches 1825 s, beside them. A second clone of the same commit ran `.ci/run` on the other six cores at the same time, for its first 16 minutes, in 982 s and 4518 s of user time. Against 5193 s of user time at 3af4163, this is about 670 core-seconds less, although this issue added the refinement of two trials at tt (61 s of user time in a hand run of `make refine-ci`), the tests of the refinement (about 50 s, most of it the batch comparison of `tests/test_trial.py`) and the small-signal tests of the seed. The shorter ripple reference above accounts for about 50 of it, and the rest was not traced to a bench. The target of 45 minutes on two cores before the SG13G2 layout is met in this run.
+
+After the review commit, `.ci/run` in a fresh clone of f139899 with the same command, held to two cores, took 2561 s (42 min 41 s) of wall time and 4917 s of user time, green. A clone of the same commit ran on the other six cores alongside it for its first 18 minutes. The time is still within 45 minutes, and within CI's 60.
