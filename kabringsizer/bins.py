@@ -124,14 +124,20 @@ def model_bins(kit, device, corner):
     name = kit["models"]["instance"].split()[0].format(model=device)
     search = search_path(kit)
     section = kit["models"]["section"].format(process=process)
-    lines = [line for library in kit["models"]["library"]
-             for line in expanded(_locate(library, ".", search), section, search)]
+    libraries = tuple(_locate(library, ".", search) for library in kit["models"]["library"])
+    return list(_bins_in(kit["kit"], libraries, section, search, name, corner))
+
+
+@functools.lru_cache(maxsize=None)
+def _bins_in(kit_name, libraries, section, search, name, corner):
+    """model_bins once the files are found; the seed asks for the same bins many times."""
+    lines = [line for library in libraries for line in expanded(library, section, search)]
     models = _subcircuit_models(lines, name)
     if models is None:
         models = [line for line in lines if line.lower().startswith(".model")
                   and re.fullmatch(rf"{re.escape(name)}(\.\d+)?", line.split()[1], re.IGNORECASE)]
     if not models:
-        raise BinError(f"{kit['kit']}: no subcircuit or model {name} in the model files of corner {corner}")
+        raise BinError(f"{kit_name}: no subcircuit or model {name} in the model files of corner {corner}")
     found = []
     for line in models:
         card = line.split()[1]
@@ -139,10 +145,10 @@ def model_bins(kit, device, corner):
         if all(value is None for value in sizes.values()):
             found.append(Bin(card, 0.0, math.inf, 0.0, math.inf))
         elif any(value is None for value in sizes.values()):
-            raise BinError(f"{kit['kit']}: model {card} of {name} gives only some of {', '.join(SIZE_KEYS)}")
+            raise BinError(f"{kit_name}: model {card} of {name} gives only some of {', '.join(SIZE_KEYS)}")
         else:
             found.append(Bin(card, *(sizes[key] for key in SIZE_KEYS)))
-    return found
+    return tuple(found)
 
 
 def _subcircuit_models(lines, name):
@@ -181,9 +187,10 @@ def bin_of(bins, width, length):
 def record(kit, report, device, corner, width, length):
     """The devices.json record of a device type at a corner that lies in the model bin ngspice takes for a device
     of this width and length (um), with w_um and fingers of the record and the bin's edges in um (bin_um, as
-    lmin, lmax, wmin, wmax) added. Where several records share the bin, the one nearest in length and then in
-    width, both on a log scale. kit is a kit name or a loaded kit, report the loaded devices.json. Raises BinError
-    where the size lies in no bin of the kit's models or where no characterised record shares its bin."""
+    lmin, lmax, wmin, wmax) and vds_lin_v (the V_DS of that width's linear sweeps at the corner) added. Where
+    several records share the bin, the one nearest in length and then in width, both on a log scale. kit is a
+    kit name or a loaded kit, report the loaded devices.json. Raises BinError where the size lies in no bin of the
+    kit's models or where no characterised record shares its bin."""
     if isinstance(kit, str):
         kit = kits.load(kit)
     entry = report.get("devices", {}).get(device)
@@ -206,4 +213,5 @@ def record(kit, report, device, corner, width, length):
         raise BinError(f"{device} W={width:g} L={length:g} um at {corner}: no characterised record shares its "
                        f"model bin (L {edges[0]:g} to {edges[1]:g} um, W {edges[2]:g} to {edges[3]:g} um)")
     *_, holder, item = min(candidates, key=lambda candidate: candidate[:2])
-    return dict(item, w_um=holder["w_um"], fingers=holder["fingers"], bin_um=edges)
+    return dict(item, w_um=holder["w_um"], fingers=holder["fingers"], bin_um=edges,
+                vds_lin_v=holder["corners"][corner]["vds_lin_v"])

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import ROOT, acm, kit as kits, relations
+from . import ROOT, acm, bins, kit as kits, relations
 from .calibration import COLUMNS as CALIBRATION_COLUMNS, calibrate, figures as calibration_figures
 from .characterise import run_name
 from .headroom import FEED_HEADROOM, check_all, check_feed, check_sense, check_vloc
@@ -14,15 +14,23 @@ from .seed_inputs import (
 from .seed_report import checks, design, finger_count, report_text, seed_toml, with_fingers
 
 
+PASSES = 8
+
+
 def up(value, step=0.01):
     return round(math.ceil(value / step - 1e-9) * step, 6)
 
 
 class Seed:
-    """The block's core sizes from the device figures, for one stage count and one guess of C_fg."""
+    """The block's core sizes from the device figures, for one stage count and one guess of C_fg. widths holds
+    the computed widths of the pass before, by sizes key; a device whose width is known (carried, or from that
+    pass) takes its figures from the characterised record in its own model bin, the others from the record at
+    the characterised width."""
 
-    def __init__(self, kit, report, carried, stages, floating, coupling, reset_gate):
+    def __init__(self, kit, report, carried, stages, floating, coupling, reset_gate, widths=None):
         self.kit, self.report, self.carried = kit, report, carried
+        self.previous = dict(widths or {})
+        self.records = {}
         self.figures = targets(kit)
         self.corners = {corner["name"]: corner for corner in kit["corner"]}
         self.fast, self.slow = special_corners(kit)
@@ -44,10 +52,32 @@ class Seed:
         return check_all(self.slow, self.corners[self.slow]["temp"], self.figures["vdd_low"], self.vfol[self.slow],
                          self.vloc[self.slow, 4], self.figures["vloc_floor"], self.foot[self.slow])
 
-    def device(self, role, corner, length):
+    def width(self, key):
+        """The width of a sizes key where it is known before this pass sizes it: carried, or from the pass before."""
+        table, name = key.split(".")
+        carried = self.carried.get(table, {}).get(name)
+        if isinstance(carried, dict) and "w" in carried:
+            return carried["w"]
+        return self.previous.get(key)
+
+    def device(self, role, corner, length, width=None):
+        """The figures of a role's device type at a corner, from the record in the model bin of this width and
+        length where the width is given."""
         name = self.figures[role] if role in self.figures else role
+        record = None
+        if width is not None:
+            found = (name, corner, width, length)
+            if found not in self.records:
+                try:
+                    self.records[found] = bins.record(self.kit, self.report, name, corner, width, length)
+                except bins.BinError as error:
+                    raise SeedError(f"{role}: {error}") from None
+            record = self.records[found]
         return Device(self.report, name, corner, length, self.corners[corner]["temp"],
-                      self.figures["body_effect"].get(name))
+                      self.figures["body_effect"].get(name), record)
+
+    def computed_widths(self):
+        return {key: value["w"] for key, value in self.sizes.items() if isinstance(value, dict) and "w" in value}
 
     def per_corner(self, function):
         return {name: function(name) for name in self.corners}
@@ -57,16 +87,17 @@ class Seed:
         unit = self.carried["bias"]["unit_n"]
         ratio = self.carried["bias"]["ratio"]
         ohms = self.figures["resistor_ohm_per_um"]
-        slow = self.device("sense", self.slow, self.figures["sense_length"])
+        slow = self.device("sense", self.slow, self.figures["sense_length"], self.width("ring.sense"))
         slope = slow.slope(slow.levels[0])
         thermal = acm.thermal_voltage(self.corners[self.slow]["temp"])
         for feed in range(1, 13):
             reference = BUDGET["bias_replica"] / (BIAS_BRANCHES + feed)
-            device = self.device("bias_unit", "tt", unit["l"])
+            device = self.device("bias_unit", "tt", unit["l"], unit["w"])
             resistance = relations.beta_multiplier_voltage(device, reference, unit["w"], unit["l"], ratio) / reference
             length = resistance / ohms["tt"]
             currents = self.per_corner(lambda corner: relations.reference_current(
-                self.device("bias_unit", corner, unit["l"]), ohms[corner] * length, unit["w"], unit["l"], ratio))
+                self.device("bias_unit", corner, unit["l"], unit["w"]), ohms[corner] * length, unit["w"], unit["l"],
+                ratio))
             replica = currents[self.slow] * feed
             charge = relations.reset_charge_time(floating, reset_gate + TRAPPED, replica, slope, thermal)
             if charge <= RESET_TIME / 2:
@@ -78,7 +109,8 @@ class Seed:
                                        "segments": segments}
         self.resistance = {corner: ohms[corner] * segments * up(length / segments) for corner in self.corners}
         self.reference = self.per_corner(lambda corner: relations.reference_current(
-            self.device("bias_unit", corner, unit["l"]), self.resistance[corner], unit["w"], unit["l"], ratio))
+            self.device("bias_unit", corner, unit["l"], unit["w"]), self.resistance[corner], unit["w"], unit["l"],
+            ratio))
         self.replica_feed = feed
         self.estimates["reference_na"] = {corner: 1e9 * value for corner, value in self.reference.items()}
         self.estimates["reset_charge_us"] = {self.slow: 1e6 * charge}
@@ -88,7 +120,7 @@ class Seed:
         length = self.figures["sense_length"]
         replica = {corner: self.replica_feed * self.reference[corner] for corner in self.corners}
         units = max(1, round(self.stages * replica["tt"] / RING_CURRENT[1]))
-        device = {corner: self.device("sense", corner, length) for corner in self.corners}
+        device = {corner: self.device("sense", corner, length, self.width("ring.sense")) for corner in self.corners}
         pinned = {corner: replica[corner] / units for corner in self.corners}
 
         # width from the inversion level at pH 4, fast and hot
@@ -175,9 +207,11 @@ class Seed:
                       - figures["feed_margin"])
 
         # follower width from the feed's headroom at the slow corner and its level at the fast one
-        width = relations.follower_width(self.device("follower", self.slow, length), self.follower_current(self.slow, 4),
-                                         length, target, figures["vdd_low"], ceiling, figures["min_width"])
-        fast = self.device("follower", self.fast, length)
+        known = self.width("follower.device")
+        width = relations.follower_width(self.device("follower", self.slow, length, known),
+                                         self.follower_current(self.slow, 4), length, target, figures["vdd_low"],
+                                         ceiling, figures["min_width"])
+        fast = self.device("follower", self.fast, length, known)
         width = max(width, self.follower_current(self.fast, 4) * length / (fast.sheet * FOLLOWER_LEVEL))
         width = up(width)
         self.sizes["follower.device"] = {"w": width, "l": length}
@@ -198,7 +232,8 @@ class Seed:
         self.sizes["follower.replica"] = {"w": replica_width, "l": length}
 
         # the level device sets vx near the target for vloc at the slow corner
-        level_length = relations.level_length(self.device("level", self.slow, 16.0), figures["level_width"], target,
+        level_length = relations.level_length(self.device("level", self.slow, 16.0, figures["level_width"]),
+                                              figures["level_width"], target,
                                               feed * self.reference[self.slow])
         self.sizes["follower.level"] = {"w": figures["level_width"], "l": up(level_length, 0.1)}
 
@@ -206,10 +241,11 @@ class Seed:
         for corner in self.corners:
             stack_current = feed * self.reference[corner]
             size = self.sizes["follower.level"]
-            vx[corner] = relations.level_gate(self.device("level", corner, size["l"]), size, stack_current)
-            replica = self.device("follower", corner, length)
+            vx[corner] = relations.level_gate(self.device("level", corner, size["l"], size["w"]), size,
+                                              stack_current)
+            replica = self.device("follower", corner, length, replica_width)
             vfol[corner] = replica.gate_for(stack_current, replica_width, length, source=vx[corner])
-            follower = self.device("follower", corner, length)
+            follower = self.device("follower", corner, length, width)
             for ph in PH_LEVELS:
                 vloc[corner, ph] = follower.source_for(self.follower_current(corner, ph), width, length,
                                                        vfol[corner], figures["vdd_low"])
@@ -230,7 +266,7 @@ class Seed:
                                           self.carried["ring"]["pull_down"]["w"])
 
     def trip_drop(self, corner, ph):
-        device = self.device("pull_up", corner, self.figures["pull_up_length"])
+        device = self.device("pull_up", corner, self.figures["pull_up_length"], self.sizes["ring.pull_up"]["w"])
         return relations.trip_drop(device, self.sizes["ring.pull_up"], self.sense_current(corner, ph))
 
     def shared_drop(self, corner, ph, load_side=None, wiring=True):
@@ -249,8 +285,9 @@ class Seed:
         """The reference's f0 at the ring's DC point, with C_L the node on the schematic."""
         pull_up, pull_down = self.sizes["ring.pull_up"], self.carried["ring"]["pull_down"]
         return relations.ring_small_signal(
-            self.device("pull_up", corner, pull_up["l"]), pull_up, self.device("pull_down", corner, pull_down["l"]),
-            pull_down, self.sense_device[corner], self.sizes["ring.sense"], self.vloc[corner, ph],
+            self.device("pull_up", corner, pull_up["l"], pull_up["w"]), pull_up,
+            self.device("pull_down", corner, pull_down["l"], pull_down["w"]), pull_down, self.sense_device[corner],
+            self.sizes["ring.sense"], self.vloc[corner, ph],
             self.sense_gate(corner, ph), self.stages, self.node_capacitance(self.sizes["ring.load"]["w"], wiring=False))
 
     def small_signal_estimates(self):
@@ -262,15 +299,17 @@ class Seed:
     def mirrored(self, corner, size):
         """Current of a pMOS on vbp at the bias diode's V_SG."""
         unit = self.carried["bias"]["unit_p"]
-        return relations.mirrored(self.device("mirror", corner, unit["l"]), self.device("mirror", corner, size["l"]),
-                                  self.reference[corner], unit, size)
+        return relations.mirrored(self.device("mirror", corner, unit["l"], unit["w"]),
+                                  self.device("mirror", corner, size["l"], size["w"]), self.reference[corner], unit,
+                                  size)
 
     def _ring(self):
         figures = self.figures
         length = figures["pull_up_length"]
         widths = {}
         for corner in self.corners:
-            widths[corner] = relations.pull_up_width(self.device("pull_up", corner, length), length,
+            widths[corner] = relations.pull_up_width(self.device("pull_up", corner, length,
+                                                                 self.width("ring.pull_up")), length,
                                                      self.vloc[corner, 4], self.sense_current(corner, 4), SPEED_RATIO)
         self.sizes["ring.pull_up"] = {"w": up(max(greatest(widths, "pull-up width")[1], figures["min_width"])),
                                       "l": length}
@@ -297,7 +336,8 @@ class Seed:
         pull_down = self.carried["ring"]["pull_down"]
         margins = {}
         for corner in self.corners:
-            margins[corner] = relations.foot_headroom(self.device("pull_down", corner, pull_down["l"]), pull_down,
+            margins[corner] = relations.foot_headroom(self.device("pull_down", corner, pull_down["l"],
+                                                                  pull_down["w"]), pull_down,
                                                       self.sense_current(corner, 4), self.vloc[corner, 4],
                                                       self.trip_drop(corner, 4))
         self.foot = margins
@@ -341,21 +381,25 @@ class Seed:
 
 def size(kit, report, carried):
     """The fewest stages whose fastest ring the comparator follows with the least load, each sized until C_fg,
-    k and vrst repeat."""
+    k, vrst and the computed widths repeat (at most 8 passes; the first takes the computed devices' figures at
+    the characterised width, the others in the model bins of the widths the pass before gave)."""
     figures = targets(kit)
     sense = figures["sense"]
     fast, slow = special_corners(kit)
     first = None
     for stages in STAGES:
-        floating, coupling = MIM_TOTAL[1], COUPLING
+        floating, coupling, widths = MIM_TOTAL[1], COUPLING, None
         reset_gate = Device(report, sense, slow, figures["sense_length"],
                             next(c["temp"] for c in kit["corner"] if c["name"] == slow)).vt0
-        for _ in range(8):
-            seed = Seed(kit, report, carried, stages, floating, coupling, reset_gate)
+        for _ in range(PASSES):
+            seed = Seed(kit, report, carried, stages, floating, coupling, reset_gate, widths)
             if (abs(seed.floating - floating) < 1e-16 and abs(seed.coupling - coupling) < 1e-5
-                    and abs(seed.reset_gate[slow] - reset_gate) < 1e-5):
+                    and abs(seed.reset_gate[slow] - reset_gate) < 1e-5 and seed.computed_widths() == widths):
                 break
             floating, coupling, reset_gate = seed.floating, seed.coupling, seed.reset_gate[slow]
+            widths = seed.computed_widths()
+        else:
+            seed.notes.append(f"the sizes of {stages} stages still moved after {PASSES} passes; the last is kept")
         first = first or seed
         if not seed.comparator_binds:
             break

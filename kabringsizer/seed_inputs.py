@@ -185,23 +185,26 @@ def special_corners(kit):
 
 # DEVICE FIGURES
 class Device:
-    """One device type at one corner, from the record of the characterised length nearest the one asked for."""
+    """One device type at one corner. With record=None, from the record of the characterised length nearest the
+    one asked for at the device's main width; otherwise from the record given, as bins.record picks it."""
 
-    def __init__(self, report, name, corner, length, temp, body=None):
+    def __init__(self, report, name, corner, length, temp, body=None, record=None):
         device = report["devices"][name]
         entry = device["corners"][corner]
-        lengths = [record["l_um"] for record in entry["lengths"]]
-        nearest = min(range(len(lengths)), key=lambda index: abs(math.log(lengths[index] / length)))
-        record = entry["lengths"][nearest]
+        if record is None:
+            lengths = [item["l_um"] for item in entry["lengths"]]
+            nearest = min(range(len(lengths)), key=lambda index: abs(math.log(lengths[index] / length)))
+            record = dict(entry["lengths"][nearest], w_um=device["w_um"], vds_lin_v=entry["vds_lin_v"])
         self.name = name
         self.polarity = device["polarity"]
-        self.width = device["w_um"]
+        self.width = record["w_um"]
         self.length = record["l_um"]
+        self.bin_um = record.get("bin_um")
         self.vt0 = record["vt0_v"]
         self.specific = record["is_a"]
         self.sheet = record["isq_a"]
         self.sigma = record["sigma"]
-        self.linear = entry["vds_lin_v"]
+        self.linear = record["vds_lin_v"]
         self.thermal = acm.thermal_voltage(temp)
         self.body = body
         table = np.array(record["saturation"], dtype=float)

@@ -184,6 +184,33 @@ def checks(seed, limits):
     return [(what, corner, value, limit, margin, margin >= -1e-9) for what, corner, value, limit, margin in found]
 
 
+def _edges(low, high):
+    if low == 0 and high == math.inf:
+        return "any (one model)"
+    return f"{low:g} to {high:g}" if high != math.inf else f"{low:g} up"
+
+
+def record_lines(seed):
+    """Which characterised record gave each sized device its figures, by model bin."""
+    rows = {}
+    for (name, corner, width, length), record in seed.records.items():
+        bin_um = record["bin_um"]
+        row = (name, width, length, record["w_um"], record["l_um"], _edges(*bin_um[2:]), _edges(*bin_um[:2]))
+        rows.setdefault(row, []).append(corner)
+    lines = ["## Device records", "",
+             "Each device whose width was known in the last pass (carried, or from the pass before) takes its "
+             "figures from the characterised record in the model bin that ngspice picks for its width and length; "
+             "the others take them from the record at the characterised width. A record nearest in length, then "
+             "in width, stands for its bin.", "",
+             "| Device | W (um) | L (um) | Record W (um) | Record L (um) | Bin W (um) | Bin L (um) | Corners |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row, corners in sorted(rows.items()):
+        where = "all" if len(corners) == len(seed.corners) else ", ".join(corners)
+        lines.append("| " + " | ".join(f"{value:g}" if isinstance(value, float) else str(value) for value in row)
+                     + f" | {where} |")
+    return lines + [""]
+
+
 def report_text(seed, run, headroom, found, calibration, folder=None):
     kit = seed.kit["kit"]
     corners = list(seed.corners)
@@ -203,6 +230,7 @@ def report_text(seed, run, headroom, found, calibration, folder=None):
               f"{seed.figures['layout_factor']:g} times {parts['devices']:.0f} um2 of devices and "
               f"{parts['capacitors']:.0f} um2 of capacitors. Frequencies are the large-signal estimate, "
               "before calibration.", ""]
+    lines += record_lines(seed)
     lines += ["## Headroom checks", "", "At the slow, cold corner and the low supply; a miss stops the seed.", "",
               "| Check | Corner | Margin (mV) |", "|---|---|---|"]
     for name, margin in headroom.items():

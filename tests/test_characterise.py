@@ -229,7 +229,7 @@ def test_bin_of_takes_the_card_that_ngspice_takes(tmp_path):
 def synthetic_report():
     """Records of nfet_01v8 at ff_hot, W = 5 um with two further widths, each at L = 0.15 and 1 um."""
     def holder(width):
-        return {"w_um": width, "fingers": 1, "corners": {"ff_hot": {"lengths": [
+        return {"w_um": width, "fingers": 1, "corners": {"ff_hot": {"vds_lin_v": 0.05, "lengths": [
             {"l_um": 0.15, "vt0_v": width}, {"l_um": 1.0, "vt0_v": width + 100}]}}}
     main = holder(5.0)
     return {"devices": {"nfet_01v8": dict(main, polarity="n", widths=[holder(2.0), holder(10.0)])}}

@@ -30,7 +30,7 @@ def operating_points(sized):
     follower = sized.sizes["follower.device"]
     pull_up = sized.sizes["ring.pull_up"]
     unit = sized.carried["bias"]["unit_p"]
-    diode = sized.device("mirror", "tt", unit["l"])
+    diode = sized.device("mirror", "tt", unit["l"], unit["w"])
     mirror_gate = diode.table_gate(sized.reference["tt"] * unit["l"] / diode.length, unit["w"])
     gate = sized.reset_gate["tt"]
     return {
@@ -73,12 +73,10 @@ def seed_errors(seeds, tmp_path_factory):
     return {kit_name: seed_points(tmp_path_factory.mktemp(f"dc_{kit_name}"), seeds[kit_name]) for kit_name in KITS}
 
 
-# Listed misses. The seed scales a type's current with width from the 5 um device of the characterisation,
-# which leaves out the width dependence of the threshold in these models. On SG13G2 the seed splits its
-# transistors into fingers near that width, which brings the sense device within 4 %.
+# Listed misses. A device takes its figures from the characterised record in its own model bin; SG13G2's
+# models have no bins, so there the seed scales the 5 um record and splits its transistors into fingers near
+# that width. The SKY130 mirror was 38 % low from the 5 um record and is within 1 % from its bin's 2 um record.
 DC_MISSES = {
-    ("sky130", "mirror"): "listed miss: seed 38 % low, the 2/4 um pfet_01v8 diode passes 160 nA against "
-                          "100 nA from the 5 um figures",
     ("sg13g2", "follower"): "listed miss: seed 22 % low with fingers near 5 um; the body term fits a DC run of "
                             "V_GS against V_SB within 3 mV, and the rest was not traced",
 }
@@ -93,10 +91,10 @@ def test_seed_current_holds_one_dc_point_within_20_percent(request, seed_errors,
 
 
 # STEP PER PH BY HAND
-# sky130: k = 0.2990, n = 1.4772, 2.302 * 0.2990 / 1.4772 = 0.46595, exp(-0.46595) = 0.62754, step 37.25 %
+# sky130: k = 0.29896, n = 1.48224, 2.302 * 0.29896 / 1.48224 = 0.46430, exp(-0.46430) = 0.62857, step 37.14 %
 # sg13g2: k = 0.3015, n = 1.2409, 2.302 * 0.3015 / 1.2409 = 0.55931, exp(-0.55931) = 0.57160, step 42.84 %
 @pytest.mark.parametrize("kit_name, coupling, slope, step", [
-    ("sky130", 0.2990, 1.4772, 37.25),
+    ("sky130", 0.29896, 1.48224, 37.14),
     ("sg13g2", 0.3015, 1.2409, 42.84),
 ])
 def test_step_per_ph_matches_a_hand_calculation(seeds, kit_name, coupling, slope, step):
@@ -260,3 +258,45 @@ def test_hv_variant_takes_its_sense_device_and_switch(tmp_path):
     assert 'sense_model = "sg13_hv_nmos"' in text
     assert 'switch_model = "sg13_lv_nmos"' in text
     assert "seed --variant hv_sense" in text
+
+
+# FIGURES FROM THE MODEL BIN
+# nfet_01v8 at ff_hot, L = 0.15 um, in devices.json: the 4 um record passes 2.3199e-07 A a square and the
+# 5 um record 1.8069e-07 A, 28 % less; ngspice takes both sizes into the 3 to 5 um bin, and 5 to 7 um holds
+# no record.
+@pytest.mark.parametrize("width, record_width, sheet", [(3.0, 2.0, 2.3597e-07), (3.001, 4.0, 2.3199e-07),
+                                                         (4.0, 4.0, 2.3199e-07), (5.0, 5.0, 1.8069e-07)],
+                         ids=["on_3", "past_3", "inside", "on_5"])
+def test_short_device_takes_the_record_of_its_own_bin(seeds, width, record_width, sheet):
+    device = seeds["sky130"].device("nfet_01v8", "ff_hot", 0.15, width)
+    assert (device.width, device.length, device.sheet) == (record_width, 0.15, sheet)
+
+
+def test_short_device_in_a_bin_without_a_record_fails(seeds):
+    with pytest.raises(seed.SeedError, match=r"nfet_01v8: nfet_01v8 W=5.001 L=0.15 um at ff_hot: no characterised "
+                                             r"record shares its model bin \(L 0.15 to 0.18 um, W 5 to 7 um\)"):
+        seeds["sky130"].device("nfet_01v8", "ff_hot", 0.15, 5.001)
+
+
+def test_device_without_a_width_takes_the_characterised_width(seeds):
+    device = seeds["sky130"].device("nfet_01v8", "ff_hot", 0.15)
+    assert (device.width, device.sheet, device.bin_um) == (5.0, 1.8069e-07, None)
+
+
+def test_seed_sizes_in_the_bins_of_its_own_widths(seeds):
+    # The last pass repeats the widths it was given, and every record it used lies in the bin of its size.
+    sized = seeds["sky130"]
+    assert sized.previous == sized.computed_widths()
+    assert sized.records
+    for (name, corner, width, length), record in sized.records.items():
+        low_l, high_l, low_w, high_w = record["bin_um"]
+        assert low_w - 1e-3 <= width <= high_w + 1e-3 and low_l - 1e-3 <= length <= high_l + 1e-3, name
+    assert ("pfet_01v8_lvt", "tt", sized.sizes["ring.pull_up"]["w"], 1.0) in sized.records
+
+
+def test_report_names_the_record_of_each_sized_device(tmp_path):
+    seed.run_seed("sky130", workers=1, output=tmp_path, calibrate_runs=False)
+    text = (tmp_path / "seed_report.md").read_text()
+    assert "## Device records" in text
+    sense = netlist.read_sizes(tmp_path / "seed.toml")["ring"]["sense"]
+    assert f"| nfet_01v8 | {sense['w']:g} | 1 | 10 | 1 | 7 to 1010 | 0.5 to 1 | all |" in text
