@@ -201,7 +201,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 38
      - Short SKY130 devices change model bin with width, and per square a 4/0.15 um nfet carries 28 % more current at ff_hot than a 5/0.15 um one, so a figure scaled from 5 um is off (review cases at 32f3890, case 6).
      - medium
-     - SKY130 devices are characterised also at the widths the block uses, and ``bins.record`` returns the record of the model bin ngspice takes for a size, with bin edges read from the kit's model files. The 5/0.15 um device was found in the 3 to 5 um bin, the same as 4/0.15 um, so the 28 % lies inside one bin and the block's own widths are characterised.
-     - ``tests/test_characterise.py``: ngspice's own card choice at 11 edge sizes, lookups at the 3, 5 and 7 um edges on L = 0.15, and every transistor of sizes.toml and seed.toml found in its bin at every corner. Open: the seed still scales the 5 um records (pending row kabringsizer:sizing:seed_bins).
+     - SKY130 devices are characterised also at the widths the block uses, and ``bins.record`` returns the record of the model bin ngspice takes for a size, with bin edges read from the kit's model files. The 5/0.15 um device was found in the 3 to 5 um bin, the same as 4/0.15 um, so the 28 % lies inside one bin and the block's own widths are characterised. The seed takes each device's figures from ``bins.record`` at the width it sizes, passing again until the widths repeat, and its report names each record and bin (047a82e); the SKY130 seeds were made again from it.
+     - ``tests/test_characterise.py``: ngspice's own card choice at 11 edge sizes, lookups at the 3, 5 and 7 um edges on L = 0.15, and every transistor of sizes.toml and seed.toml found in its bin at every corner. ``tests/test_seed.py``: the seed's device at 3, 3.001, 4 and 5 um on L = 0.15 at ff_hot takes the 2, 4, 4 and 5 um record, 5.001 um (a bin without a record) stops the seed, the last pass's records lie in the bins of its sizes, and the report names the sense device's record. The 2/4 um mirror diode's DC point moved from 38 % low, a listed miss, to within 1 % of ngspice.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

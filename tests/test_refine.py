@@ -84,11 +84,13 @@ def test_a_kit_file_without_the_search_rules_fails(where, change, message):
 
 
 def test_no_length_goes_past_the_last_model_bin():
+    # The span is chosen from the seed so that the level device's length would reach past 20 um.
     rules = copy.deepcopy(kits.load("sky130"))
-    rules["refine"]["span"] = 2.0
+    initial = seed_of("sky130")["follower"]["level"]["l"]
+    rules["refine"]["span"] = 1.2 * 20.0 / initial
     variables = refine.space(seed_of("sky130"), rules)
     level = next(variable for variable in variables if variable.name == "p_follower_level_l")
-    assert level.initial * 2 > 20.0 and level.high == 20.0
+    assert level.initial == initial and level.initial * rules["refine"]["span"] > 20.0 and level.high == 20.0
 
 
 def test_a_seed_size_outside_the_kit_fails():

@@ -120,7 +120,7 @@ Each moved sg13_hv_nmos peak had been read at the solver step, at 0.15 to 0.32 V
 
 ## Widths and model bins
 
-The SKY130 models are binned by length and width, and the seed scales a record to the widths it sizes. The further widths put a record at the widths the block uses (design/sky130/sizes.toml and seed.toml) in each bin where it has a transistor, and the lengths of 8 and 16 um cover its long nfet_01v8 devices. `tests/test_characterise.py` renders the netlist of both files and requires a record in the bin of every transistor at every corner. SG13G2's PSP models have no bins and gain no widths.
+The SKY130 models are binned by length and width, and the seed takes each device's figures from a record in its own bin (doc/sizing.md, Device records). The further widths put a record at the widths the block uses (design/sky130/sizes.toml and seed.toml) in each bin where it has a transistor, and the lengths of 8 and 16 um cover its long nfet_01v8 devices. `tests/test_characterise.py` renders the netlist of both files and requires a record in the bin of every transistor at every corner. SG13G2's PSP models have no bins and gain no widths.
 
 A record is found by
 

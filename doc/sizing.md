@@ -28,7 +28,7 @@ Currents are taken from the inverse of the UICM, i_f = 2e exp((V_P - V_S)/phi_t)
 | ring.pull_up | full drive from `vloc` at pH 4 gives five times the sense current at every corner |
 | ring.load | the least MiM that keeps the charge a node shares with its foot to half the trip drop at pH 7 at every corner, and the fastest ring under the comparator's limit |
 | ring.stages | the fewest stages (3, 5, 7 and up) whose fastest ring, pH 4 at the fast, hot corner, stays under the comparator's limit with no more load than the charge sharing asks |
-| fingers (SG13G2) | as many fingers as bring each near the characterised width of 5 um, and none wider than 10 um, because the seed scales the 5 um figures and the models' threshold depends on the finger's width |
+| fingers (SG13G2) | as many fingers as bring each near the characterised width of 5 um, and none wider than 10 um, because the SG13G2 models have no bins, the seed scales the 5 um figures there, and the models' threshold depends on the finger's width |
 
 The frequency is the large-signal estimate f = I(M_S) / (2 N C V_trip). C is the node capacitance (pull-up and pull-down gates, both drains, the load MiM, and the wiring of the extraction of 13865cc, 8 fF a node and 34 fF on the two compared nodes) plus the foot. V_trip is the fall from `vloc` at which the next pull-up passes the sense current, less the drop that charge sharing with the foot gives at once. The comparator's limit is the ring frequency at which its tail current slews `c2` (18 fF) by vdd/2 in a quarter period over 1.5. The large-signal estimate is printed with and without the wiring. The ratio of the simulated frequency to the estimate without wiring is calibrated by one transient a corner at pH 7 on the schematic rendered from seed.toml (template `calibrate.sp.j2`), all corners at once, one thread a run. pH 4 and 10 are not calibrated, so they test the weak-inversion model.
 
@@ -97,22 +97,22 @@ The [seed] table of each kit file holds the device types of each role, the lengt
 
 ## The seed on both kits
 
-Figures of design/KIT/seed_report.md, run of 2026-12-24 at a4912bf. Its sizes equal those of the run at 38fbd05, on which the schematic runs below were made.
+Figures of design/KIT/seed_report.md, run of 2026-12-25 at 047a82e, the first with each device's figures from its own model bin (Device records, below). The schematic runs below were made on the seed of 38fbd05, whose SKY130 sizes differ.
 
 | Quantity | SKY130 | SG13G2 |
 |---|---|---|
 | stages | 3 | 3 |
-| sense device | 43.23/1, nfet_01v8 | 33.41/0.5, sg13_lv_nmos, 7 fingers |
-| pull-up | 2.79/1, pfet_01v8_lvt | 0.9/1, sg13_lv_pmos |
-| follower | 29.22/2, nfet_01v8_lvt | 83.43/2, sg13_lv_nmos, 17 fingers |
-| load MiM | 9.5 x 9.5 um | 9.4 x 9.4 um |
-| C_S, C_G | 14.6 and 13.6 um a side | 18.7 and 25.4 um a side |
+| sense device | 41.91/1, nfet_01v8 | 33.41/0.5, sg13_lv_nmos, 7 fingers |
+| pull-up | 3.69/1, pfet_01v8_lvt | 0.9/1, sg13_lv_pmos |
+| follower | 30.76/2, nfet_01v8_lvt | 83.43/2, sg13_lv_nmos, 17 fingers |
+| load MiM | 9.4 x 9.4 um | 9.4 x 9.4 um |
+| C_S, C_G | 14.6 and 13.9 um a side | 18.7 and 25.4 um a side |
 | k, C_fg | 0.299, 1.455 pF | 0.302, 1.750 pF |
-| I_ref at tt, ss_cold, ff_hot | 99.9, 72.6, 142.4 nA | 100.0, 59.5, 189.6 nA |
-| `vloc` at pH 4, ss_cold, 1.62 V or 1.08 V | 0.765 V | 0.617 V |
-| headroom margins: feed, `vloc`, sense | 128.0, 44.7, 40.3 mV | 35.9, 17.2, 42.1 mV |
-| supply current at pH 7, worst corner | 3.56 uA (ff_hot) | 4.28 uA (ff_hot) |
-| area estimate | 8716 um2 | 13934 um2 |
+| I_ref at tt, ss_cold, ff_hot | 100.0, 72.9, 141.9 nA | 100.0, 59.5, 189.6 nA |
+| `vloc` at pH 4, ss_cold, 1.62 V or 1.08 V | 0.766 V | 0.617 V |
+| headroom margins: feed, `vloc`, sense | 135.5, 46.2, 25.3 mV | 35.9, 17.2, 42.1 mV |
+| supply current at pH 7, worst corner | 3.48 uA (ff_hot) | 4.28 uA (ff_hot) |
+| area estimate | 8761 um2 | 13937 um2 |
 
 The seed gives three stages on both kits, where the hand-sized SKY130 block has five. Its sense current is larger (0.25 uA against 0.16 uA at tt, design note, Hand calculations), so its sense devices are wider and their feet share more charge, and the load MiM that holds the sharing also slows the ring enough for the comparator with three stages.
 
@@ -178,14 +178,18 @@ The step's code is split by what it does, and each part has tests of its own. `k
 
 `tests/test_seed.py` holds the inverse UICM to the UICM within 1e-6 in weak, moderate and strong inversion, the seed's current to one ngspice DC point per device type at its operating point within 20 %, the step per pH at tt to a hand calculation, every pick of a worst corner with unequal values in both orders, and a missing, garbled or truncated devices.json, a corner missing from it, a missing or garbled figure and the kit nokit, which fail and write nothing. `tests/test_relations.py` holds the relations to hand calculations, each just inside and just past its limit where it has one, and the small-signal frequency to the reference's Table 8. `tests/test_headroom.py` holds each headroom check just inside and just past its limit and with a NaN. `tests/test_seed_report.py` holds the step, supply, pull-up speed and hold drift rows just past their limits, the worst corner of the step and supply rows in both orders, a missing value, and the f0 table of the report. `tests/test_small_signal.py` is described above. `tests/test_calibration.py` holds the calibration's measurement to a square wave of known period and refuses a record with a column missing.
 
-The DC points at tt, seed against ngspice (tests/test_seed.py on the code of 38fbd05):
+The DC points at tt, seed against ngspice (`seed_points` of tests/test_seed.py, run by hand at 047a82e):
 
 | Kit | Sense | Follower | Pull-up | Mirror diode |
 |---|---|---|---|---|
-| SKY130 | -19 % | -15 % | -5 % | -38 %, listed miss |
-| SG13G2 | -4 % | -22 %, listed miss | -14 % | -10 % |
+| SKY130 | -15.6 % | -2.0 % | +6.2 % | -0.6 % |
+| SG13G2 | -3.5 % | -22.0 %, listed miss | -14.3 % | -10.4 % |
 
-The seed scales each type's current with width from the 5 um device of the characterisation, and the models' threshold depends on width. The carried 2/4 um pfet_01v8 unit passes 160 nA where the 5 um figures give 100 nA (hand DC runs of 2026-12-24 at the seed's bias, not kept). Only the comparator's current is taken from that unit's absolute V_SG, because every mirror ratio is between equal units. On SG13G2 the finger relation above took the sense device from -33 % (the same test before 38fbd05, with fingers of at most 10 um) to -4 %. The SG13G2 follower stays 22 % low with fingers near 5 um, and its body term fits a DC run of V_GS against V_SB from 0 to 0.8 V at 300 nA and tt within 3 mV (2026-12-24, deck not kept), so the rest lies in the current at zero V_SB. It was not traced.
+### Device records
+
+The models' threshold and current per square depend on width, and the SKY130 models are binned by width and length (doc/characterisation.md, Widths and model bins). A device whose width the seed knows takes its figures from `bins.record`: the characterised record in the model bin that ngspice takes for its width and length, the nearest in length and then in width where several share the bin. A carried device's width is known from the start. A computed one is sized first from the record at the characterised width of 5 um, and each further pass takes the records of the widths the pass before gave, until C_fg, k, `vrst` and every computed width repeat (at most 8 passes; a seed still moving after that says so in its notes). A size whose bin holds no record stops the seed. The report's Device records table names the record and the bin of each device. On SKY130 the sense device and the follower take the 10 um records (bin 7 to 1010 um), the pull-up the 5 um record (bin 3 to 5 um) and the 2/4 um mirror diode the 2 um record; the seed converged in its passes. SG13G2's models have no bins, so every SG13G2 device takes the nearest length at 5 um, as before.
+
+Before the records, the seed scaled the 5 um figures to every width, and the carried 2/4 um pfet_01v8 diode passed 160 nA in ngspice where those figures gave 100 nA (-38 % in the table's test at 38fbd05). From its bin's 2 um record it is within 1 %. Only the comparator's current is taken from that unit's absolute V_SG, because every mirror ratio is between equal units. On SG13G2 the finger relation above took the sense device from -33 % (the same test before 38fbd05, with fingers of at most 10 um) to -4 %. The SG13G2 follower stays 22 % low with fingers near 5 um, and its body term fits a DC run of V_GS against V_SB from 0 to 0.8 V at 300 nA and tt within 3 mV (2026-12-24, deck not kept), so the rest lies in the current at zero V_SB. It was not traced.
 
 ## Run time
 
