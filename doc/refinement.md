@@ -55,7 +55,7 @@ The budget is a count of trials. The study is a SQLite file in the run folder, m
 
 ## Results
 
-Both runs started from the seeds of 0e98b30 (SKY130) and a1265fb (SG13G2), before the seeds were made again from the new characterisation at b527bfe. The SKY130 seed has since moved (`ring.pull_up` from 2.79 to 2.64 um, `follower.level` from 11.5 to 12.7 um of length), so the candidates are not refinements of the committed seeds. The run lines name a tree with other uncommitted changes to the characterisation and ripple files, which the step does not read.
+Both runs started from the seeds of 0e98b30 (SKY130) and a1265fb (SG13G2), before the seeds were made again from the new characterisation at b527bfe. The SKY130 seed has since moved twice: at b527bfe (`ring.pull_up` from 2.79 to 2.64 um, `follower.level` from 11.5 to 12.7 um of length) and at 71b3f52, when each device took its figures from its own model bin (`ring.sense` 41.91 um, `ring.pull_up` 3.69 um, `follower.device` 30.76 um, `follower.level` 8.9 um of length). The candidates are therefore not refinements of the committed seeds. The run lines name a tree with other uncommitted changes to the characterisation and ripple files, which the step does not read.
 
 SKY130, `kabringsizer sky130 refine --trials 16 --sampler tpe --seed 1 --workers 3 --compare design/sky130/sizes.toml --write-candidate`, run of 2026-12-25 at 24ed88b (`design/sky130/refined.toml`, trial 15):
 
