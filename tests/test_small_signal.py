@@ -62,8 +62,8 @@ def test_ring_dc_point_balances_its_three_devices(seeds, kit_name):
     sized = seeds[kit_name]
     found = sized.small_signal("tt", 7)
     pull_up, pull_down = sized.sizes["ring.pull_up"], sized.carried["ring"]["pull_down"]
-    up = sized.device("pull_up", "tt", pull_up["l"])
-    down = sized.device("pull_down", "tt", pull_down["l"])
+    up = sized.device("pull_up", "tt", pull_up["l"], pull_up["w"])
+    down = sized.device("pull_down", "tt", pull_down["l"], pull_down["w"])
     sense = sized.sense_device["tt"]
     forward, reverse = sense.channel_levels(sized.sense_gate("tt", 7), found["foot"])
     size = sized.sizes["ring.sense"]
@@ -77,8 +77,8 @@ def test_a_stage_without_a_dc_point_fails(seeds):
     sized = seeds["sky130"]
     pull_up, pull_down = sized.sizes["ring.pull_up"], sized.carried["ring"]["pull_down"]
     with pytest.raises(seed.SeedError, match="no DC point of a ring stage on vloc = 0.002 V"):
-        relations.stage_equilibrium(sized.device("pull_up", "tt", pull_up["l"]), pull_up,
-                                    sized.device("pull_down", "tt", pull_down["l"]), pull_down,
+        relations.stage_equilibrium(sized.device("pull_up", "tt", pull_up["l"], pull_up["w"]), pull_up,
+                                    sized.device("pull_down", "tt", pull_down["l"], pull_down["w"]), pull_down,
                                     sized.sense_device["tt"], sized.sizes["ring.sense"], 0.002, 0.4)
 
 
