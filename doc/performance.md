@@ -233,3 +233,7 @@ Loading the models costs a fraction of a second against tens of seconds of trans
 The SKY130 sign-off's benches took 1696 s and its six faults 275 s, and the SG13G2 sign-off's benches 1825 s, beside them. A second clone of the same commit ran `.ci/run` on the other six cores at the same time, for its first 16 minutes, in 982 s and 4518 s of user time. Against 5193 s of user time at 3af4163, this is about 670 core-seconds less, although this issue added the refinement of two trials at tt (61 s of user time in a hand run of `make refine-ci`), the tests of the refinement (about 50 s, most of it the batch comparison of `tests/test_trial.py`) and the small-signal tests of the seed. The shorter ripple reference above accounts for about 50 of it, and the rest was not traced to a bench. The target of 45 minutes on two cores before the SG13G2 layout is met in this run.
 
 After the review commit, `.ci/run` in a fresh clone of f139899 with the same command, held to two cores, took 2561 s (42 min 41 s) of wall time and 4917 s of user time, green. A clone of the same commit ran on the other six cores alongside it for its first 18 minutes. The time is still within 45 minutes, and within CI's 60.
+
+After the seed took its figures from the model bins, `.ci/run` in a fresh clone of 6634494 with the same command, held to two cores, took 2761 s (46 min 1 s) of wall time and 5276 s of user time, green, with no other work of ours on the machine. The sign-off benches are the same as at 6a45162: no bench, configuration, template, kit file or sizes file that the sign-offs simulate changed after it. The SG13G2 sign-off ran from 12:17 to 12:49 and the SKY130 one from 12:26 to 13:02, its benches until 12:56 and its six faults until 13:00. The unit tests took 296 s of wall time beside the SG13G2 sign-off, and 191 s on two cores with nothing beside them afterwards. The two cores were busy for all but about 75 s of the run, as the user and system time, 5374 s, is 1.95 times the wall time. The run is therefore longer for the work it did, not for idle time.
+
+The machine of this run was slower than the one of the earlier timings. The SKY130 ripple deck at tt from this run's folder, run again by `ngspice -b run.sp` on an idle core (`taskset -c 4`), took 405 s of wall time and 361 s of user time, against 261.4 s of user time for the same deck in the side-by-side runs of section Ripple bench. This run missed the 45 minutes by 61 s. The margin under 45 minutes that the three runs show is smaller than the spread between machines. The machines of the 6a45162 and f139899 runs were not timed on this deck.
