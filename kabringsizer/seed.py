@@ -60,9 +60,11 @@ class Seed:
             return carried["w"]
         return self.previous.get(key)
 
-    def device(self, role, corner, length, width=None):
+    def device(self, role, corner, length, width):
         """The figures of a role's device type at a corner, from the record in the model bin of this width and
-        length where the width is given."""
+        length. width is required, so that no sized device falls back to the characterised width unseen; None
+        says that the width is not known yet in this pass, and then the record at the characterised width
+        serves."""
         name = self.figures[role] if role in self.figures else role
         record = None
         if width is not None:

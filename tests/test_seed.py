@@ -279,7 +279,10 @@ def test_short_device_in_a_bin_without_a_record_fails(seeds):
 
 
 def test_device_without_a_width_takes_the_characterised_width(seeds):
-    device = seeds["sky130"].device("nfet_01v8", "ff_hot", 0.15)
+    # A width not known yet is said as None; leaving the width out is an error, so no caller forgets it unseen.
+    with pytest.raises(TypeError):
+        seeds["sky130"].device("nfet_01v8", "ff_hot", 0.15)
+    device = seeds["sky130"].device("nfet_01v8", "ff_hot", 0.15, None)
     assert (device.width, device.sheet, device.bin_um) == (5.0, 1.8069e-07, None)
 
 
