@@ -183,7 +183,7 @@ The 563 tests outside the refinement, trial, aggregation, wiring, seed and chara
 
 ### What is left
 
-The measured cut is about 50 core-seconds, far short of the 700 estimated as needed. The two-core CI was timed only after the refinement step landed (next section). The ripple figures depend on the simulator's numerics by more than 0.02 points, so no change of step or tolerance passes that bound. On SKY130 the likely reason is charge that the solver loses off `fg`. At reltol = 1e-4 the rippled ring gains phase on the reference after each burst (0.0254 to 0.0265 cycles over the two edges after the first locked burst at ss_cold and pH 10, and 0.067 to 0.079 with a 25 ns step), while at reltol = 1e-5 the lead holds. Such a loss would grow with the number of time steps, and the bursts add steps. Hand runs of the pH 10 part of the deck of 0e98b30 at reltol = 1e-5 give these largest shifts, against the configured 1e-4:
+The measured cut is about 50 core-seconds, far short of the 700 estimated as needed. The two-core CI was timed only after the refinement step landed (next section). The ripple figures depend on the simulator's numerics by more than 0.02 points, so no change of step or tolerance passes that bound. The cause on SKY130 was not shown. One that fits is charge that the solver loses off `fg`: in hand runs of the pH 10 part of the ss_cold deck of 0e98b30 (`ngspice -b`, one core, 2026-12-25), at reltol = 1e-4 the rippled ring gains phase on the reference after each burst (0.0254 to 0.0265 cycles over the two edges after the first locked burst, and 0.067 to 0.079 with a 25 ns step), while at reltol = 1e-5 the lead holds. Such a loss would grow with the number of time steps, and the bursts add steps. Hand runs of the pH 10 part of the deck of 0e98b30 at reltol = 1e-5, made the same way, give these largest shifts, against the configured 1e-4 of the sign-off run of 0e98b30:
 
 | Corner | ripple_locked, 1e-4 | 1e-5 | ripple_detuned, 1e-4 | 1e-5 | Run time, 1e-4 | 1e-5 |
 |---|---|---|---|---|---|---|
@@ -192,7 +192,7 @@ The measured cut is about 50 core-seconds, far short of the 700 estimated as nee
 | ff_hot | 1.084 % | 1.092 % | 0.063 % | 0.060 % | | 107.7 s |
 | fs | 1.009 % | 1.016 % | 0.284 % | 0.245 % | | 106.4 s |
 
-The same part at reltol = 1e-4 with a 25 ns step gives 2.80 % for ripple_locked at ss_cold. The miss of ripple_locked at ff_hot and fs stands at the tighter tolerance. On the SG13G2 schematic the lead holds after each burst at ss_cold and pH 10, and a 25 ns step moved the shifts by 0.015 points at most. A SKY130 ripple bench at reltol = 1e-5 would take about 1.5 times as long.
+In the same hand runs, the part at reltol = 1e-4 with a 25 ns step gives 2.80 % for ripple_locked at ss_cold. The miss of ripple_locked at ff_hot and fs stands at the tighter tolerance. In hand runs of the SG13G2 schematic's deck of 0e98b30 at ss_cold and pH 10, made the same way, the lead holds after each burst, and a 25 ns step moved the shifts by 0.015 points at most. Only ss_cold was timed at both tolerances: there the part took 1.49 times as long at 1e-5, so a SKY130 ripple bench at reltol = 1e-5 would take about 1.5 times as long if the other corners scale alike.
 
 ## Refinement
 
