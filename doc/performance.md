@@ -240,4 +240,4 @@ The machine of this run was slower than the one of the earlier timings. The SKY1
 
 At 533f49f, which changes no bench either, `.ci/run` in a fresh clone held to two cores took 4846 s (80 min 46 s) of wall time and 9343 s of user time, green, with the same command, on 2026-12-25 from 14:32 to 15:53. For its first 35 minutes a second clone of the same commit ran `.ci/run` on the other six cores, green in 2078 s of wall time and 9694 s of user time, against 1200 s and 6329 s for the all-core run at 49c5e30. The SG13G2 sign-off ran from 14:33 to 15:33, and the SKY130 one from 14:46 to 15:53, its benches until 15:44 and its six faults until 15:53. The unit tests took 436 s beside the SG13G2 sign-off. After both runs the same SKY130 ripple deck at tt, from the six-core run's folder, took 525 s of wall time and 491 s of user time by `ngspice -b run.sp` on a core of its own (`taskset -c 5`), with only the two-core run on the machine. Against the 261.4 s and 361 s of user time above, the machine was 1.88 and 1.38 times slower on this deck. The run is over the 45 minutes of the review case and over CI's 60. The user time, 1.77 times that at 6634494, grew with the machine's speed on this deck, not with the work: no bench changed.
 
-The two-core time of `.ci/run` is therefore set by the machine as much as by the benches. Of four timed runs, two met the 45 minutes (6a45162 and f139899) and two missed it (6634494 and 533f49f), on machines that ran the same deck 1.38 and 1.88 times slower. The target is open. The cuts measured in section Cuts for two-core CI within 45 minutes are all that keep every figure within 0.02 points, and none is left that would take a third off the time.
+The two-core time of `.ci/run` is therefore set by the machine as much as by the benches. Of four timed runs, two met the 45 minutes (6a45162 and f139899) and two missed it (6634494 and 533f49f), on machines that ran the same deck 1.38 and 1.88 times slower. The target is open. Of the cuts measured in section Cuts for two-core CI within 45 minutes, only the shorter ripple reference kept every figure, and it saved about 50 core-seconds; no measured cut would take a third off the time.
