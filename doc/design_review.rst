@@ -177,7 +177,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - ``.ci/run`` held to two cores took 67 min 41 s at 893c699, and the SG13G2 layout will move every SG13G2 row onto an extraction and add four faults (review cases at 32f3890, case 1, and the third round's finding 18).
      - high
      - One ripple reference a pH serves every rippled run, and the reference now stops a ring period after the last edge a rippled run compares. Every row, corner, pH, start phase and sample is kept. A fault cannot be narrowed to one corner, because signoff names a spec item by its row only. A larger step and state snapshots were tried and rejected, each for moving a figure by more than 0.02 points.
-     - doc/performance.md, sections One ripple reference a pH and Cuts for two-core CI within 45 minutes. The shorter reference saves about 50 core-seconds with every figure unchanged. ``.ci/run`` held to two cores in a fresh clone of 6a45162 took 39 min 21 s (2361 s, 4522 s of user time), and 42 min 41 s (2561 s, 4917 s) at f139899, within the 45 minutes. At 6634494, with the same sign-off benches, it took 46 min 1 s (2761 s, 5276 s) on a machine where one SKY130 ripple deck ran 1.38 times slower than in an earlier timing, a miss of 61 s, and 80 min 46 s (4846 s, 9343 s) at 533f49f on a machine where that deck ran 1.88 times slower, with a second CI run on the other six cores for its first 35 minutes (doc/performance.md, Two-core CI after the refinement step). The 45 minutes are open: they were met in the first two runs, whose machines were not timed on that deck, and missed on the two slower machines. The same runs found the SKY130 ripple figures moving with reltol (ripple_locked at ss_cold 0.392 % at 1e-4 and 0.133 % at 1e-5).
+     - doc/performance.md, sections One ripple reference a pH and Cuts for two-core CI within 45 minutes. The shorter reference saves about 50 core-seconds with every figure unchanged. ``.ci/run`` held to two cores in a fresh clone of 6a45162 took 39 min 21 s (2361 s, 4522 s of user time), and 42 min 41 s (2561 s, 4917 s) at f139899, within the 45 minutes. At 6634494, with the same sign-off benches, it took 46 min 1 s (2761 s, 5276 s) on a machine where one SKY130 ripple deck ran 1.38 times slower than in an earlier timing, a miss of 61 s, and 80 min 46 s (4846 s, 9343 s) at 533f49f on a machine where that deck ran 1.88 times slower, with a second CI run on the other six cores for its first 35 minutes, and 70 min 29 s (4229 s, 8139 s) at 3ce0632 alone on that machine (doc/performance.md, Two-core CI after the refinement step). The 45 minutes are open: they were met in the first two runs, whose machines were not timed on that deck, and missed on the slower machines, where the last two runs also missed CI's 60 minutes. The same runs found the SKY130 ripple figures moving with reltol (ripple_locked at ss_cold 0.392 % at 1e-4 and 0.133 % at 1e-5).
    * - 34
      - The seed's small-signal frequency left out the pull-down, and read gm/ID at the weak-inversion peak and gds from a DIBL estimate (review cases at 32f3890, case 2).
      - medium

@@ -240,4 +240,6 @@ The machine of this run was slower than the one of the earlier timings. The SKY1
 
 At 533f49f, which changes no bench either, `.ci/run` in a fresh clone held to two cores took 4846 s (80 min 46 s) of wall time and 9343 s of user time, green, with the same command, on 2026-12-25 from 14:32 to 15:53. For its first 35 minutes a second clone of the same commit ran `.ci/run` on the other six cores, green in 2078 s of wall time and 9694 s of user time, against 1200 s and 6329 s for the all-core run at 49c5e30. The SG13G2 sign-off ran from 14:33 to 15:33, and the SKY130 one from 14:46 to 15:53, its benches until 15:44 and its six faults until 15:53. The unit tests took 436 s beside the SG13G2 sign-off. After both runs the same SKY130 ripple deck at tt, from the six-core run's folder, took 525 s of wall time and 491 s of user time by `ngspice -b run.sp` on a core of its own (`taskset -c 5`), with only the two-core run on the machine. Against the 261.4 s and 361 s of user time above, the machine was 1.88 and 1.38 times slower on this deck. The run is over the 45 minutes of the review case and over CI's 60. The user time, 1.77 times that at 6634494, grew with the machine's speed on this deck, not with the work: no bench changed.
 
-The two-core time of `.ci/run` is therefore set by the machine as much as by the benches. Of four timed runs, two met the 45 minutes (6a45162 and f139899) and two missed it (6634494 and 533f49f), on machines that ran the same deck 1.38 and 1.88 times slower. The target is open. Of the cuts measured in section Cuts for two-core CI within 45 minutes, only the shorter ripple reference kept every figure, and it saved about 50 core-seconds; no measured cut would take a third off the time.
+At 3ce0632, which changes only documents after 533f49f, `.ci/run` in a fresh clone held to two cores by the same command took 4229 s (70 min 29 s) of wall time and 8139 s of user time, green, from 16:29 to 17:40 on 2026-12-25, with no other CI run on the machine. The SG13G2 sign-off ran from 16:31 to 17:21, and the SKY130 one from 16:44 to 17:40, its benches until 17:32 and its six faults until 17:40. The unit tests took 417 s beside the SG13G2 sign-off. During its first 8 minutes the SKY130 ripple deck at tt ran again on another core and took 470 s of user time, 1.80 times the 261.4 s above. The run is over CI's 60 minutes on this machine.
+
+The two-core time of `.ci/run` is therefore set by the machine as much as by the benches. Of five timed runs, two met the 45 minutes (6a45162 and f139899) and three missed it (6634494, 533f49f and 3ce0632), on machines that ran the same deck 1.38, 1.88 and 1.80 times slower. The last two also missed CI's 60 minutes. Both targets are open. Of the cuts measured in section Cuts for two-core CI within 45 minutes, only the shorter ripple reference kept every figure, and it saved about 50 core-seconds; no measured cut would take a third off the time.
