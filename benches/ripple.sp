@@ -1,8 +1,11 @@
 * ripple: 50 mV peak-to-peak square ripple on vdd over 32 periods at pH 4, 7 and 10
 
 .param t_rst = 20u
-.param t_ramp = 1u
 .param edge = 10n
+.param through = 0  $ 1 for the ripple through the reset
+.param delay = 0  $ release after a rising edge of the ripple, in a run through the reset
+.param t_ramp = {through ? 10u : 1u}
+.param t_release = {through ? t_ramp + t_rst + delay : t_rst}
 
 * ELECTRODE AT ALPHA = 1
 * The patch's reference electrode is not biased from the chip's supply, so it stays at half the
@@ -15,11 +18,13 @@ vph ph 0 dc 7
 * SUPPLY WITH RIPPLE, RESET, LOAD AND WINDOW MARK
 * vsquare swings 0 to -50 mV in the second half of each ripple period and vlift adds 25 mV for the
 * whole burst, so vdd is a square centred on nominal during a burst and nominal outside it.
-* Both are set during a pause once the ring has settled.
+* Both are set during a pause once the ring has settled, or from the start in a run through the
+* reset. reset is driven from the rippled supply, as by a logic gate on the shared rail.
 vsupply rail 0 pwl(0 0 {t_ramp} {vdd})
 vlift lifted rail pulse(0 0 1 5n 5n 1u 2u 1)
 vsquare vdd lifted pulse(0 0 1 5n 5n 1u 2u 1)
-vreset reset 0 pwl(0 0 {t_ramp} {vdd} {t_rst} {vdd} {t_rst + edge} 0)
+vhold hold 0 pwl(0 1 {t_release} 1 {t_release + edge} 0)
+breset reset 0 v = v(vdd) * v(hold)
 cload out 0 50f
 vwin win 0 dc 0
 rwin win 0 1k
@@ -263,6 +268,73 @@ foreach level 4 7 10
       destroy $ripplot
     end
   end
+  destroy all
+end
+
+* RIPPLE THROUGH THE RESET
+* The logic on the shared rail runs on while reset is high, and a release freezes on fg whatever
+* level vrst has at that instant.  Here the ripple runs from the start of a 10 us supply ramp,
+* through the reset and on, and each run is released t_rst after the ramp at its own delay after a
+* rising edge of the ripple: on both edges and in the middle of both halves.  The reference,
+* delay -1, runs without ripple and is released at the first delay.  Each run marks one window of
+* 32 ripple periods at pH 7 after two settling edges.
+let released = 2
+foreach delay -1 0 250 500 750
+  set tag = $delay
+  let lag = 0
+  if $delay > 0
+    let lag = $delay * 1n
+  end
+  if $delay < 0
+    set tag = reference
+  end
+  alterparam through = 1
+  alterparam delay = $&lag
+  reset
+  if $delay >= 0
+    let amplitude = 25m
+    let swing = -2 * amplitude
+    alter @vsquare[pulse] = [ 0 $&swing 500n 5n 5n 495n 1u 1000000 ]
+    alter @vlift[pulse] = [ $&amplitude $&amplitude 0 5n 5n 1 2 1 ]
+  end
+
+  * reset
+  stop when v(reset) > 0.5
+  tran 2n 10m 0 50n uic
+  delete all
+  stop when v(reset) < 0.5
+  resume
+  let vmid = v(vdd)[length(time) - 1] / 2
+
+  * settling edges, then the window
+  let cap = time[length(time) - 1] + (released + 1) / slowest
+  let edges = 0
+  while edges < released
+    delete all
+    stop when v(out) < $&vmid
+    stop when time > $&cap
+    resume
+    delete all
+    stop when v(out) > $&vmid
+    stop when time > $&cap
+    resume
+    if time[length(time) - 1] > cap
+      break
+    end
+    let edges = edges + 1
+  end
+  alter vwin dc = 1
+  let finish = time[length(time) - 1] + count * 1u
+  delete all
+  stop when time > $&finish
+  resume
+  alter vwin dc = 0
+  let finish = finish + 100n
+  delete all
+  stop when time > $&finish
+  resume
+  delete all
+  wrdata ripple_reset_{$tag}.dat v(out) v(win) v(vdd) v(reset)
   destroy all
 end
 .endc

@@ -591,13 +591,79 @@ def reference_period(reference, level, begin, stop):
     return float((edges[-1] - edges[0]) / (edges.size - 1))
 
 
+# RIPPLE THROUGH THE RESET
+# Runs with the ripple from the start of the supply ramp, each released at a set delay after a
+# rising edge of the ripple, against one reference without ripple. Each marks a single window of
+# 32 ripple periods at pH 7, and the frequency is taken over the whole ring periods within it.
+
+RIPPLE_RESET = "reset"
+RIPPLE_RESET_REFERENCE = "reference"
+RIPPLE_RESET_DELAYS = (0, 250, 500, 750)  # ns after a rising edge of the ripple
+RIPPLE_RESET_DELAY_TOLERANCE = 20e-9  # s; both edges cross their levels within a few ns of their start
+RIPPLE_FLAT = 5e-3  # V peak to peak of v(vdd), at or below which a window carries no ripple
+
+
+def signed_shift_pct(nominal, moved):
+    """Change of frequency against the nominal one in %, with its sign; 100 when the nominal frequency is zero."""
+    size = shift_pct(nominal, moved)
+    return size if nominal == 0 or moved >= nominal else -size
+
+
+def ripple_release(record, vdd):
+    """Delay of the release after the last rising crossing of vdd by v(vdd) before it, and the mean
+    ripple period over those crossings, both in s."""
+    if "v(reset)" not in record:
+        raise MeasureError("the record has no v(reset) column to find the release in")
+    released = release_time(record)
+    crossings = rising_crossings(record["time"], record["v(vdd)"], vdd)
+    crossings = crossings[crossings < released]
+    if crossings.size < 3:
+        raise MeasureError(f"v(vdd) rises through {vdd:g} V {crossings.size} times before the release, "
+                           "too few for a ripple through the reset")
+    return released - crossings[-1], (crossings[-1] - crossings[0]) / (crossings.size - 1)
+
+
+def ripple_reset_shifts(records, vdd):
+    """Signed shift in % of each rippled run by delay in ns, and the largest error in % of its ripple period.
+
+    records holds RIPPLE_RESET_REFERENCE and each of RIPPLE_RESET_DELAYS.
+    """
+    def window_frequency(record, where):
+        (start, stop), = marked_windows(record, 1).values()
+        return _window_frequency(record, start, stop, vdd, where)
+
+    missing = [str(key) for key in (RIPPLE_RESET_REFERENCE, *RIPPLE_RESET_DELAYS) if key not in records]
+    if missing:
+        raise MeasureError(f"no run through the reset for {', '.join(missing)}")
+    reference = records[RIPPLE_RESET_REFERENCE]
+    (start, stop), = marked_windows(reference, 1).values()
+    inside = (reference["time"] >= start) & (reference["time"] <= stop)
+    swing = float(np.ptp(reference["v(vdd)"][inside])) if inside.any() else 0.0
+    if swing > RIPPLE_FLAT:
+        raise MeasureError(f"v(vdd) swings {swing * 1e3:.3g} mV in the reference's window, which must carry no ripple")
+    nominal = window_frequency(reference, "in the reference's window")
+
+    shifts, worst = {}, 0.0
+    for delay in RIPPLE_RESET_DELAYS:
+        record = records[delay]
+        lag, period = ripple_release(record, vdd)
+        if abs(lag - delay * 1e-9) > RIPPLE_RESET_DELAY_TOLERANCE:
+            raise MeasureError(f"the run for {delay} ns is released {lag * 1e9:.4g} ns after a rising edge of the ripple")
+        worst = max(worst, abs(100 * (period / 1e-6 - 1)))
+        shifts[delay] = signed_shift_pct(nominal, window_frequency(record, f"after the release at {delay} ns"))
+    return shifts, worst
+
+
 def ripple_figures(records, vdd=None):
-    """Records by (pH, ripple period in ns or RIPPLE_LOCKED), with period 0 for each pH's reference run."""
+    """Records by (pH, ripple period in ns or RIPPLE_LOCKED), with period 0 for each pH's reference run,
+    and by (RIPPLE_RESET, delay in ns or RIPPLE_RESET_REFERENCE) for the runs through the reset."""
     if vdd is None:
         raise MeasureError("the ripple bench needs the nominal vdd (SIGNOFF_VDD)")
     check_nominal(vdd)
+    through = {key[1]: record for key, record in records.items() if key[0] == RIPPLE_RESET}
+    records = {key: record for key, record in records.items() if key[0] != RIPPLE_RESET}
     rippled = {key: record for key, record in records.items() if key[1] != 0}
-    if not rippled:
+    if not rippled and not through:
         raise MeasureError("no rippled run to compare")
 
     shifts, errors = {}, []
@@ -615,6 +681,11 @@ def ripple_figures(records, vdd=None):
                 return period * 1e-9
         errors.append(ripple_period_error_pct(record, vdd, intended))
 
+    reset_shifts = {}
+    if through:
+        reset_shifts, error = ripple_reset_shifts(through, vdd)
+        errors.append(error)
+
     worst_error = max(errors, default=0.0)
     if worst_error > RIPPLE_PERIOD_TOLERANCE:
         raise MeasureError(f"a burst's ripple period is {worst_error:.3g} % off the one intended")
@@ -623,13 +694,19 @@ def ripple_figures(records, vdd=None):
     groups = {"shift_pct": (1000,), "detuned_shift_pct": (950, 1050), "locked_shift_pct": (RIPPLE_LOCKED,)}
     for name, periods in groups.items():
         found = [abs(shift) for (_, period), values in shifts.items() if period in periods for shift in values]
+        if name == "shift_pct":
+            found += [abs(shift) for shift in reset_shifts.values()]
         if found:
             figures[name] = max(found)
+    if reset_shifts:
+        figures["reset_shift_pct"] = max(abs(shift) for shift in reset_shifts.values())
     figures["period_error_pct"] = worst_error
     for (level, period), values in shifts.items():
         tag = period if period == RIPPLE_LOCKED else f"{period}ns"
         for number, shift in enumerate(values, 1):
             figures[f"signed_ph{level}_{tag}_{number}_pct"] = shift
+    for delay, shift in reset_shifts.items():
+        figures[f"signed_ph7_reset_{delay}ns_pct"] = shift
     return figures
 
 

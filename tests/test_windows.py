@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import bench_post
+from test_ripple_reset import COLUMNS as THROUGH_COLUMNS, through_set
 from kabringsizer.measure import (
     MARKED_COLUMNS,
     MeasureError,
@@ -91,9 +92,9 @@ def marked_record(edges, marks, supply, end, vdd=1.8):
     }
 
 
-def write(path, record):
-    lines = [" ".join(MARKED_COLUMNS)]
-    lines += [" ".join(f"{record[name][row]:.12e}" for name in MARKED_COLUMNS) for row in range(record["time"].size)]
+def write(path, record, columns=MARKED_COLUMNS):
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{record[name][row]:.12e}" for name in columns) for row in range(record["time"].size)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -564,9 +565,11 @@ def whole_set(changed=None, ring=2_000_000):
     return records
 
 
-def write_set(folder, records):
+def write_set(folder, records, through=None):
     for (level, period), record in records.items():
         write(folder / f"ripple_ph{level}_{period}.dat", record)
+    for tag, record in (through_set() if through is None else through).items():
+        write(folder / f"ripple_reset_{tag}.dat", record, THROUGH_COLUMNS)
 
 
 @pytest.mark.parametrize("changed, figure", [((7, 950, 2, 1_990_000), "detuned_shift_pct"),
@@ -590,6 +593,33 @@ def test_ripple_post_with_a_missing_record_fails(tmp_path, missing):
     result = run_post("ripple_post.py", tmp_path)
     assert result.returncode != 0
     assert f"ripple_ph{missing[0]}_{missing[1]}.dat" in result.stderr
+
+
+def test_ripple_post_holds_the_runs_through_the_reset_to_the_row(tmp_path):
+    # a run through the reset 0.806 % fast, against bursts with no shift
+    write_set(tmp_path, whole_set(), through_set({500: 2_480_000}))
+    result = run_post("ripple_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert printed["shift_pct"] == printed["reset_shift_pct"] == pytest.approx(100 * (2.5 / 2.48 - 1), rel=1e-5)
+    assert printed["signed_ph7_reset_500ns_pct"] > 0
+
+
+@pytest.mark.parametrize("missing", ["reference", "750"])
+def test_ripple_post_without_a_run_through_the_reset_fails(tmp_path, missing):
+    write_set(tmp_path, whole_set())
+    (tmp_path / f"ripple_reset_{missing}.dat").unlink()
+    result = run_post("ripple_post.py", tmp_path)
+    assert result.returncode != 0
+    assert f"ripple_reset_{missing}.dat" in result.stderr
+
+
+def test_ripple_post_with_a_garbled_run_through_the_reset_fails(tmp_path):
+    write_set(tmp_path, whole_set())
+    path = tmp_path / "ripple_reset_250.dat"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    result = run_post("ripple_post.py", tmp_path)
+    assert result.returncode != 0
 
 
 def test_temperature_post_with_a_garbled_record_fails(tmp_path):
