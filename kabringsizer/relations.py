@@ -287,9 +287,14 @@ def area_parts(tables, figures):
     ] + [(output[name], count) for name, count in (("tail", 1), ("pair", 2), ("mirror", 2), ("load", 1), ("gain", 1),
                                                    ("inverter_p", 1), ("inverter_n", 1), ("driver_p", 1),
                                                    ("driver_n", 1))]
+    # the SKY130 block switches a MiM onto vbp while reset is high
+    if "vbp_switch" in bias:
+        transistors.append((bias["vbp_switch"], 1))
     devices = sum(size["w"] * size["l"] * count for size, count in transistors)
     resistor = bias["resistor"]
     devices += resistor["l"] * resistor["segments"] * figures["resistor_width"]
     mims = [tables["coupling"]["sensor"], tables["coupling"]["ground"], follower["vloc_decap"],
             follower["vfol_decap"]] + [ring["load"]] * stages
+    if "vbp_decap" in bias:
+        mims.append(bias["vbp_decap"])
     return {"devices": devices, "capacitors": sum(size["w"] * size["l"] for size in mims)}

@@ -8,7 +8,7 @@ from .headroom import FEED_HEADROOM, check_all, check_feed, check_sense, check_v
 from .relations import area_parts, mim_capacitance, mim_side, per_ph, step_pct
 from .seed_inputs import (
     BIAS_BRANCHES, BODY_TEMP, BUDGET, COUPLING, FOLLOWER_LEVEL, HOLD_LIMIT, HOLD_MARGIN, LEVEL_LIMIT, LEVEL_TARGET,
-    MIM_TOTAL, OUTPUT_LOAD, OVERLAP_FF_PER_UM, PH_LEVELS, RESET_TIME, RING_CURRENT, SHARE_LIMIT, SPEED_MARGIN,
+    MIM_TOTAL, OUTPUT_LOAD, OVERLAP_FF_PER_UM, PH_LEVELS, CHARGE_TIME, RING_CURRENT, SHARE_LIMIT, SPEED_MARGIN,
     SPEED_RATIO, STAGES, STEP_LIMIT, STEP_MARGIN, TRAPPED, VFOL_DIVIDER, VLOC_RIPPLE, Device, SeedError,
     apply_variant, greatest, least, load_carried, load_devices, load_limits, special_corners, targets)
 from .seed_report import checks, design, finger_count, report_text, seed_toml, with_fingers
@@ -102,10 +102,10 @@ class Seed:
                 ratio))
             replica = currents[self.slow] * feed
             charge = relations.reset_charge_time(floating, reset_gate + TRAPPED, replica, slope, thermal)
-            if charge <= RESET_TIME / 2:
+            if charge <= CHARGE_TIME / 2:
                 break
         else:
-            raise SeedError(f"no replica feed up to 12 units charges C_fg within {RESET_TIME / 2 * 1e6:g} us")
+            raise SeedError(f"no replica feed up to 12 units charges C_fg within {CHARGE_TIME / 2 * 1e6:g} us")
         segments = max(1, math.ceil(length / self.figures["segment_max"]))
         self.sizes["bias.resistor"] = {"w": self.figures["resistor_width"], "l": up(length / segments),
                                        "segments": segments}
@@ -218,13 +218,13 @@ class Seed:
         width = up(width)
         self.sizes["follower.device"] = {"w": width, "l": length}
 
-        # the decap sets the stack's feed, which must charge it within a quarter of the reset time
+        # the decap sets the stack's feed, which must charge it within a quarter of the charge time
         feed_width = self.carried["bias"]["unit_p"]["w"]
         decap = VFOL_DIVIDER * OVERLAP_FF_PER_UM * 1e-15 * (width + 2 * feed_width)
         side = up(max(mim_side(decap, figures), figures["mim_side_min"]), 0.1)
         self.sizes["follower.vfol_decap"] = {"w": side, "l": side}
         decap = mim_capacitance(side, figures)
-        feed = max(1, math.ceil(decap * ceiling / (self.reference[self.slow] * RESET_TIME / 4)))
+        feed = max(1, math.ceil(decap * ceiling / (self.reference[self.slow] * CHARGE_TIME / 4)))
         self.feed = feed
         self.sizes["follower.feed_units"] = feed
 

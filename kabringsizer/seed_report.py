@@ -3,7 +3,7 @@ import math
 
 from . import kit as kits
 from .headroom import TEXT as HEADROOM_TEXT
-from .seed_inputs import (BUDGET, HOLD_LIMIT, LEVEL_LIMIT, MIM_TOTAL, PH_LEVELS, RESET_TIME, RING_CURRENT,
+from .seed_inputs import (BUDGET, HOLD_LIMIT, LEVEL_LIMIT, MIM_TOTAL, PH_LEVELS, CHARGE_TIME, RING_CURRENT,
                           SPEED_RATIO, STEP_LIMIT, SeedError, greatest, least)
 
 
@@ -44,14 +44,15 @@ RELATIONS = {
     "reset.switch_model": "the kit's reset switch",
     "ring.load": "least MiM that holds the foot's charge sharing to half the trip drop at pH 7",
     "reset.replica_units": "sense current of all stages at pH 7 and tt near 0.25 uA",
-    "reset.feed_units": "replica current charges C_fg from -0.3 V within half the reset time at the slow corner",
+    "reset.feed_units": f"replica current charges C_fg from -0.3 V within {1e6 * CHARGE_TIME / 2:g} us at the slow "
+                        "corner",
     "coupling.sensor": "k of 0.3, and C_S for the hold drift at 37 C",
     "coupling.ground": "k of 0.3 with C_par of the sense gates and fg's wiring",
     "bias.resistor": "V_R = phi_t (uicm(i_1) - uicm(i_1 / K)) over the reference current, from the budget",
     "follower.device": "vfol at the slow corner under the feed's headroom, inversion level 1 at pH 4, fast and hot",
     "follower.replica": "the follower's current density at pH 7 and tt",
     "follower.level": "its V_GS at the stack current gives vloc's target at the slow corner",
-    "follower.feed_units": "the stack current charges the vfol decap within a quarter of the reset time",
+    "follower.feed_units": f"the stack current charges the vfol decap within {1e6 * CHARGE_TIME / 4:g} us",
     "follower.bleed_units": "0.3 uA of the budget",
     "follower.vloc_decap": "the ring's charge per edge gives 20 mV on vloc",
     "follower.vfol_decap": "50 times the overlap capacitance from vdd",
@@ -63,7 +64,7 @@ ORDER = {
     "reset": ("replica_units", "switch_model", "switch", "feed_units"),
     "coupling": ("sensor", "ground"),
     "bias": ("unit_n", "ratio", "unit_p", "cascode_n", "cascode_bias", "cascode_p", "resistor", "startup_pull_up",
-             "startup_sense", "startup_inject"),
+             "startup_sense", "startup_inject", "vbp_switch", "vbp_decap"),
     "follower": ("device", "replica", "level", "feed_units", "bleed_units", "vloc_decap", "vfol_decap"),
 }
 
@@ -171,8 +172,8 @@ def checks(seed, limits):
     found.append(("C_S + C_G (pF)", "tt", 1e12 * total, f"at most {1e12 * MIM_TOTAL[1]:g}",
                   1e12 * (MIM_TOTAL[1] - total)))
     charge = seed.estimates["reset_charge_us"][seed.slow]
-    found.append(("reset charge (us)", seed.slow, charge, f"at most {1e6 * RESET_TIME / 2:g}",
-                  1e6 * RESET_TIME / 2 - charge))
+    found.append(("reset charge (us)", seed.slow, charge, f"at most {1e6 * CHARGE_TIME / 2:g}",
+                  1e6 * CHARGE_TIME / 2 - charge))
     vfol = greatest(seed.vfol, "vfol")
     found.append(("vfol (V)", *vfol, f"at most {seed.figures['vfol_range'][1]:g}",
                   seed.figures["vfol_range"][1] - vfol[1]))

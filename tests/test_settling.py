@@ -7,6 +7,7 @@ import pytest
 
 import bench_post
 from kabringsizer.measure import MeasureError, read_record
+from kabringsizer.seed_inputs import RESET_TIME
 from kabringsizer.settling import (
     CYCLES,
     PHASES,
@@ -242,7 +243,9 @@ def test_every_bench_resets_for_the_stated_time():
     # end of its 100 us ramp, the others from t = 0 after a 1 us ramp.
     pattern = re.compile(r"^\.param\s+t_rst\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
     stated = pattern.findall(DECK.read_text())
-    assert stated == ["20u"]
+    assert stated == ["50u"]
+    # the seed's calibration releases its reset at the same time
+    assert RESET_TIME == pytest.approx(50e-6)
     for deck in sorted(DECK.parent.glob("*.sp")):
         text = deck.read_text()
         if re.search(r"^vreset\s.*\bpwl\(", text, re.MULTILINE):

@@ -905,7 +905,7 @@ set floorplan {
     {ring comparator CL RB[0-9]*}
     {CG CF CS MP[0-9]* MF}
     {well:vdd MPB* MPR* MPF[0-9]* MSU[0-9]* * well:vloc *}
-    {MB1 MB2_[0-9]* MBC MBN MBL[0-9]* MFD MFX MSU[0-9]* MR *}
+    {MB1 MB2_[0-9]* MBC MBN MBL[0-9]* MFD MFX MSU[0-9]* MR MBQ MBR CBP *}
 }
 
 proc draw_top {cell blocks} {
