@@ -197,9 +197,9 @@ foreach number 1 2 3
   alter vph dc = $level
   alter rhold = r_short
   alter vhold dc = fg_set_ph{$level}
-  let cap = (settle + cycles + 2) / (slowest * steepest ^ (7 - $level))
-  stop when time > 21u
-  tran 2n $&cap 0 50n
+  stop when v(reset) < 0.5
+  tran 2n 10m 0 50n
+  let cap = time[length(time) - 1] + (settle + cycles + 2) / (slowest * steepest ^ (7 - $level))
   let vmid = v(vdd)[length(time) - 1] / 2
   let edges = 0
   while edges < settle + cycles
