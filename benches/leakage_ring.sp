@@ -13,7 +13,7 @@ vref ref 0 dc {vdd / 2} ac 1
 nel ref sense ph electrode
 vph ph 0 dc 7
 
-.param t_rst = 100u
+.param t_rst = 50u
 .param edge = 10n
 
 * SUPPLY, RESET AND LOAD

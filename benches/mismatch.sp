@@ -1,6 +1,6 @@
 * mismatch: pH 7 frequency after the reset, one mismatch sample a run
 
-.param t_rst = 100u
+.param t_rst = 50u
 .param t_ramp = 1u
 .param edge = 10n
 

@@ -1,6 +1,6 @@
 * ph_sweep: reset at pH 7 from fg = 0 V, then pH 4 to 10 in unit steps
 
-.param t_rst = 100u
+.param t_rst = 50u
 .param t_ramp = 1u
 .param edge = 10n
 

@@ -4,7 +4,7 @@
 * circuit fails; ph_sweep covers the fast ramp of 1 us. The measurement window holds six cycles at
 * the slowest expected pH 7 frequency, as in ph_sweep.
 .param t_ramp = 100u
-.param t_rst = 100u
+.param t_rst = 50u
 .param f_slow = 0.17meg
 .param cycles = 6
 .param edge = 10n

@@ -1,6 +1,6 @@
 * ripple: 50 mV peak-to-peak square ripple on vdd over 32 periods at pH 4, 7 and 10
 
-.param t_rst = 100u
+.param t_rst = 50u
 .param edge = 10n
 .param through = 0  $ 1 for the ripple through the reset
 .param delay = 0  $ release after a rising edge of the ripple, in a run through the reset

@@ -1,6 +1,6 @@
 * supply: vdd at 0.9, 1.0 and 1.1 times nominal at pH 4, 7 and 10
 
-.param t_rst = 100u
+.param t_rst = 50u
 .param t_ramp = 1u
 .param edge = 10n
 .param scale = 1

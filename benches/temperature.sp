@@ -1,6 +1,6 @@
 * temperature: pH 7 frequency after the reset at -20, 27 and 85 C
 
-.param t_rst = 100u
+.param t_rst = 50u
 .param t_ramp = 1u
 .param edge = 10n
 

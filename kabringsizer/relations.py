@@ -296,5 +296,5 @@ def area_parts(tables, figures):
     mims = [tables["coupling"]["sensor"], tables["coupling"]["ground"], follower["vloc_decap"],
             follower["vfol_decap"]] + [ring["load"]] * stages
     if "vbp_decap" in bias:
-        mims += [bias["vbp_decap"]] * bias["vbp_decap_units"]
+        mims.append(bias["vbp_decap"])
     return {"devices": devices, "capacitors": sum(size["w"] * size["l"] for size in mims)}

@@ -64,7 +64,7 @@ ORDER = {
     "reset": ("replica_units", "switch_model", "switch", "feed_units"),
     "coupling": ("sensor", "ground"),
     "bias": ("unit_n", "ratio", "unit_p", "cascode_n", "cascode_bias", "cascode_p", "resistor", "startup_pull_up",
-             "startup_sense", "startup_inject", "vbp_switch", "vbp_decap", "vbp_decap_units"),
+             "startup_sense", "startup_inject", "vbp_switch", "vbp_decap"),
     "follower": ("device", "replica", "level", "feed_units", "bleed_units", "vloc_decap", "vfol_decap"),
 }
 

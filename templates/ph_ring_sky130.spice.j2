@@ -23,16 +23,13 @@ XRB{{ segment + 1 }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 
 {{ fet("MPB2", "vbp", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
 {{ fet("MPBN", "vcn", "vbp", "vdd", "vdd", "pfet_01v8", bias.unit_p) }}
 {{ fet("MBN", "vcn", "vcn", "vss", "vss", "nfet_01v8", bias.cascode_bias) }}
-* While reset is high MBQ puts CBP1 and CBP2 between vbp and vdd, so that a ripple on vdd leaves the
-* V_SG of the mirrors, and with it the level that the reset samples onto fg, alone. They slow the
-* loop, so they are switched out when reset falls, and the loop keeps its speed for supply steps.
-* MBR then holds vbq at vss, so each reset starts by pulling vbp down, never up, and the loop
-* recovers within t_rst.
+* While reset is high MBQ puts CBP between vbp and vdd, so that a ripple on vdd leaves the V_SG of
+* the mirrors, and with it the level that the reset samples onto fg, alone. CBP slows the loop, so
+* it is switched out when reset falls, and the loop keeps its speed for supply steps. MBR then holds
+* vbq at vss, so each reset starts by pulling vbp down, never up, and the loop recovers within t_rst.
 {{ fet("MBQ", "vbp", "reset", "vbq", "vss", "nfet_01v8", bias.vbp_switch) }}
 {{ fet("MBR", "vbq", "rstb", "vss", "vss", "nfet_01v8", bias.vbp_switch) }}
-{% for unit in range(bias.vbp_decap_units) -%}
-{{ mim("CBP%d" % (unit + 1), "vbq", "vdd", bias.vbp_decap) }}
-{% endfor -%}
+{{ mim("CBP", "vbq", "vdd", bias.vbp_decap) }}
 
 * START-UP
 {{ fet("MSU1", "xs", "vfol", "vdd", "vdd", "pfet_01v8", bias.startup_pull_up) }}

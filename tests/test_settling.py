@@ -243,9 +243,9 @@ def test_every_bench_resets_for_the_stated_time():
     # end of its 100 us ramp, the others from t = 0 after a 1 us ramp.
     pattern = re.compile(r"^\.param\s+t_rst\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
     stated = pattern.findall(DECK.read_text())
-    assert stated == ["100u"]
+    assert stated == ["50u"]
     # the seed's calibration releases its reset at the same time
-    assert RESET_TIME == pytest.approx(100e-6)
+    assert RESET_TIME == pytest.approx(50e-6)
     for deck in sorted(DECK.parent.glob("*.sp")):
         text = deck.read_text()
         if re.search(r"^vreset\s.*\bpwl\(", text, re.MULTILINE):

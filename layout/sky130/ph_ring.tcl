@@ -905,7 +905,7 @@ set floorplan {
     {ring comparator CL RB[0-9]*}
     {CG CF CS MP[0-9]* MF}
     {well:vdd MPB* MPR* MPF[0-9]* MSU[0-9]* * well:vloc *}
-    {MB1 MB2_[0-9]* MBC MBN MBL[0-9]* MFD MFX MSU[0-9]* MR MBQ MBR CBP[0-9]* *}
+    {MB1 MB2_[0-9]* MBC MBN MBL[0-9]* MFD MFX MSU[0-9]* MR MBQ MBR CBP *}
 }
 
 proc draw_top {cell blocks} {
@@ -922,10 +922,7 @@ proc draw_top {cell blocks} {
     load $cell
     set reach {}
     foreach net [list {*}$::ports fg vloc] {dict set reach $net top}
-
-    # vrst runs between vss shields like fg, because a release samples onto fg
-    # whatever a neighbour such as vbp, vdd or reset has put on vrst.
-    set routed [lay_out $cell $rows [dict create reach $reach sides 1 keep_right {fg vloc} shields {fg vrst}]]
+    set routed [lay_out $cell $rows [dict create reach $reach sides 1 keep_right {fg vloc} shields fg]]
     set spines [dict get $routed spines]
 
     # The columns of fg and vloc reach the top clear of every other net, so
