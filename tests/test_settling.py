@@ -239,8 +239,9 @@ def test_deck_counts_what_the_module_measures():
 
 
 def test_every_bench_resets_for_the_stated_time():
-    # Every deck that steps reset holds it for the reset bench's t_rst. powerup counts it from the
-    # end of its 100 us ramp, the others from t = 0 after a 1 us ramp.
+    # Every deck that steps reset or states t_rst holds it for the reset bench's t_rst. powerup counts
+    # it from the end of its 100 us ramp, the ripple deck's runs through the reset from the end of a
+    # 10 us ramp, and the others from t = 0 after a 1 us ramp.
     pattern = re.compile(r"^\.param\s+t_rst\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
     stated = pattern.findall(DECK.read_text())
     assert stated == ["50u"]
@@ -248,7 +249,7 @@ def test_every_bench_resets_for_the_stated_time():
     assert RESET_TIME == pytest.approx(50e-6)
     for deck in sorted(DECK.parent.glob("*.sp")):
         text = deck.read_text()
-        if re.search(r"^vreset\s.*\bpwl\(", text, re.MULTILINE):
+        if re.search(r"^vreset\s.*\bpwl\(", text, re.MULTILINE) or pattern.search(text):
             assert pattern.findall(text) == stated, deck.name
 
 
