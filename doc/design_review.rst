@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, rows 31 and 32 its findings 13 and 14, on the refinement step, and rows 33 to 38 the review cases at 32f3890, with the third and fourth rounds' findings 18, 22 and 23. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, rows 31 and 32 its findings 13 and 14, on the refinement step, rows 33 to 38 the review cases at 32f3890, with the third and fourth rounds' findings 18, 22 and 23, and row 39 a ripple through the reset. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 4
      - A 1 us reset leaves ``fg`` far below ``vrst``, and the benches hid it by starting with ``fg`` at ``vrst``.
      - high
-     - t_rst = 20 us, set by the follower stack's start at ss_cold and 1.62 V, which outlasts the charge of C_fg from 0.3 V of trapped charge at the replica current (doc/ph_ring.md, Reset time). The first cut had 10 us (row 19). The bench starts from ``fg`` = 0 V.
+     - t_rst covers the charge of C_fg from 0.3 V of trapped charge at the replica current and the start of the bias and the follower stack at ss_cold and 1.62 V: 20 us until the bias decoupling of row 39, 50 us since (doc/ph_ring.md, Reset time). The first cut had 10 us (row 19). The bench starts from ``fg`` = 0 V.
      - Every bench starts every node at 0 V. The reset bench from 0 V and +-0.3 V of trapped charge at ss_cold: the three starts agree within 0.02 %, and the row reset_settling is met (row 19).
    * - 5
      - An nfet_01v8 follower needs about 0.75 V of V_GS, which leaves no headroom for the source that feeds ``vfol``.
@@ -105,8 +105,8 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
    * - 19
      - The 10 us reset does not settle at ss, -20 C and 1.62 V: the follower stack is still low when reset falls, and ``fg`` is pulled up as the rails settle.
      - high
-     - The reset bench runs at 1.62 V and 1.8 V, and our own row reset_settling asks for at most 1 % against a settled start. t_rst is now 20 us, and the ring stands still while ``reset`` is high (row 22).
-     - Reset bench: 0.010 % at 1.62 V and 0.012 % at 1.8 V (5.91 % and 0.93 % before). Met.
+     - The reset bench runs at 1.62 V and 1.8 V, and our own row reset_settling asks for at most 1 % against a settled start. t_rst is now 50 us (row 4), and the ring stands still while ``reset`` is high (row 22).
+     - Reset bench: 0.046 % at 1.62 V and 0.027 % at 1.8 V (CI run at dc1cf68; 5.91 % and 0.93 % with the first cut's 10 us). Met.
    * - 20
      - The ring locks to a ripple near a multiple of its period, so a ripple a little off 1 MHz can break the ripple row.
      - high
@@ -203,5 +203,11 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - medium
      - SKY130 devices are characterised also at the widths the block uses, and ``bins.record`` returns the record of the model bin ngspice takes for a size, with bin edges read from the kit's model files. The 5/0.15 um device was found in the 3 to 5 um bin, the same as 4/0.15 um, so the 28 % lies inside one bin and the block's own widths are characterised. The seed takes each device's figures from ``bins.record`` at the width it sizes, passing again until the widths repeat, and its report names each record and bin (047a82e); the SKY130 seeds were made again from it.
      - ``tests/test_characterise.py``: ngspice's own card choice at 11 edge sizes, lookups at the 3, 5 and 7 um edges on L = 0.15, and every transistor of sizes.toml and seed.toml found in its bin at every corner. ``tests/test_seed.py``: the seed's device at 3, 3.001, 4 and 5 um on L = 0.15 at ff_hot takes the 2, 4, 4 and 5 um record, 5.001 um (a bin without a record) stops the seed, the last pass's records lie in the bins of its sizes, and the report names the sense device's record. The 2/4 um mirror diode's DC point moved from 38 % low, a listed miss, to within 1 % of ngspice.
+
+   * - 39
+     - A ``vdd`` ripple in reset moved ``vrst``, frozen on ``fg`` at release: 2.75 %.
+     - high
+     - MBQ switches 1.8 pF from ``vbp`` to ``vdd`` in reset; t_rst 50 us.
+     - Ripple bench through the reset: 0.70 % (CI run at dc1cf68).
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

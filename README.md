@@ -9,7 +9,7 @@ The block is built on SKY130 at 1.8 V, with five stages. The SG13G2 version at 1
 | vdd | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | vss | ground | substrate and ground |
 | sense | analog in | outer plate of the sensor capacitor |
-| reset | digital in | high ties `fg` to `vrst` and holds the ring, low lets `fg` float. High for at least t_rst = 20 us at power-up |
+| reset | digital in | high ties `fg` to `vrst` and holds the ring, low lets `fg` float. High for at least t_rst = 50 us at power-up |
 | out | digital out | square wave at f(pH), full `vdd` swing |
 
 ## Tools

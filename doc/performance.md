@@ -243,3 +243,9 @@ At 533f49f, which changes no bench either, `.ci/run` in a fresh clone held to tw
 At 3ce0632, which changes only documents after 533f49f, `.ci/run` in a fresh clone held to two cores by the same command took 4229 s (70 min 29 s) of wall time and 8139 s of user time, green, from 16:29 to 17:40 on 2026-12-25, with no other CI run on the machine. The SG13G2 sign-off ran from 16:31 to 17:21, and the SKY130 one from 16:44 to 17:40, its benches until 17:32 and its six faults until 17:40. The unit tests took 417 s beside the SG13G2 sign-off. During its first 8 minutes the SKY130 ripple deck at tt ran again on another core and took 470 s of user time, 1.80 times the 261.4 s above. The run is over CI's 60 minutes on this machine.
 
 The two-core time of `.ci/run` is therefore set by the machine as much as by the benches. Of five timed runs, two met the 45 minutes (6a45162 and f139899) and three missed it (6634494, 533f49f and 3ce0632), on machines that ran the same deck 1.38, 1.88 and 1.80 times slower. The last two also missed CI's 60 minutes. Both targets are open. Of the cuts measured in section Cuts for two-core CI within 45 minutes, only the shorter ripple reference kept every figure, and it saved about 50 core-seconds; no measured cut would take a third off the time.
+
+## The ripple through the reset
+
+The ripple bench now adds five runs at pH 7 at each corner, each a 10 us supply ramp with the ripple from its start, the reset and a window of 32 ripple periods, and every bench resets for 50 us where it reset for 20 us. On the SKY130 extraction of 2f2f6d2 the five runs took 35, 28, 57, 39 and 44 s of user time at tt, ss_cold, ff_hot, sf and fs, about 200 core-seconds in all (hand runs of the deck's last part on one core each, five side by side, 2026-12-26). The SG13G2 schematic's runs and the longer resets were not timed on their own.
+
+`.ci/run` in a fresh clone of 3b08fcc with an empty HOME, on all eight cores, took 1644 s (27 min 24 s) of wall time and 8082 s of user time, green, with the SKY130 sign-off at SIGNOFF PASS. The run was not held to two cores.

@@ -129,7 +129,7 @@ The hv sense devices draw no gate current, so the rival's hold drift is set by t
 
 ## Ripple
 
-The ripple rows are met with a wide margin: 0.13 % at most at 1 us, 0.10 % at the detuned periods and 0.18 % at half the ring's period (CI run at e00e844). The bench is described in the SKY130 design note (doc/ph_ring.md, Ripple).
+The ripple rows are met on the schematic. The ripple through the reset sets the ripple row's figure at 0.66 % at most, at ss_cold on a rising edge of the ripple, where the bursts after the reset give 0.13 % at most. The detuned periods give 0.12 % and half the ring's period 0.16 % at most (CI run at dc1cf68). The SG13G2 bias has no decoupling during the reset like the SKY130 block's MBQ and CBP, and its figure after extraction waits for the layout. The bench is described in the SKY130 design note (doc/ph_ring.md, Ripple).
 
 Until 32f3890 the locked run took its ripple period from the ring's period over the settling edges, and at ff_hot and pH 10 it gave no figure. The ring there ran 2.3 % faster during the bursts than over the settling edges, because the sense gates' current raises `fg` within the run at 85 C (design review, finding 8), the same drift that set the sense devices' width, and the bench refused a burst more than 1 % off the period intended. Each locked burst now takes half the reference's ring period over its own window, found from the reference's rising edges in the same ngspice run, and the post script checks the ripple against the same figure. At ff_hot the largest deviation is 0.22 %, and pH 10 gives 0.05 % (CI run at e00e844). The bench's 1 % tolerance is unchanged.
 

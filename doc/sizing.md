@@ -14,14 +14,14 @@ Currents are taken from the inverse of the UICM, i_f = 2e exp((V_P - V_S)/phi_t)
 | Entry | Relation |
 |---|---|
 | bias.resistor | I_ref = 0.5 uA / (3 + replica feed units) from the budget for the bias and the replica. MB1 and the K units of MB2 share V_P, so V_R = phi_t (uicm(i_1) - uicm(i_1 / K)), and R = V_R / I_ref at tt, split into segments of at most 25 um. I_ref at each corner solves V_R(I) = I R with that corner's sheet resistance. |
-| reset.feed_units | the fewest mirror units whose current charges C_fg from -0.3 V of trapped charge to `vrst`, plus five time constants n C_fg phi_t / I_rep, within half of t_rst = 20 us at the slow, cold corner |
+| reset.feed_units | the fewest mirror units whose current charges C_fg from -0.3 V of trapped charge to `vrst`, plus five time constants n C_fg phi_t / I_rep, within 10 us at the slow, cold corner, so that the charge never sets t_rst |
 | reset.replica_units | the sense current of all stages at pH 7 and tt near 0.25 uA, N I_rep / units |
 | ring.sense | W/L for an inversion level of 0.07 at pH 4 at the fast, hot corner (limit 0.1), where `fg` sits 3 k 2.302 kT/q above `vrst` |
 | coupling.sensor, coupling.ground | k = C_S / (C_S + C_G + C_par) of 0.3, or more if the step 1 - exp(-2.302 k / n) falls under 1.25 times 20 % at any corner. C_par is the sense gates at their weak-inversion capacitance plus the wiring of `fg`. C_S is raised, if needed, to hold the drift at 37 C to 6 pH/min over 1.25, I_L 60 s / (C_S 2.302 kT/q), and C_S + C_G is kept within 0.5 to 1.5 pF. |
 | follower.device | W for `vfol` at the slow, cold corner of at most min(top of the `vfol` range, 1.62 V - 4 phi_t - 50 mV - a margin) with `vloc` at its target, and an inversion level of at most 1 at pH 4, fast and hot |
 | follower.replica | the follower's current density at pH 7 and tt, so that `vloc` sits near `vx` |
 | follower.level | the lower device of the stack, whose V_GS at the stack current puts `vx` at the floor of `vloc` plus a margin at the slow, cold corner (an nfet_01v8 diode on SKY130, a pMOS diode on SG13G2, so that `vloc` tracks the pull-ups) |
-| follower.feed_units | the stack current charges the `vfol` decap to `vfol` within a quarter of t_rst at the slow corner |
+| follower.feed_units | the stack current charges the `vfol` decap to `vfol` within 5 us at the slow corner |
 | follower.bleed_units | 0.3 uA of the budget |
 | follower.vfol_decap | 50 times the gate-drain overlap from `vdd` of the follower and the feed, so that 50 mV of ripple puts about 1 mV on `vfol` |
 | follower.vloc_decap | the ring's charge per edge, C_node `vloc`, gives 20 mV on `vloc`, up to one MiM of 30 um a side |
@@ -112,7 +112,7 @@ Figures of design/KIT/seed_report.md, run of 2026-12-25 at 047a82e, the first wi
 | `vloc` at pH 4, ss_cold, 1.62 V or 1.08 V | 0.766 V | 0.617 V |
 | headroom margins: feed, `vloc`, sense | 135.5, 46.2, 25.3 mV | 35.9, 17.2, 42.1 mV |
 | supply current at pH 7, worst corner | 3.48 uA (ff_hot) | 4.28 uA (ff_hot) |
-| area estimate | 8761 um2 | 13937 um2 |
+| area estimate | 8761 um2, 12218 um2 with MBQ, MBR and CBP carried (run at 2f2f6d2) | 13937 um2 |
 
 The seed gives three stages on both kits, where the hand-sized SKY130 block has five. Its sense current is larger (0.25 uA against 0.16 uA at tt, design note, Hand calculations), so its sense devices are wider and their feet share more charge, and the load MiM that holds the sharing also slows the ring enough for the comparator with three stages.
 
