@@ -1,7 +1,7 @@
 * reset: pH 7 after the stated reset from fg at 0 V and at +-0.3 V of trapped charge, against a settled start
 
 .param t_rst = 50u
-.param t_settled = 80u  $ vrst within 0.01 mV of its final value from about 55 us at ss_cold and 1.62 V
+.param t_settled = 80u  $ vrst within 0.01 mV of its final value from about 51 us at ss_cold and 1.62 V
 .param t_ramp = 1u
 .param edge = 10n
 .param start = 0  $ 0 zero, 1 plus, 2 minus, 3 settled

@@ -287,9 +287,9 @@ def area_parts(tables, figures):
     ] + [(output[name], count) for name, count in (("tail", 1), ("pair", 2), ("mirror", 2), ("load", 1), ("gain", 1),
                                                    ("inverter_p", 1), ("inverter_n", 1), ("driver_p", 1),
                                                    ("driver_n", 1))]
-    # the SKY130 block switches a MiM onto vbp while reset is high
+    # the SKY130 block switches a MiM onto vbp while reset is high, by MBQ, and clamps it by MBR
     if "vbp_switch" in bias:
-        transistors.append((bias["vbp_switch"], 1))
+        transistors.append((bias["vbp_switch"], 2))
     devices = sum(size["w"] * size["l"] * count for size, count in transistors)
     resistor = bias["resistor"]
     devices += resistor["l"] * resistor["segments"] * figures["resistor_width"]

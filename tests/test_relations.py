@@ -197,3 +197,24 @@ def test_channel_levels_from_drain_to_saturation():
     forward, reverse = device.channel_levels(0.45, 0.5)
     assert reverse < 1e-6 * forward
     assert device.sheet * forward == pytest.approx(device.current(1.0, 1.0, 0.45, drain=0.5), rel=1e-6)
+
+
+def test_area_counts_the_bias_decoupling_by_hand():
+    # MBQ and MBR of 1/0.15 um and a 30 x 30 um MiM on top of a table without them
+    side = {"w": 1.0, "l": 1.0}
+    bias = {"unit_n": side, "ratio": 1, "unit_p": side, "cascode_n": side, "cascode_bias": side, "cascode_p": side,
+            "startup_pull_up": side, "startup_sense": side, "startup_inject": side,
+            "resistor": {"l": 1.0, "segments": 1}}
+    tables = {"bias": bias, "reset": {"feed_units": 1, "replica_units": 1, "switch": side},
+              "follower": {"device": side, "replica": side, "level": side, "bleed_units": 1, "feed_units": 1,
+                           "vloc_decap": side, "vfol_decap": side},
+              "ring": {"stages": 3, "sense": side, "pull_up": side, "pull_down": side, "hold": side,
+                       "hold_inverter": side, "load": side},
+              "coupling": {"sensor": side, "ground": side},
+              "output": {name: side for name in ("tail", "pair", "mirror", "load", "gain", "inverter_p", "inverter_n",
+                                                  "driver_p", "driver_n")}}
+    plain = relations.area_parts(tables, {"resistor_width": 0.35})
+    tables["bias"] = dict(bias, vbp_switch={"w": 1.0, "l": 0.15}, vbp_decap={"w": 30.0, "l": 30.0})
+    decoupled = relations.area_parts(tables, {"resistor_width": 0.35})
+    assert decoupled["devices"] - plain["devices"] == pytest.approx(2 * 0.15)
+    assert decoupled["capacitors"] - plain["capacitors"] == pytest.approx(900.0)
