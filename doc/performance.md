@@ -248,4 +248,6 @@ The two-core time of `.ci/run` is therefore set by the machine as much as by the
 
 The ripple bench now adds five runs at pH 7 at each corner, each a 10 us supply ramp with the ripple from its start, the reset and a window of 32 ripple periods, and every bench resets for 50 us where it reset for 20 us. On the SKY130 extraction of 2f2f6d2 the five runs took 35, 28, 57, 39 and 44 s of user time at tt, ss_cold, ff_hot, sf and fs, about 200 core-seconds in all (hand runs of the deck's last part on one core each, five side by side, 2026-12-26). The SG13G2 schematic's runs and the longer resets were not timed on their own.
 
-`.ci/run` in a fresh clone of 3b08fcc with an empty HOME, on all eight cores, took 1644 s (27 min 24 s) of wall time and 8082 s of user time, green, with the SKY130 sign-off at SIGNOFF PASS. The run was not held to two cores.
+`.ci/run` in a fresh clone of 3b08fcc with an empty HOME, on all eight cores, took 1644 s (27 min 24 s) of wall time and 8082 s of user time, green, with the SKY130 sign-off at SIGNOFF PASS.
+
+At 693e4fa, which changes only documents and a test after 3b08fcc, `.ci/run` in a fresh clone held to two cores by the command of section Two-core CI after the refinement step took 4452 s (74 min 12 s) of wall time and 8640 s of user time, green, from 05:52 to 07:07 on 2026-12-26. The SKY130 sign-off's benches took 3127 s and its six faults 478 s, and the SG13G2 sign-off's benches 3426 s beside them. No other CI run shared the machine, but two seed runs of about 35 s each ran on it during the first 20 minutes. Against 8139 s of user time at 3ce0632 this is about 500 core-seconds more, in line with the runs through the reset of both kits and the longer resets. The run is over CI's 60 minutes on this machine, as the one at 3ce0632 was, and the machine's speed on a fixed deck was not measured this time.
