@@ -192,7 +192,7 @@ The measured cut is about 50 core-seconds, far short of the 700 estimated as nee
 | ff_hot | 1.084 % | 1.092 % | 0.063 % | 0.060 % | | 107.7 s |
 | fs | 1.009 % | 1.016 % | 0.284 % | 0.245 % | | 106.4 s |
 
-In the same hand runs, the part at reltol = 1e-4 with a 25 ns step gives 2.80 % for ripple_locked at ss_cold. The miss of ripple_locked at ff_hot and fs stands at the tighter tolerance. In hand runs of the SG13G2 schematic's deck of 0e98b30 at ss_cold and pH 10, made the same way, the lead holds after each burst, and a 25 ns step moved the shifts by 0.015 points at most. Only ss_cold was timed at both tolerances: there the part took 1.49 times as long at 1e-5, so a SKY130 ripple bench at reltol = 1e-5 would take about 1.5 times as long if the other corners scale alike.
+In the same hand runs, the part at reltol = 1e-4 with a 25 ns step gives 2.80 % for ripple_locked at ss_cold. The miss of ripple_locked at ff_hot and fs, on the layout of 0e98b30, stands at the tighter tolerance. In hand runs of the SG13G2 schematic's deck of 0e98b30 at ss_cold and pH 10, made the same way, the lead holds after each burst, and a 25 ns step moved the shifts by 0.015 points at most. Only ss_cold was timed at both tolerances: there the part took 1.49 times as long at 1e-5, so a SKY130 ripple bench at reltol = 1e-5 would take about 1.5 times as long if the other corners scale alike.
 
 ## Refinement
 
