@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, rows 31 and 32 its findings 13 and 14, on the refinement step, rows 33 to 38 the review cases at 32f3890, with the third and fourth rounds' findings 18, 22 and 23, and row 39 a ripple through the reset. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
+Each row is a finding of the design review of the ph_ring plan, with the case that failed, its severity, the fix and the test or run that covers it. Rows 13 to 15 are the cases of the second review of the plan, rows 16 to 23 those of the review of the first SKY130 layout, with two findings of its benches, rows 24 to 27 those of the review of 7537312, rows 28 to 30 findings 15 to 17 of the design review's second round, on the SG13G2 schematic, rows 31 and 32 its findings 13 and 14, on the refinement step, rows 33 to 38 the review cases at 32f3890, with the third and fourth rounds' findings 18, 22 and 23, row 39 a ripple through the reset, and row 40 the conditions of a reset. "SG13G2 CI run" marks the sign-off that ``.ci/run`` made in a clean clone of 893c699, held to two cores (doc/ph_ring_sg13g2.md). "CI run at e00e844" marks the sign-off that ``.ci/run`` made in a clean clone of e00e844 on all eight cores, with one ripple reference a pH. "Open" names the issue that will cover a row. Figures without a run named come from the extracted run of the design note (signoff run of 2026-12-24 at 13865cc).
 
 .. list-table::
    :header-rows: 1
@@ -209,5 +209,10 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - high
      - MBQ switches 1.8 pF from ``vbp`` to ``vdd`` in reset; t_rst 50 us.
      - Ripple bench through the reset: 0.70 % (CI run at dc1cf68).
+   * - 40
+     - Reset at pH 4, a second reset of 15 us, or a brown-out stopped the ring or moved the reading up to 35 %.
+     - medium
+     - README: reset at pH 7, t_rst at every reset, brown-out not covered.
+     - Documents only.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

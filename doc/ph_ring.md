@@ -65,6 +65,8 @@ While `fg` is below `vrst`, the replica diode is off and only I_rep charges C_fg
 
 The charge and the start-up run at once, so the longest part sets t_rst. CBP holds `vbp` at `vdd` while the supply ramps, so the start-up must discharge it before the mirrors conduct, and at ss_cold and 1.62 V the start-up branch lets go at 12.5 us. The loop then settles with a time constant of 5.5 us, because CBP adds 1.8 pF to the 0.35 pF that `vbp` carries without it (AC run at 50 MHz on the extraction of 13865cc): `vrst` is 2.69, 0.48, 0.078 and 0.013 mV short of its final 461.16 mV at 20, 30, 40 and 50 us. At 1.8 V it starts sooner and is 0.029 mV high at 40 us and 0.005 mV at 50 us (reset probe). At 50 us the error is worth 0.03 % of f. The first cut used t_rst = 10 us, which the reset bench showed to be too short at 1.62 V (section Reset settling).
 
+Each reset pulls `vbp` down through MBQ (section Circuit), so the bias loop starts again and a later reset needs the whole t_rst as well. The reading is relative to the level that the reset leaves on `fg`, which follows the electrode's pH during the reset. The rows hold for pH 4 to 10 read after a reset at pH 7. After a reset at pH 4, pH 9 and 10 starve the ring as pH 12 and 13 would after a reset at pH 7, and at ff_hot the ring then stops. A return of the supply after a brown-out is not covered. At ss_cold and 1.62 V, after the supply fell to 0 V over 10 us and came straight back, the bias was still starting when a 50 us reset ended, and the ring gave no output until the next reset.
+
 ## Power-up
 
 A beta multiplier also rests at zero current, so every bench starts with all nodes at 0 V and ramps the supply from 0 V, and the bias must start by itself. In ph_sweep the ramp takes 1 us. The powerup bench ramps `vdd` in 100 us, at 1.62 V and 1.8 V, which leaves the zero-current state time to settle if the start-up is too weak. `reset` follows the supply up and stays high for t_rst after the ramp. The bench then measures the pH 7 frequency over six cycles at 0.17 MHz, less the first quarter. The project's own row asks for at least 0.1 MHz, and a dead bias gives 0. The floor was half the slowest corner's pH 7 frequency in the first cut, and the cascoded bias runs that corner at 0.175 MHz. The cascode MBC conducts only once `vcn` is up, and `vcn` comes from `vbp` through MPBN, so the start-up opens both when it pulls `vbp` down.
