@@ -210,9 +210,9 @@ Each row is a finding of the design review of the ph_ring plan, with the case th
      - MBQ switches 1.8 pF from ``vbp`` to ``vdd`` in reset; t_rst 50 us.
      - Ripple bench through the reset: 0.70 % (CI run at dc1cf68).
    * - 40
-     - Reset at pH 4, a second reset of 15 us, or a brown-out stopped the ring or moved the reading up to 35 %.
+     - Reset at pH 4, a 15 us second reset or a brown-out stopped the ring or moved the reading 35 % (runs on the 500e38d extraction).
      - medium
-     - README: reset at pH 7, t_rst at every reset, brown-out not covered.
+     - README: reset at pH 7, t_rst every time, brown-out not covered.
      - Documents only.
 
 Not found at fault in the first review: the SG13G2 follower, charge injection, the supply-current budget, the area and kT/C noise. The ripple bench and the beta multiplier's start-up were not checked in that round. The level shifter of the plan's output stage has since been replaced by a comparator on ``vdd`` (design note, output comparator).

@@ -65,7 +65,7 @@ While `fg` is below `vrst`, the replica diode is off and only I_rep charges C_fg
 
 The charge and the start-up run at once, so the longest part sets t_rst. CBP holds `vbp` at `vdd` while the supply ramps, so the start-up must discharge it before the mirrors conduct, and at ss_cold and 1.62 V the start-up branch lets go at 12.5 us. The loop then settles with a time constant of 5.5 us, because CBP adds 1.8 pF to the 0.35 pF that `vbp` carries without it (AC run at 50 MHz on the extraction of 13865cc): `vrst` is 2.69, 0.48, 0.078 and 0.013 mV short of its final 461.16 mV at 20, 30, 40 and 50 us. At 1.8 V it starts sooner and is 0.029 mV high at 40 us and 0.005 mV at 50 us (reset probe). At 50 us the error is worth 0.03 % of f. The first cut used t_rst = 10 us, which the reset bench showed to be too short at 1.62 V (section Reset settling).
 
-Each reset pulls `vbp` down through MBQ (section Circuit), so the bias loop starts again and a later reset needs the whole t_rst as well. The reading is relative to the level that the reset leaves on `fg`, which follows the electrode's pH during the reset. The rows hold for pH 4 to 10 read after a reset at pH 7. After a reset at pH 4, pH 9 and 10 starve the ring as pH 12 and 13 would after a reset at pH 7, and at ff_hot the ring then stops. A return of the supply after a brown-out is not covered. At ss_cold and 1.62 V, after the supply fell to 0 V over 10 us and came straight back, the bias was still starting when a 50 us reset ended, and the ring gave no output until the next reset.
+Each reset pulls `vbp` down through MBQ (section Circuit), so the bias loop starts again, and the README therefore asks for the whole t_rst at every reset, not only at power-up. The reading is relative to the level that the reset leaves on `fg`, which follows the electrode's pH during the reset. After a reset at pH 4, pH 9 and 10 starve the ring as pH 12 and 13 would after a reset at pH 7, so the README asks for a reset at pH 7, as every bench makes it. The README's cases of a reset at pH 4 and of a brown-out come from runs on the extraction of 500e38d with the electrode at alpha = 1 behind 10 kOhm, made for the review of the reset conditions on 2026-12-26 and not repeated since.
 
 ## Power-up
 
