@@ -251,3 +251,5 @@ The ripple bench now adds five runs at pH 7 at each corner, each a 10 us supply 
 `.ci/run` in a fresh clone of 3b08fcc with an empty HOME, on all eight cores, took 1644 s (27 min 24 s) of wall time and 8082 s of user time, green, with the SKY130 sign-off at SIGNOFF PASS.
 
 At 693e4fa, which changes only documents and a test after 3b08fcc, `.ci/run` in a fresh clone held to two cores by the command of section Two-core CI after the refinement step took 4452 s (74 min 12 s) of wall time and 8640 s of user time, green, from 05:52 to 07:07 on 2026-12-26. The SKY130 sign-off's benches took 3127 s and its six faults 478 s, and the SG13G2 sign-off's benches 3426 s beside them. No other CI run shared the machine, but two seed runs of about 35 s each ran on it during the first 20 minutes. Against 8139 s of user time at 3ce0632 this is about 500 core-seconds more, in line with the runs through the reset of both kits and the longer resets. The run is over CI's 60 minutes on this machine, as the one at 3ce0632 was, and the machine's speed on a fixed deck was not measured this time.
+
+At 2b8c63b, `.ci/run` in a fresh clone held to two cores by the same command took 3658 s (60 min 58 s) of wall time and 7142 s of user time, green, from 12:57 to 13:58 on 2026-12-26, with no other work on the machine. The SG13G2 sign-off ran until 13:44, and the SKY130 one from 13:08, its benches until 13:52 and its six faults until 13:58. The unit tests took 399 s beside the SG13G2 sign-off. The ripple decks took 72 % of the SKY130 sign-off's deck time and 73 % of the SG13G2 one's, from the run folders' file times. Since 3b08fcc only documents, tests, a comment in the reset deck, the area estimate and the SKY130 seed have changed, so no signed-off simulation has. The 1500 fewer core-seconds than at 693e4fa are therefore the machine's, and an all-core `.ci/run` in a fresh clone of 3a5afd1 just before took 1390 s of wall time and 6784 s of user time, against 1644 s and 8082 s at 3b08fcc. The run is 58 s over CI's 60 minutes, and that target stays open.
