@@ -12,7 +12,7 @@ The block is built on SKY130 at 1.8 V, with five stages. The SG13G2 version at 1
 | reset | digital in | high ties `fg` to `vrst` and holds the ring, low lets `fg` float. High for at least t_rst = 50 us, with the electrode at pH 7, after a power-up from a discharged supply and at every later reset |
 | out | digital out | square wave at f(pH), full `vdd` swing |
 
-Each reset restarts the bias loop of the SKY130 block, so a later reset needs the whole t_rst too. The specification's rows hold for pH 4 to 10 read after a reset at pH 7. A reset at pH 4 fails, because at ff_hot the SKY130 ring then stops at pH 9 and 10. A return after a brown-out is not covered. At ss_cold and 1.62 V, after the supply fell to 0 V over 10 us and came straight back, the bias was still starting when a 50 us reset ended, and the ring gave no output until the next reset. These cases were run on the extraction of 500e38d (doc/ph_ring.md, Reset time).
+Each reset restarts the bias loop of the SKY130 block, so a later reset needs the whole t_rst too. The specification's rows hold for pH 4 to 10 read after a reset at pH 7. A reset at pH 4 fails, because at ff_hot the SKY130 ring then stops at pH 9 and 10. A return after a brown-out is not covered. At ss_cold and 1.62 V, after the supply fell to 0 V over 10 us and came straight back, the bias was still starting when a 50 us reset ended, and the ring gave no output until the next reset. These cases were run on the extraction of 500e38d (SKY130 design note, Reset time).
 
 ## Tools
 
